@@ -1,0 +1,31 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD := build
+SOURCES := $(shell find gisqr -name '*.py') specs/mixer_2g45.toml
+
+.PHONY: all test signoff pending clean
+
+all: $(BUILD)/.views
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(PY) -m pip install --quiet --no-cache-dir -e ".[test]"
+	touch $@
+
+$(BUILD)/.views: $(VENV)/.installed $(SOURCES)
+	$(PY) -m gisqr.build --out $(BUILD)
+	touch $@
+
+test: all
+	$(PY) -m pytest -q tests
+	signoff run signoff/mixer.toml
+
+signoff: all
+	signoff run signoff/mixer.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,86 @@
+Design review table
+===================
+
+The mixer plan was reviewed twice before design work. The first review worked concrete cases with schematic probes on the kit's models and changed the plan. The second review worked cases by reading the plan and the specification only. This table keeps every finding that held for the plan, with the fix and the test or run that covers it. A finding whose part is not built yet has no covering run, and its row names the pending item (signoff/pending) that stands for it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - The gain was computed with the differential load and without the bench's 10 kohm loads. The first sizes (RF pair 2 x 16 um / 0.26 um near gm/ID 9, 1.5 kohm loads) gave -3.5 to -11.5 dB against the 8 dB row, and gain times intercept amplitude is bounded by I2 RL.
+     - high
+     - PMOS current-source loads with a common-mode loop, the RF pair at 2 x 128 um / 0.13 um near gm/ID 20, injection at 0.75 of the tail, the LO pair at 2 x 80 um, loads of 16 kohm per side.
+     - Not built yet (gisqr:bench:conversion, gisqr:cell:mixing_stage). The pair sizes of the fix are built: lo_pair and rf_pair pass drc, lvs and pex in ``signoff run``, and ``test_cell_ports_as_the_mixer_names_them`` and ``test_netlist_matches_layout_devices`` hold their sizes.
+   * - 2
+     - At 1.08 V with resistive loads the IF sat at 0.50 to 0.60 V, the RF pair had 0 to 0.1 V, and a fixed RF gate bias put the LO pair into triode (ratio 20 % instead of 35 %).
+     - high
+     - Outputs held at 0.75 V by the common-mode loop, S, X and the outputs set from replicas, and slow_cold added to the signed-off corners.
+     - slow_cold is a corner of the locked limits. The drain-source margin print is not built yet (gisqr:bench:drain_margin).
+   * - 3
+     - The replica sat above S at every code, so the tail search always returned code 0 and lost 2 dB of gain. The ratio falls monotonically with tail current and has no plateau.
+     - high
+     - The search finds the largest tail current at which the ratio still reaches 35 %, with a replica density chosen from simulation. A search that ends at code 0 or 63 fails the bench.
+     - Not built yet (gisqr:bench:harmonic, gisqr:trim:controller).
+   * - 4
+     - A sign-and-magnitude offset search truncates, so the residue lies anywhere in one LSB and a 3-sigma comparator fails a 200-sample run with 42 % probability.
+     - high
+     - DAC levels at odd half-LSB multiples, an LSB of 3 mV, a 3.5-sigma comparator of about 170 um2 per input device, and a DAC span of about 5 sigma of the raw offset.
+     - Not built yet (gisqr:bench:calibration, gisqr:make:mc, gisqr:trim:controller). Case 1 of the second review shows that the odd half-LSB levels alone do not bound the residue to half an LSB.
+   * - 5
+     - With the 10 kohm loads the gain step was 8.1 dB, and a PMOS switch with 0.5 to 0.6 V of drive reaches the 6.9 dB bound near 450 ohm.
+     - medium
+     - A shunt of 2.5 kohm per side including a transmission gate, sized at slow_hot, and the step computed with the bench load.
+     - Not built yet (gisqr:bench:conversion, gisqr:cell:switch, gisqr:bench:second_methods).
+   * - 6
+     - A noise figure to +/-1 dB needs about 10 us of transient noise at each corner, which took CI to about 75 minutes on 2 cores.
+     - high
+     - The noise row at tt only, with its reason, in the locked limits, and every bench in the time budget with the 2-core machine as the binding case.
+     - The noise row carries corners = ["tt"] in the locked limits. The bench is not built yet (gisqr:bench:noise), and only the layout and sign-off times of this release are recorded (doc/build_times.rst, gisqr:study:ci_budget).
+   * - 7
+     - A 1 pF LO coupling capacitor into 80 to 160 fF of gate loses 14 % of the LO swing and about 2 dB of gain.
+     - medium
+     - LO coupling of 2 pF and RF coupling of 4 pF, at least ten times the gate capacitance.
+     - Not built yet (gisqr:cell:couplings, gisqr:bench:harmonic, gisqr:bench:conversion).
+
+Second review
+-------------
+
+The five cases of the second review all hold for the plan as written. They were checked by working the plan's own numbers and the search as the plan describes it. Nothing was simulated, because none of the parts that they concern is built yet. Each rule below is written into the pending row of the part that must keep it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 36 22
+
+   * - #
+     - Failing case
+     - Rule for the part
+     - Pending item
+   * - 1
+     - Every trial of the 5-step search is made at a final level (k - 15.5) LSB, so the search ends at the last code that still leaves the output below zero and the residue lies anywhere within one LSB. A raw offset of -0.4 LSB ends at code 15 with -0.9 LSB, where code 16 would leave 0.1 LSB. At the high-resistance corner one LSB is 3.5 mV, and with the comparator and ripple terms the total reaches 5.5 mV against 5 mV.
+     - During the search every trial level is lowered by half an LSB (a half-LSB current switched by the controller and off afterwards), so decisions fall midway between final levels and the residue stays within half an LSB.
+     - gisqr:case:offset_half_lsb, gisqr:trim:controller, gisqr:bench:calibration
+   * - 2
+     - GAIN belongs to the user, so a search run with GAIN = 0 calibrates with the shunt on. Its comparator and ripple errors are 2.8 times larger once the user selects high gain, which gives up to 7.35 mV.
+     - The user's gain request passes through the controller, which holds GAIN at 1 until the offset search ends. The calibration bench starts with low gain requested.
+     - gisqr:case:gain_forced_high, gisqr:bench:calibration
+   * - 3
+     - The conversion bench names no tail code. At slow_hot a bench that fixes TAIL at 63 measures about 1.8 dB more gain than the trimmed code gives, so a block short of 8 dB can pass the gain row.
+     - The conversion, feedthrough, leakage and noise benches run at the TAIL and OFS codes that the controller's searches choose at the same corner, and fail when those codes are missing.
+     - gisqr:bench:conversion, gisqr:bench:feedthrough, gisqr:bench:leakage, gisqr:bench:noise
+   * - 4
+     - The controller starts both searches after reset with no link to EN. With EN raised after reset the decisions are made with every branch off, the codes end at their limits, and the offset DAC alone adds about 46 mV. Nothing starts a new search.
+     - The controller takes EN and starts the searches a fixed count of STROBE periods after reset is released with EN high. The calibration bench includes a late-EN sequence.
+     - gisqr:case:search_after_enable, gisqr:trim:controller, gisqr:bench:calibration
+   * - 5
+     - The 2LO current at X couples equally through both gate-source capacitances to RFP and RFN. A bench that reads the RF pins into one 100 ohm differential source cancels this common-mode leakage, so the isolation row reads high whatever the leakage is (an estimate of 32 dB against 55 dB).
+     - The leakage bench drives RFP and RFN from separate 50 ohm sources to VSS and adds the 2LO power delivered to both pins.
+     - gisqr:bench:leakage

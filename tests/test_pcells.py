@@ -1,0 +1,60 @@
+import pytest
+
+from gisqr import build, pcells
+
+
+def test_failing_pcell_stops_with_device_and_parameters(tmp_path):
+    with pytest.raises(pcells.PCellError) as error:
+        pcells.prepare([("nmos", {"w": "4u", "l": "0.13u", "ng": "0"})], tmp_path)
+    assert "nmos(l=0.13u, ng=0, w=4u)" in str(error.value)
+    assert not list(tmp_path.glob("*.gds"))
+
+
+def test_unknown_pcell_stops_with_its_name(tmp_path):
+    with pytest.raises(pcells.PCellError, match=r"nokit\(w=4u\): SG13_dev has no PCell"):
+        pcells.prepare([("nokit", {"w": "4u"})], tmp_path)
+
+
+def test_missing_klayout_stops_with_device_and_parameters(tmp_path, monkeypatch):
+    monkeypatch.setenv("GISQR_KLAYOUT", str(tmp_path / "no-klayout"))
+    with pytest.raises(pcells.PCellError) as error:
+        pcells.prepare([("nmos", {"w": "4u", "l": "0.13u", "ng": "1"})], tmp_path)
+    assert "is not on PATH" in str(error.value)
+    assert "nmos(l=0.13u, ng=1, w=4u)" in str(error.value)
+
+
+def test_good_and_bad_in_one_batch_names_only_the_bad(tmp_path):
+    with pytest.raises(pcells.PCellError) as error:
+        pcells.prepare([("nmos", {"w": "4u", "l": "0.13u", "ng": "1"}), ("nmos", {"w": "4u", "l": "0.13u", "ng": "0"})], tmp_path)
+    assert "ng=0" in str(error.value) and "ng=1" not in str(error.value)
+
+
+def test_rebuild_with_nothing_changed_starts_no_klayout(tmp_path, capsys):
+    assert build.main(["--out", str(tmp_path)]) == 0
+    first = pcells.runs
+    assert build.main(["--out", str(tmp_path)]) == 0
+    assert pcells.runs == first
+    assert capsys.readouterr().out.strip().endswith(f"klayout processes started: {first}")
+    for name in ("lo_pair", "rf_pair", "example_pair"):
+        for suffix in (".gds", ".spice", ".png"):
+            assert (tmp_path / f"{name}{suffix}").stat().st_size > 0
+
+
+def test_one_klayout_process_for_all_cells(tmp_path):
+    before = pcells.runs
+    assert build.main(["--out", str(tmp_path)]) == 0
+    assert pcells.runs == before + 1
+
+
+def test_build_fails_when_klayout_is_missing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("GISQR_KLAYOUT", str(tmp_path / "no-klayout"))
+    assert build.main(["--out", str(tmp_path)]) == 1
+    message = capsys.readouterr().err
+    assert "gisqr.build:" in message and "nmos(l=0.13u, ng=1, w=4u)" in message
+    assert not (tmp_path / "lo_pair.gds").exists()
+
+
+def test_build_refuses_an_unknown_cell(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        build.main(["--out", str(tmp_path), "nokit_pair"])
+    assert "cells: unknown nokit_pair" in capsys.readouterr().err
