@@ -4,6 +4,9 @@ PY := $(VENV)/bin/python
 BUILD := build
 SOURCES := $(shell find gisqr -name '*.py') specs/mixer_2g45.toml
 
+# a copy of the project (signoff's fault runs) must import its own gisqr, not the editable install's
+export PYTHONPATH := $(CURDIR)
+
 .PHONY: all test signoff pending clean
 
 all: $(BUILD)/.views

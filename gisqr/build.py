@@ -43,7 +43,7 @@ def main(argv=None):
             cell.spice(out / f"{name}.spice")
             cell.png(out / f"{name}.png")
             print(f"built {name}: {out / name}.gds .spice .png")
-    except (pcells.PCellError, ValueError) as error:
+    except (pcells.PCellError, ValueError, KeyError) as error:
         print(f"gisqr.build: {error}", file=sys.stderr)
         return 1
     print(f"klayout processes started: {pcells.runs}")

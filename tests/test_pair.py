@@ -160,6 +160,7 @@ BAD = [
     (dict(w="0.145u"), "w: 0.145u is under the kit's minimum of 0.15u"),
     (dict(l="0.125u"), "l: 0.125u is under the kit's minimum of 0.13u"),
     (dict(w="10.005u"), "w: 10.005u is over the kit's maximum of 10u"),
+    (dict(l="10.005u"), "l: 10.005u is over the kit's maximum of 10u"),
     (dict(w="4.002u"), "w: 4.002u is off the kit's 5 nm grid"),
     (dict(l="0.132u"), "l: 0.132u is off the kit's 5 nm grid"),
     (dict(w="0.255u"), "w: 0.255u is under 0.3 um and must then be a multiple of 10 nm"),

@@ -23,6 +23,8 @@ Two commands build and test the project:
 
 signoff is a tool that the project needs. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (signoff/pending), which is the case in this release because the specification rows have no benches yet.
 
+Two faults are planted by signoff in a copy of the project on every run (tests/faults). One widens the first LO device of lo_pair in the layout only, and one swaps the labels of rf_pair's IF drains. Both must be caught by lvs.
+
 The plan names the kit's KLayout decks for the layout checks. signoff runs the kit's KLayout DRC deck, but its LVS is Magic's extraction matched by Netgen, not the kit's KLayout LVS deck, and its extraction (pex) is Magic's as well.
 
 ## The pair primitive
