@@ -58,3 +58,14 @@ def test_build_refuses_an_unknown_cell(tmp_path, capsys):
     with pytest.raises(SystemExit):
         build.main(["--out", str(tmp_path), "nokit_pair"])
     assert "cells: unknown nokit_pair" in capsys.readouterr().err
+
+
+def test_equal_sizes_written_differently_share_one_cached_device(tmp_path, monkeypatch):
+    monkeypatch.setattr(pcells, "CACHE", tmp_path)
+    from gisqr.primitives.pair import requirements
+    pcells.prepare(requirements("sg13_lv_nmos", "4.0u", "130n"))
+    before = pcells.runs
+    import gisqr
+    gisqr.pair("sg13_lv_nmos", w="4u", l="0.13u", fingers=2)
+    assert pcells.runs == before
+    assert len(list(tmp_path.glob("*.gds"))) == 1

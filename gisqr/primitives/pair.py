@@ -89,9 +89,13 @@ def strip_nets(owners, drain_first, join):
     return nets
 
 
+def unit_device(device, w_nm, l_nm):
+    """The one-finger kit PCell that every finger of the row is drawn from."""
+    return tech.MOS_DEVICES[device][0], {"w": length(w_nm), "l": length(l_nm), "ng": "1"}
+
+
 def requirements(device, w, l):
-    pcell = tech.MOS_DEVICES[device][0]
-    return [(pcell, {"w": w, "l": l, "ng": "1"})]
+    return [unit_device(device, tech.to_nm(w), tech.to_nm(l))]
 
 
 def pair(device, w, l, fingers, style="common_centroid", dummies=True, join="sources", name=None, ports=None):
@@ -102,7 +106,7 @@ def pair(device, w, l, fingers, style="common_centroid", dummies=True, join="sou
     `ports` renames the ports, such as {"G1": "LOP"}.
     """
     w_nm, l_nm = check(device, w, l, fingers, style, join)
-    pcell, _, polarity = tech.MOS_DEVICES[device]
+    polarity = tech.MOS_DEVICES[device][2]
     w_text, l_text = length(w_nm), length(l_nm)
 
     generic = ["D1", "D2", "G1", "G2", "S", "B"] if join == "sources" else ["D", "G1", "G2", "S", "B"]
@@ -131,7 +135,7 @@ def pair(device, w, l, fingers, style="common_centroid", dummies=True, join="sou
         for device_name, strip in (("MD1", nets[0]), ("MD2", nets[-1])):
             cell.subckt.add(Device(device_name, device, [net[strip], net["B"], net[strip], net["B"]], w=w_text, l=l_text, ng=1))
 
-    unit = pcells.load(cell.layout, pcell, {"w": w_text, "l": l_text, "ng": "1"})
+    unit = pcells.load(cell.layout, *unit_device(device, w_nm, l_nm))
     geometry = finger_geometry(cell.layout, unit)
     dummy_heads = draw_row(cell, unit, geometry, owners, nets, net, w_nm / 1000.0)
     ring = guard_ring(cell.top, cell.top.dbbox(), polarity=polarity)
