@@ -7,7 +7,7 @@ SOURCES := $(shell find gisqr -name '*.py') specs/mixer_2g45.toml
 # a copy of the project (signoff's fault runs) must import its own gisqr, not the editable install's
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all test signoff pending clean
+.PHONY: all test signoff pending check-guards check-antenna clean
 
 all: $(BUILD)/.views
 
@@ -22,7 +22,16 @@ $(BUILD)/.views: $(VENV)/.installed $(SOURCES)
 
 test: all
 	$(PY) -m pytest -q tests
+	$(MAKE) check-guards
+	$(MAKE) check-antenna
 	signoff run signoff/mixer.toml
+
+# both judge what build/ holds now, so a damaged view is seen, never rebuilt first
+check-guards:
+	$(PY) -m gisqr.checks.guards signoff/mixer.toml
+
+check-antenna:
+	$(PY) -m gisqr.checks.antenna signoff/mixer.toml --out $(BUILD)/antenna
 
 signoff: all
 	signoff run signoff/mixer.toml

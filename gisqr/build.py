@@ -3,24 +3,45 @@ import sys
 from pathlib import Path
 
 from . import pcells
-from .blocks import pairs
-from .primitives import pair
-from .primitives.pair import requirements as pair_requirements
+from .blocks import pairs, sources
+from .primitives import mirror, pair, unit_array
+from .primitives.pair import requirements as unit_requirements
 
 
 def example_pair():
     return pair("sg13_lv_nmos", w="4u", l="0.13u", fingers=8, style="common_centroid", dummies=True, name="example_pair")
 
 
+def example_mirror():
+    return mirror("sg13_lv_pmos", ratio=(1, 4), guard="nwell_ring", name="example_mirror")
+
+
+def example_unit_array(bits=6):
+    suffix = "" if bits == 6 else f"_{bits}"
+    return unit_array("sg13_lv_nmos", bits=bits, style="common_centroid", name=f"example_unit_array{suffix}")
+
+
 BUILDERS = {
     "lo_pair": lambda: pairs.build_cell("lo_pair"),
     "rf_pair": lambda: pairs.build_cell("rf_pair"),
+    "inj_mirror": lambda: sources.build_cell("inj_mirror"),
+    "tail_units": lambda: sources.build_cell("tail_units"),
     "example_pair": example_pair,
+    "example_mirror": example_mirror,
+    "example_unit_array": example_unit_array,
+    "example_unit_array_4": lambda: example_unit_array(4),
+    "example_unit_array_8": lambda: example_unit_array(8),
 }
 REQUIREMENTS = {
     "lo_pair": lambda: pairs.requirements("lo_pair"),
     "rf_pair": lambda: pairs.requirements("rf_pair"),
-    "example_pair": lambda: pair_requirements("sg13_lv_nmos", "4u", "0.13u"),
+    "inj_mirror": lambda: sources.requirements("inj_mirror"),
+    "tail_units": lambda: sources.requirements("tail_units"),
+    "example_pair": lambda: unit_requirements("sg13_lv_nmos", "4u", "0.13u"),
+    "example_mirror": lambda: unit_requirements("sg13_lv_pmos", "2u", "1u"),
+    "example_unit_array": lambda: unit_requirements("sg13_lv_nmos", "2u", "1u"),
+    "example_unit_array_4": lambda: unit_requirements("sg13_lv_nmos", "2u", "1u"),
+    "example_unit_array_8": lambda: unit_requirements("sg13_lv_nmos", "2u", "1u"),
 }
 
 
@@ -42,7 +63,8 @@ def main(argv=None):
             cell.gds(out / f"{name}.gds")
             cell.spice(out / f"{name}.spice")
             cell.png(out / f"{name}.png")
-            print(f"built {name}: {out / name}.gds .spice .png")
+            box = cell.bbox()
+            print(f"built {name}: {out / name}.gds .spice .png, {box.width():.2f} x {box.height():.2f} um")
     except (pcells.PCellError, ValueError, KeyError) as error:
         print(f"gisqr.build: {error}", file=sys.stderr)
         return 1

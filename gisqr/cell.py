@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import klayout.db as db
@@ -7,6 +8,12 @@ from .netlist import Subckt
 
 # gds keeps only integer property names
 DEVICE_PROPERTY = 1
+
+
+def guards_path(gds):
+    """The ring and dummy declaration written beside a cell's GDS."""
+    gds = Path(gds)
+    return gds.with_name(gds.stem + ".guards.json")
 
 
 class Cell:
@@ -19,6 +26,10 @@ class Cell:
         self.top = self.layout.create_cell(name)
         self.subckt = Subckt(name, ports)
         self.pins = {}
+        self.rings = []
+        self.dummies = []
+        # ports that the block above ties, such as the body of a cell with no ring
+        self.unpinned = set()
 
     @property
     def ports(self):
@@ -38,11 +49,29 @@ class Cell:
         self.pins.setdefault(name, []).append((metal, box))
         return box
 
+    def devices(self):
+        """Names of the devices placed so far, in placing order."""
+        names = []
+        for instance in self.top.each_inst():
+            device = instance.property(DEVICE_PROPERTY)
+            if device is not None and device not in names:
+                names.append(device)
+        return names
+
+    def declare_ring(self, kind, net, encloses):
+        self.rings.append({"kind": kind, "net": net, "encloses": list(encloses)})
+
+    def declare_dummy(self, device, tie):
+        self.dummies.append({"device": device, "tie": tie})
+
+    def declaration(self):
+        return {"cell": self.name, "rings": self.rings, "dummies": self.dummies}
+
     def bbox(self):
         return self.top.dbbox()
 
     def check_pins(self):
-        missing = [port for port in self.ports if port not in self.pins]
+        missing = [port for port in self.ports if port not in self.pins and port not in self.unpinned]
         if missing:
             raise ValueError(f"cell {self.name}: ports without a labelled pin: {', '.join(missing)}")
 
@@ -52,6 +81,7 @@ class Cell:
         options = db.SaveLayoutOptions()
         options.gds2_write_cell_properties = True
         self.layout.write(str(path), options)
+        guards_path(path).write_text(json.dumps(self.declaration(), indent=1) + "\n")
         return Path(path)
 
     def spice(self, path):

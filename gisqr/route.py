@@ -39,18 +39,24 @@ def cut_array(cell, cut, x1, y1, x2, y2, size, space):
     return columns * rows
 
 
-def via1(cell, x1, y1, x2, y2):
-    """Via1 cuts in a box that Metal1 and Metal2 both cover.
+def via(cell, lower, x1, y1, x2, y2):
+    """Cuts between Metal{lower} and the metal above, in a box that both cover.
 
     The cuts keep the side enclosure across x and the end enclosure along y.
     """
-    size = tech.rule("V1_a")
-    space = tech.rule("V1_b")
-    side = tech.rule("V1_c")
-    end = tech.rule("V1_c1")
-    rect(cell, "Metal1.drawing", x1, y1, x2, y2)
-    rect(cell, "Metal2.drawing", x1, y1, x2, y2)
-    return cut_array(cell, "Via1.drawing", x1 + side, y1 + end, x2 - side, y2 - end, size, space)
+    prefix = "V1" if lower == 1 else "Vn"
+    size = tech.rule(f"{prefix}_a")
+    space = tech.rule(f"{prefix}_b")
+    # centred cuts snap to the 5 nm grid, so keep 10 nm at the sides
+    side = max(tech.rule(f"{prefix}_c"), 0.01)
+    end = tech.rule(f"{prefix}_c1")
+    rect(cell, f"Metal{lower}.drawing", x1, y1, x2, y2)
+    rect(cell, f"Metal{lower + 1}.drawing", x1, y1, x2, y2)
+    return cut_array(cell, f"Via{lower}.drawing", x1 + side, y1 + end, x2 - side, y2 - end, size, space)
+
+
+def via1(cell, x1, y1, x2, y2):
+    return via(cell, 1, x1, y1, x2, y2)
 
 
 def poly_contact(cell, x, y):

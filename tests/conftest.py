@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from gisqr import pcells, tech
+from gisqr import netlist, pcells, tech
 from gisqr.cell import DEVICE_PROPERTY
 
 sys.path.insert(0, str(Path(__file__).parent))
@@ -53,4 +53,41 @@ def census(gds_path):
                 box.center().x * layout.dbu, box.center().y * layout.dbu,
                 round(box.height() * layout.dbu * 1000), round(box.width() * layout.dbu * 1000),
             ))
+    return found
+
+
+def compare(gds, spice):
+    """Netlist devices against the gates in the layout; returns a list of differences."""
+    layout = census(gds)
+    problems = []
+    devices = netlist.read_devices(spice.read_text())
+    for device in devices:
+        name = device["name"][1:]
+        gates = layout.pop(name, [])
+        if len(gates) != device["ng"]:
+            problems.append(f"{name}: {len(gates)} fingers drawn, ng={device['ng']}")
+        widths = {g[2] for g in gates}
+        lengths = {g[3] for g in gates}
+        if widths != {round(device["w_nm"] / device["ng"])}:
+            problems.append(f"{name}: finger widths {widths} nm, netlist w/ng {device['w_nm'] / device['ng']}")
+        if lengths != {round(device["l_nm"])}:
+            problems.append(f"{name}: lengths {lengths} nm, netlist {device['l_nm']}")
+    for name in layout:
+        problems.append(f"{name}: drawn but not in the netlist")
+    return problems
+
+
+def labels(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    found = {}
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        pin = layout.layer(*tech.layer(f"{metal}.pin"))
+        drawn = db.Region(top.shapes(layout.layer(*tech.layer(f"{metal}.drawing"))))
+        for shape in top.shapes(pin).each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                on_metal = drawn.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() > 0
+                found.setdefault(shape.text.string, []).append(on_metal)
     return found

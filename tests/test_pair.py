@@ -6,29 +6,8 @@ from gisqr import netlist, pcells, tech
 from gisqr.blocks import pairs
 from gisqr.build import example_pair
 
-from conftest import census
+from conftest import census, compare, labels
 from gisqr.cell import DEVICE_PROPERTY
-
-
-def compare(gds, spice):
-    """Netlist devices against the gates in the layout; returns a list of differences."""
-    layout = census(gds)
-    problems = []
-    devices = netlist.read_devices(spice.read_text())
-    for device in devices:
-        name = device["name"][1:]
-        gates = layout.pop(name, [])
-        if len(gates) != device["ng"]:
-            problems.append(f"{name}: {len(gates)} fingers drawn, ng={device['ng']}")
-        widths = {g[2] for g in gates}
-        lengths = {g[3] for g in gates}
-        if widths != {round(device["w_nm"] / device["ng"])}:
-            problems.append(f"{name}: finger widths {widths} nm, netlist w/ng {device['w_nm'] / device['ng']}")
-        if lengths != {round(device["l_nm"])}:
-            problems.append(f"{name}: lengths {lengths} nm, netlist {device['l_nm']}")
-    for name in layout:
-        problems.append(f"{name}: drawn but not in the netlist")
-    return problems
 
 
 @pytest.mark.parametrize("make", [
@@ -94,22 +73,6 @@ def test_no_dummies_when_asked(built):
     cell, gds, spice = built(lambda: gisqr.pair("sg13_lv_nmos", w="4u", l="0.13u", fingers=4, dummies=False))
     assert set(census(gds)) == {"M1", "M2"}
     assert compare(gds, spice) == []
-
-
-def labels(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    found = {}
-    for metal in ("Metal1", "Metal2"):
-        pin = layout.layer(*tech.layer(f"{metal}.pin"))
-        drawn = db.Region(top.shapes(layout.layer(*tech.layer(f"{metal}.drawing"))))
-        for shape in top.shapes(pin).each():
-            if shape.is_text():
-                point = shape.text.trans.disp
-                on_metal = drawn.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() > 0
-                found.setdefault(shape.text.string, []).append(on_metal)
-    return found
 
 
 @pytest.mark.parametrize("make", [pairs.build_cell.__get__("lo_pair"), pairs.build_cell.__get__("rf_pair"), example_pair],

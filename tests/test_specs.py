@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from gisqr.blocks import pairs
+from gisqr.blocks import pairs, sources, specs
 
 CASES = Path(__file__).parent / "cases"
 
@@ -24,6 +24,6 @@ def test_missing_specs_file_fails(tmp_path):
 
 
 def test_missing_key_names_it(monkeypatch):
-    monkeypatch.setattr(pairs, "SPECS", CASES / "short_specs.toml")
+    monkeypatch.setattr(specs, "SPECS", CASES / "short_specs.toml")
     with pytest.raises(KeyError, match=r"\[lo_pair\] lacks fingers"):
         pairs.build_cell("lo_pair")

@@ -1,3 +1,3 @@
-from .pairs import CELLS, build_cell, requirements
+from . import pairs, sources
 
-__all__ = ["CELLS", "build_cell", "requirements"]
+__all__ = ["pairs", "sources"]

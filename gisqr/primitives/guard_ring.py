@@ -4,6 +4,13 @@ import klayout.db as db
 
 from .. import route, tech
 
+# ring kind -> polarity of the devices it ties
+KINDS = {"substrate_ring": "n", "nwell_ring": "p"}
+
+
+class GuardError(ValueError):
+    pass
+
 
 @dataclass
 class Ring:
@@ -15,10 +22,34 @@ class Ring:
         return self.outer.enlarged(-self.width, -self.width)
 
 
-def guard_ring(cell, around, polarity="n", clearance=0.6, width=0.36):
-    """A tie ring around the box `around`: a substrate tie (p+) for n devices, a well tie (n+ in NWell) for p."""
-    if polarity not in ("n", "p"):
-        raise ValueError(f"polarity: {polarity!r} is not 'n' or 'p'")
+def ring_kind(device):
+    """The ring that ties the body of a kit MOS device."""
+    return {"n": "substrate_ring", "p": "nwell_ring"}[tech.MOS_DEVICES[device][2]]
+
+
+def guard_ring(cell, kind, net, around=None, encloses=None, clearance=0.6, width=0.36):
+    """A tie ring drawn into a Cell and declared in its guard declaration.
+
+    substrate_ring is a P+ tie in the substrate (NMOS bodies), nwell_ring an N+ tie
+    in an NWell that covers the ring and all it encloses (PMOS bodies). `around`
+    defaults to everything drawn so far and `encloses` to every device placed so far.
+    Where `net` is a port of the cell, its pin is the ring's bottom side.
+    """
+    if kind not in KINDS:
+        raise GuardError(f"kind: {kind!r} is not one of {', '.join(KINDS)}")
+    if not isinstance(net, str) or not net:
+        raise GuardError(f"net: {net!r} must name the net that the ring ties")
+    minimum = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
+    if width < minimum - 1e-9:
+        raise GuardError(f"width: {width} um leaves no room for a contact (at least {minimum:.2f} um)")
+    if clearance < 0:
+        raise GuardError(f"clearance: {clearance} um is negative")
+    around = around if around is not None else cell.bbox()
+    if around.empty():
+        raise GuardError("around: the cell holds nothing to enclose")
+    encloses = cell.devices() if encloses is None else list(encloses)
+
+    top = cell.top
     outer = db.DBox(route.snap(around.left - clearance - width), route.snap(around.bottom - clearance - width),
                     route.snap(around.right + clearance + width), route.snap(around.top + clearance + width))
     ring = Ring(outer, width)
@@ -30,28 +61,31 @@ def guard_ring(cell, around, polarity="n", clearance=0.6, width=0.36):
         (inner.right, inner.bottom, outer.right, inner.top),
     ]
     for side in sides:
-        route.rect(cell, "Activ.drawing", *side)
-        route.rect(cell, "Metal1.drawing", *side)
+        route.rect(top, "Activ.drawing", *side)
+        route.rect(top, "Metal1.drawing", *side)
 
     # contacts: full rows along top and bottom, columns between them
     cut = tech.rule("Cnt_a")
     space = tech.rule("Cnt_b1")
     inset = (width - cut) / 2
-    gap = space
     boxes = [
         (outer.left + inset, outer.bottom + inset, outer.right - inset, inner.bottom - inset),
         (outer.left + inset, inner.top + inset, outer.right - inset, outer.top - inset),
-        (outer.left + inset, inner.bottom + gap, inner.left - inset, inner.top - gap),
-        (inner.right + inset, inner.bottom + gap, outer.right - inset, inner.top - gap),
+        (outer.left + inset, inner.bottom + space, inner.left - inset, inner.top - space),
+        (inner.right + inset, inner.bottom + space, outer.right - inset, inner.top - space),
     ]
     for box in boxes:
-        route.cut_array(cell, "Cont.drawing", *box, cut, space)
+        route.cut_array(top, "Cont.drawing", *box, cut, space)
 
-    if polarity == "n":
+    if kind == "substrate_ring":
         implant = 0.1
         for x1, y1, x2, y2 in sides:
-            route.rect(cell, "pSD.drawing", x1 - implant, y1 - implant, x2 + implant, y2 + implant)
+            route.rect(top, "pSD.drawing", x1 - implant, y1 - implant, x2 + implant, y2 + implant)
     else:
         well = tech.rule("NW_e") + 0.06
-        route.rect(cell, "NWell.drawing", outer.left - well, outer.bottom - well, outer.right + well, outer.top + well)
+        route.rect(top, "NWell.drawing", outer.left - well, outer.bottom - well, outer.right + well, outer.top + well)
+
+    cell.declare_ring(kind, net, encloses)
+    if net in cell.ports:
+        cell.pin(net, "Metal1", outer.left, outer.bottom, outer.right, outer.bottom + width)
     return ring

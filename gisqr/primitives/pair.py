@@ -3,7 +3,8 @@ import klayout.db as db
 from .. import pcells, route, tech
 from ..cell import Cell
 from ..netlist import Device, length
-from .guard_ring import guard_ring
+from .guard_ring import guard_ring, ring_kind
+from .sizes import check_device, check_sizes, check_whole, rename
 
 STYLES = ("common_centroid", "interdigitated")
 JOINS = ("sources", "drains_sources")
@@ -15,38 +16,20 @@ class PairError(ValueError):
 
 def check(device, w, l, fingers, style, join):
     """Refuses bad input before anything is drawn; returns (w_nm, l_nm)."""
-    if device not in tech.MOS_DEVICES or device not in tech.kit_models():
-        known = ", ".join(sorted(set(tech.MOS_DEVICES) & tech.kit_models()))
-        raise PairError(f"device: {device!r} is not a MOS device of {tech.KIT} (known: {known})")
+    check_device(device, PairError)
     if style not in STYLES:
         raise PairError(f"style: {style!r} is not one of {', '.join(STYLES)}")
     if join not in JOINS:
         raise PairError(f"join: {join!r} is not one of {', '.join(JOINS)}")
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise PairError(f"fingers: {fingers!r} must be a whole number of at least 1")
+    check_whole("fingers", fingers, PairError)
     if style == "common_centroid" and fingers % 2:
         raise PairError(f"fingers: common_centroid needs an even finger count, not {fingers}")
 
-    limits = tech.mos_limits(device)
-    sizes = {}
-    for name, value, low, high in (("w", w, limits["min_w"], limits["max_w"]), ("l", l, limits["min_l"], limits["max_l"])):
-        try:
-            nm = tech.to_nm(value)
-        except ValueError as error:
-            raise PairError(f"{name}: {error}") from None
-        if nm < low - 1e-6:
-            raise PairError(f"{name}: {value} is under the kit's minimum of {length(low)} for {device}")
-        if nm > high + 1e-6:
-            raise PairError(f"{name}: {value} is over the kit's maximum of {length(high)} for {device}")
-        if not tech.on_grid(value):
-            raise PairError(f"{name}: {value} is off the kit's {tech.GRID_NM} nm grid")
-        sizes[name] = nm
-    if sizes["w"] < 300 and not tech.on_grid(w, 10):
-        raise PairError(f"w: {w} is under 0.3 um and must then be a multiple of 10 nm, or the PCell draws no contacts")
+    w_nm, l_nm = check_sizes(device, w, l, PairError)
     rails = 3 if join == "sources" else 2
-    if rail_band(sizes["w"] / 1000.0, rails) < tech.rule("V1_a") + 2 * tech.rule("V1_c1") - 1e-9:
+    if rail_band(w_nm / 1000.0, rails) < tech.rule("V1_a") + 2 * tech.rule("V1_c1") - 1e-9:
         raise PairError(f"w: {w} leaves no room for {rails} Metal2 rails across the fingers")
-    return sizes["w"], sizes["l"]
+    return w_nm, l_nm
 
 
 def rail_gap():
@@ -106,17 +89,10 @@ def pair(device, w, l, fingers, style="common_centroid", dummies=True, join="sou
     `ports` renames the ports, such as {"G1": "LOP"}.
     """
     w_nm, l_nm = check(device, w, l, fingers, style, join)
-    polarity = tech.MOS_DEVICES[device][2]
     w_text, l_text = length(w_nm), length(l_nm)
 
     generic = ["D1", "D2", "G1", "G2", "S", "B"] if join == "sources" else ["D", "G1", "G2", "S", "B"]
-    ports = dict(ports or {})
-    unknown = set(ports) - set(generic)
-    if unknown:
-        raise PairError(f"ports: {', '.join(sorted(unknown))} not among {', '.join(generic)}")
-    net = {port: ports.get(port, port) for port in generic}
-    if len(set(net.values())) != len(net):
-        raise PairError(f"ports: two ports share a name in {net}")
+    net = rename(generic, ports, PairError)
     name = name or f"pair_{device}_{fingers}x{w_text}_{l_text}".replace(".", "p")
     cell = Cell(name, [net[p] for p in generic])
 
@@ -138,11 +114,12 @@ def pair(device, w, l, fingers, style="common_centroid", dummies=True, join="sou
     unit = pcells.load(cell.layout, *unit_device(device, w_nm, l_nm))
     geometry = finger_geometry(cell.layout, unit)
     dummy_heads = draw_row(cell, unit, geometry, owners, nets, net, w_nm / 1000.0)
-    ring = guard_ring(cell.top, cell.top.dbbox(), polarity=polarity)
+    ring = guard_ring(cell, ring_kind(device), net["B"])
     for head in dummy_heads:
         route.rect(cell.top, "Metal1.drawing", head.left, ring.inner.bottom, head.right, head.top)
-    outer = ring.outer
-    cell.pin(net["B"], "Metal1", outer.left, outer.bottom, outer.right, outer.bottom + ring.width)
+    if dummies:
+        cell.declare_dummy("MD1", net["B"])
+        cell.declare_dummy("MD2", net["B"])
     cell.fingers = owners
     cell.pitch = geometry["pitch"]
     return cell

@@ -1,0 +1,29 @@
+from ..primitives import mirror, unit_array
+from ..primitives.pair import requirements as unit_requirements
+from . import specs
+
+CELLS = ("inj_mirror", "tail_units")
+REQUIRED = {
+    "inj_mirror": ("device", "ratio", "w", "l", "fingers", "guard", "style"),
+    "tail_units": ("device", "bits", "w", "l", "fingers", "style"),
+}
+
+
+def parameters(name, path=None):
+    if name not in REQUIRED:
+        raise KeyError(f"{name} is not one of the current source cells {', '.join(CELLS)}")
+    return specs.parameters(name, REQUIRED[name], path or specs.SPECS)
+
+
+def requirements(name):
+    values = parameters(name)
+    return unit_requirements(values["device"], values["w"], values["l"])
+
+
+def build_cell(name):
+    values = parameters(name)
+    common = dict(w=values["w"], l=values["l"], fingers=values["fingers"], style=values["style"],
+                  dummies=values.get("dummies", True), name=name, ports=values.get("ports"))
+    if name == "inj_mirror":
+        return mirror(values["device"], ratio=tuple(values["ratio"]), guard=values["guard"], rows=values.get("rows"), **common)
+    return unit_array(values["device"], bits=values["bits"], **common)

@@ -1,0 +1,54 @@
+from .. import tech
+from ..netlist import length
+
+
+def check_device(device, error):
+    if device not in tech.MOS_DEVICES or device not in tech.kit_models():
+        known = ", ".join(sorted(set(tech.MOS_DEVICES) & tech.kit_models()))
+        raise error(f"device: {device!r} is not a MOS device of {tech.KIT} (known: {known})")
+
+
+def check_whole(name, value, error, least=1):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise error(f"{name}: {value!r} must be a whole number of at least {least}")
+    return value
+
+
+def check_sizes(device, w, l, error):
+    """Finger width and length in nm, within the kit's limits and on its grid."""
+    limits = tech.mos_limits(device)
+    sizes = {}
+    for name, value, low, high in (("w", w, limits["min_w"], limits["max_w"]), ("l", l, limits["min_l"], limits["max_l"])):
+        try:
+            nm = tech.to_nm(value)
+        except ValueError as problem:
+            raise error(f"{name}: {problem}") from None
+        if nm < low - 1e-6:
+            raise error(f"{name}: {value} is under the kit's minimum of {length(low)} for {device}")
+        if nm > high + 1e-6:
+            raise error(f"{name}: {value} is over the kit's maximum of {length(high)} for {device}")
+        if not tech.on_grid(value):
+            raise error(f"{name}: {value} is off the kit's {tech.GRID_NM} nm grid")
+        sizes[name] = nm
+    if sizes["w"] < 300 and not tech.on_grid(w, 10):
+        raise error(f"w: {w} is under 0.3 um and must then be a multiple of 10 nm, or the PCell draws no contacts")
+    return sizes["w"], sizes["l"]
+
+
+def rename(generic, ports, error, joinable=()):
+    """Net of each generic port after `ports`; only the ports in `joinable` may share a name."""
+    if ports is not None and not isinstance(ports, dict):
+        raise error(f"ports: {ports!r} must be a dict such as {{'{generic[0]}': 'X'}}")
+    ports = dict(ports or {})
+    unknown = set(ports) - set(generic)
+    if unknown:
+        raise error(f"ports: {', '.join(sorted(unknown))} not among {', '.join(generic)}")
+    bad = [value for value in ports.values() if not isinstance(value, str) or not value or any(c.isspace() for c in value)]
+    if bad:
+        raise error(f"ports: {bad[0]!r} is not a net name")
+    net = {port: ports.get(port, port) for port in generic}
+    for port in generic:
+        for other in generic:
+            if port < other and net[port] == net[other] and not {port, other} <= set(joinable):
+                raise error(f"ports: {port} and {other} share the name {net[port]}")
+    return net
