@@ -91,3 +91,14 @@ def labels(gds):
                 on_metal = drawn.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() > 0
                 found.setdefault(shape.text.string, []).append(on_metal)
     return found
+
+
+def refused_before_drawing(monkeypatch, tmp_path, call, error):
+    """Runs `call`, which must raise `error` before any KLayout process or PCell cache; returns its message."""
+    monkeypatch.setattr(pcells, "CACHE", tmp_path / "empty")
+    before = pcells.runs
+    with pytest.raises(error) as raised:
+        call()
+    assert pcells.runs == before
+    assert not (tmp_path / "empty").exists()
+    return str(raised.value)

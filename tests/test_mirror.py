@@ -4,13 +4,13 @@ import klayout.db as db
 import pytest
 
 import gisqr
-from gisqr import netlist, pcells, tech
+from gisqr import netlist, tech
 from gisqr.blocks import sources
 from gisqr.build import example_mirror
 from gisqr.cell import guards_path
 from gisqr.primitives.mirror import placement
 
-from conftest import census, compare, labels
+from conftest import census, compare, labels, refused_before_drawing
 
 
 def centroids(gds):
@@ -171,15 +171,9 @@ BAD = [
 
 @pytest.mark.parametrize("change,message", BAD, ids=[m.split(":")[0] + "-" + str(list(c.values())[0]) for c, m in BAD])
 def test_bad_input_refused_before_drawing(pcell_cache, tmp_path, monkeypatch, change, message):
-    monkeypatch.setattr(pcells, "CACHE", tmp_path / "empty")
     arguments = dict(device="sg13_lv_pmos", ratio=(1, 4))
     arguments.update(change)
-    before = pcells.runs
-    with pytest.raises(gisqr.MirrorError) as error:
-        gisqr.mirror(**arguments)
-    assert message in str(error.value)
-    assert pcells.runs == before
-    assert not (tmp_path / "empty").exists()
+    assert message in refused_before_drawing(monkeypatch, tmp_path, lambda: gisqr.mirror(**arguments), gisqr.MirrorError)
 
 
 @pytest.mark.parametrize("arguments", [

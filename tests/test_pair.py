@@ -2,11 +2,11 @@ import klayout.db as db
 import pytest
 
 import gisqr
-from gisqr import netlist, pcells, tech
+from gisqr import netlist
 from gisqr.blocks import pairs
 from gisqr.build import example_pair
 
-from conftest import census, compare, labels
+from conftest import census, compare, labels, refused_before_drawing
 from gisqr.cell import DEVICE_PROPERTY
 
 
@@ -138,15 +138,9 @@ BAD = [
 
 @pytest.mark.parametrize("change,message", BAD, ids=[m.split(":")[0] + "-" + str(list(c.values())[0]) for c, m in BAD])
 def test_bad_input_refused_before_drawing(pcell_cache, tmp_path, monkeypatch, change, message):
-    monkeypatch.setattr(pcells, "CACHE", tmp_path / "empty")
     arguments = dict(device="sg13_lv_nmos", w="4u", l="0.13u", fingers=8, style="common_centroid")
     arguments.update(change)
-    before = pcells.runs
-    with pytest.raises(gisqr.PairError) as error:
-        gisqr.pair(**arguments)
-    assert message in str(error.value)
-    assert pcells.runs == before
-    assert not (tmp_path / "empty").exists()
+    assert message in refused_before_drawing(monkeypatch, tmp_path, lambda: gisqr.pair(**arguments), gisqr.PairError)
 
 
 @pytest.mark.parametrize("arguments", [

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from gisqr.blocks import pairs, sources, specs
+from gisqr.blocks import pairs, specs
 
 CASES = Path(__file__).parent / "cases"
 

@@ -4,13 +4,13 @@ import klayout.db as db
 import pytest
 
 import gisqr
-from gisqr import netlist, pcells, tech
+from gisqr import netlist, tech
 from gisqr.blocks import sources
 from gisqr.build import example_unit_array
 from gisqr.cell import DEVICE_PROPERTY, guards_path
 from gisqr.primitives.unit_array import placement, shape
 
-from conftest import census, compare, labels
+from conftest import census, compare, labels, refused_before_drawing
 
 
 def units(found, fingers=2):
@@ -141,15 +141,9 @@ BAD = [
 
 @pytest.mark.parametrize("change,message", BAD, ids=[m.split(":")[0] + "-" + str(list(c.values())[0]) for c, m in BAD])
 def test_bad_input_refused_before_drawing(pcell_cache, tmp_path, monkeypatch, change, message):
-    monkeypatch.setattr(pcells, "CACHE", tmp_path / "empty")
     arguments = dict(device="sg13_lv_nmos", bits=6)
     arguments.update(change)
-    before = pcells.runs
-    with pytest.raises(gisqr.UnitArrayError) as error:
-        gisqr.unit_array(**arguments)
-    assert message in str(error.value)
-    assert pcells.runs == before
-    assert not (tmp_path / "empty").exists()
+    assert message in refused_before_drawing(monkeypatch, tmp_path, lambda: gisqr.unit_array(**arguments), gisqr.UnitArrayError)
 
 
 def test_widest_and_longest_units_are_accepted(built):

@@ -1,6 +1,6 @@
 from ..cell import Cell
 from .guard_ring import KINDS, ring_kind
-from .sizes import check_device, check_sizes, check_whole, rename
+from .sizes import check_device, check_sizes, check_units, rename
 from .units import Geometry, draw_units, spread, symmetric_pairs
 
 STYLES = ("common_centroid", "row")
@@ -28,13 +28,7 @@ def check(device, ratio, guard, w, l, style, fingers, rows, dummies):
         raise MirrorError(f"guard: {guard!r} is not one of auto, nwell_ring, substrate_ring, None")
     if guard in KINDS and guard != need:
         raise MirrorError(f"guard: {guard} cannot tie the body of {device}; use {need}")
-    if style not in STYLES:
-        raise MirrorError(f"style: {style!r} is not one of {', '.join(STYLES)}")
-    check_whole("fingers", fingers, MirrorError, least=2)
-    if fingers % 2:
-        raise MirrorError(f"fingers: {fingers} is odd; a unit needs an even finger count to start and end on its source")
-    if not isinstance(dummies, bool):
-        raise MirrorError(f"dummies: {dummies!r} is not True or False")
+    check_units(style, STYLES, fingers, dummies, MirrorError)
     counts = list(ratio)
     if rows not in (None, 1, 2):
         raise MirrorError(f"rows: {rows!r} is not 1, 2 or None")
@@ -97,7 +91,7 @@ def mirror(device, ratio=(1, 4), guard="auto", w="2u", l="1u", style="common_cen
     if dummies:
         grid = [[None] + row + [None] for row in grid]
     draw_units(cell, device, w_nm, l_nm, fingers, grid, owners, gate=net["IN"], source=net["S"],
-                              bulk=net["B"], geometry=geometry, ring=guard is not None)
+               bulk=net["B"], geometry=geometry, ring=guard is not None)
     cell.grid = grid
     cell.unit_width = geometry.unit_width
     return cell

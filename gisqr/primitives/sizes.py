@@ -14,6 +14,17 @@ def check_whole(name, value, error, least=1):
     return value
 
 
+def check_units(style, styles, fingers, dummies, error):
+    """The style, finger count and dummies of a primitive made of equal units."""
+    if style not in styles:
+        raise error(f"style: {style!r} is not one of {', '.join(styles)}")
+    check_whole("fingers", fingers, error, least=2)
+    if fingers % 2:
+        raise error(f"fingers: {fingers} is odd; a unit needs an even finger count to start and end on its source")
+    if not isinstance(dummies, bool):
+        raise error(f"dummies: {dummies!r} is not True or False")
+
+
 def check_sizes(device, w, l, error):
     """Finger width and length in nm, within the kit's limits and on its grid."""
     limits = tech.mos_limits(device)

@@ -1,7 +1,7 @@
 import math
 
 from ..cell import Cell
-from .sizes import check_device, check_sizes, check_whole, rename
+from .sizes import check_device, check_sizes, check_units, rename
 from .units import LINE_GAP, Geometry, draw_units, spread, symmetric_pairs, track_pitch
 
 STYLES = ("common_centroid", "row")
@@ -18,13 +18,7 @@ def check(device, bits, style, w, l, fingers, dummies):
     check_device(device, UnitArrayError)
     if isinstance(bits, bool) or not isinstance(bits, int) or bits not in BITS:
         raise UnitArrayError(f"bits: {bits!r} is not a whole number from {BITS[0]} to {BITS[-1]}")
-    if style not in STYLES:
-        raise UnitArrayError(f"style: {style!r} is not one of {', '.join(STYLES)}")
-    check_whole("fingers", fingers, UnitArrayError, least=2)
-    if fingers % 2:
-        raise UnitArrayError(f"fingers: {fingers} is odd; a unit needs an even finger count to start and end on its source")
-    if not isinstance(dummies, bool):
-        raise UnitArrayError(f"dummies: {dummies!r} is not True or False")
+    check_units(style, STYLES, fingers, dummies, UnitArrayError)
     return check_sizes(device, w, l, UnitArrayError)
 
 
@@ -97,7 +91,7 @@ def unit_array(device, bits=6, style="common_centroid", w="2u", l="1u", dummies=
         grid = [[None] * len(grid[0])] + grid + [[None] * len(grid[0])]
     owners = {f"MB{k}": net[drain] for k, drain in enumerate(drains)}
     draw_units(cell, device, w_nm, l_nm, fingers, grid, owners,
-                              gate=net["G"], source=net["S"], bulk=net["B"], geometry=geometry)
+               gate=net["G"], source=net["S"], bulk=net["B"], geometry=geometry)
     cell.grid = grid
     cell.unit_width = geometry.unit_width
     return cell
