@@ -111,7 +111,7 @@ With `common_centroid` the units lie on a grid whose row and column counts are b
 | 6 | 63 | 5 x 13 | 42 | 48.68 x 42.11 | 2050 |
 | 8 | 255 | 9 x 29 | 86 | 93.86 x 77.81 | 7303 |
 
-These are the example_unit_array_4, example_unit_array and example_unit_array_8 cells of `make` at the default unit (2 fingers of 2 um by 1 um, sg13_lv_nmos). The 8-bit array builds in 0.63 s with its PCell cached and in 2.9 s without (doc/build_times.rst).
+These are the example_unit_array_4, example_unit_array and example_unit_array_8 cells of `make` at the default unit (2 fingers of 2 um by 1 um, sg13_lv_nmos). The 8-bit array builds in 0.42 s with its PCell cached and in 2.6 s without, on two cores (doc/build_times.rst).
 
 Each row has a channel below it with one Metal2 track for the source and one for each bit whose units lie in that row. Each strip drops in Metal1 to its own track, so a bit's track never runs over another bit's drain contact, or over any device. The tracks end on Metal3 lines at the sides of the array, the drains on the left and the gate and source on the right, and the ports are labelled on those lines. All rows of units have the same channel depth, so they lie on an even pitch and the centroids hold in microns as well as in slots. Devices of the thick-oxide kinds get one ThickGateOx marker over the whole array.
 
