@@ -210,3 +210,12 @@ def test_command_line_judges_every_cell(layouts, tmp_path, order):
     assert verdicts["generated_antenna_long"].split()[1] == "FAIL"
     assert "Ant.b_Metal1: 1" in verdicts["generated_antenna_long"]
     assert verdicts["generated_antenna_short"].split()[1:] == ["pass", "no", "markers"]
+
+
+def test_a_cell_name_that_is_not_text_stops_the_command_line(tmp_path, capsys):
+    config = tmp_path / "antenna.toml"
+    config.write_text("[[cell]]\nname = [1]\nlayout = 'x/{cell}.gds'\n")
+    assert antenna.main([str(config), "--out", str(tmp_path / "out")]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert f"antenna: {config}: cell name [1] is not text" in captured.err

@@ -460,10 +460,11 @@ def test_command_line_fails_on_a_cell_without_a_layout(tmp_path):
     (None, "no such configuration"),
     ("[library\ncells = [", "not readable as TOML"),
     ("[library]\nlayout = 'x/{cell}.gds'\n", "lists no cells"),
-    # the wording of these two comes from config.cells or from the guard check, whichever refuses first
-    ("library = 3\n", ""),
-    ("[library]\ncells = [1]\nlayout = 'x/{cell}.gds'\n", ""),
-], ids=["missing", "garbled", "no_cells", "library_number", "cell_number"])
+    ("library = 3\n", "[library] is not a table"),
+    ("[library]\ncells = [1]\nlayout = 'x/{cell}.gds'\n", "cell name 1 is not text"),
+    ("[[cell]]\nname = [1]\nlayout = 'x/{cell}.gds'\n", "cell name [1] is not text"),
+    ("[library]\ncells = 'lo_pair'\n", "[library] cells is not a list"),
+], ids=["missing", "garbled", "no_cells", "library_number", "cell_number", "entry_list", "cells_string"])
 def test_bad_configuration_fails(tmp_path, capsys, text, complaint):
     config = tmp_path / "guards.toml"
     if text is not None:

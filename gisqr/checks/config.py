@@ -14,6 +14,8 @@ def cells(config, root=None):
         table = tomllib.loads(config.read_text())
     except FileNotFoundError:
         raise ConfigError(f"{config}: no such configuration") from None
+    except OSError as error:
+        raise ConfigError(f"{config}: not readable ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{config}: not readable as TOML ({error})") from None
 
@@ -32,6 +34,8 @@ def cells(config, root=None):
     for entry in entries:
         if "name" not in entry:
             raise ConfigError(f"{config}: a [[cell]] entry has no name")
+        if not isinstance(entry["name"], str) or not entry["name"]:
+            raise ConfigError(f"{config}: cell name {entry['name']!r} is not text")
         found[entry["name"]] = entry.get("layout", found.get(entry["name"], default))
     if not found:
         raise ConfigError(f"{config}: lists no cells")

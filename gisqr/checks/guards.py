@@ -365,13 +365,6 @@ def main(argv=None):
     except ConfigError as error:
         print(f"guards: {error}", file=sys.stderr)
         return 2
-    except OSError as error:
-        print(f"guards: {argv[0]}: not readable ({error.strerror})", file=sys.stderr)
-        return 2
-    except (AttributeError, TypeError, ValueError) as error:
-        # config.cells assumes [library] and [[cell]] of the right types
-        print(f"guards: {argv[0]}: garbled configuration ({type(error).__name__}: {error})", file=sys.stderr)
-        return 2
     lines, passed = check(listed)
     for line in lines:
         print(line)
