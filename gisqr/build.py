@@ -6,6 +6,7 @@ from . import pcells
 from .blocks import pairs, sources
 from .primitives import mirror, pair, unit_array
 from .primitives.pair import requirements as unit_requirements
+from .primitives.units import UNIT_L, UNIT_W
 
 
 def example_pair():
@@ -38,10 +39,10 @@ REQUIREMENTS = {
     "inj_mirror": lambda: sources.requirements("inj_mirror"),
     "tail_units": lambda: sources.requirements("tail_units"),
     "example_pair": lambda: unit_requirements("sg13_lv_nmos", "4u", "0.13u"),
-    "example_mirror": lambda: unit_requirements("sg13_lv_pmos", "2u", "1u"),
-    "example_unit_array": lambda: unit_requirements("sg13_lv_nmos", "2u", "1u"),
-    "example_unit_array_4": lambda: unit_requirements("sg13_lv_nmos", "2u", "1u"),
-    "example_unit_array_8": lambda: unit_requirements("sg13_lv_nmos", "2u", "1u"),
+    "example_mirror": lambda: unit_requirements("sg13_lv_pmos", UNIT_W, UNIT_L),
+    "example_unit_array": lambda: unit_requirements("sg13_lv_nmos", UNIT_W, UNIT_L),
+    "example_unit_array_4": lambda: unit_requirements("sg13_lv_nmos", UNIT_W, UNIT_L),
+    "example_unit_array_8": lambda: unit_requirements("sg13_lv_nmos", UNIT_W, UNIT_L),
 }
 
 

@@ -59,6 +59,11 @@ def via1(cell, x1, y1, x2, y2):
     return via(cell, 1, x1, y1, x2, y2)
 
 
+def via1_half():
+    """Half the width of the narrowest box that holds a Via1 across x."""
+    return tech.rule("V1_a") / 2 + tech.rule("V1_c")
+
+
 def poly_contact(cell, x, y):
     """A GatPoly head with one contact and its Metal1, centred on (x, y); returns the Metal1 box."""
     cut = tech.rule("Cnt_a")

@@ -7,7 +7,7 @@ REQUIRED = ("device", "w", "l", "fingers", "style", "join")
 
 
 def parameters(name, path=None):
-    return specs.parameters(name, REQUIRED, path or specs.SPECS)
+    return specs.parameters(name, REQUIRED, path)
 
 
 def requirements(name):

@@ -12,7 +12,7 @@ REQUIRED = {
 def parameters(name, path=None):
     if name not in REQUIRED:
         raise KeyError(f"{name} is not one of the current source cells {', '.join(CELLS)}")
-    return specs.parameters(name, REQUIRED[name], path or specs.SPECS)
+    return specs.parameters(name, REQUIRED[name], path)
 
 
 def requirements(name):

@@ -1,7 +1,7 @@
 from ..cell import Cell
 from .guard_ring import KINDS, ring_kind
 from .sizes import check_device, check_sizes, check_units, rename
-from .units import Geometry, draw_units, spread, symmetric_pairs
+from .units import UNIT_L, UNIT_W, Geometry, draw_units, spread, symmetric_pairs
 
 STYLES = ("common_centroid", "row")
 GUARDS = ("auto",) + tuple(KINDS) + (None,)
@@ -67,7 +67,7 @@ def placement(counts, style, rows, unit_width=1.0, row_pitch=1.0):
     return [[owner[(r, c)] for c in range(columns)] for r in range(rows)]
 
 
-def mirror(device, ratio=(1, 4), guard="auto", w="2u", l="1u", style="common_centroid", dummies=True,
+def mirror(device, ratio=(1, 4), guard="auto", w=UNIT_W, l=UNIT_L, style="common_centroid", dummies=True,
            name=None, ports=None, fingers=2, rows=None):
     """A current mirror of equal units: ratio[0] units form the diode-connected
     reference, each further entry an output of that many units.

@@ -176,7 +176,7 @@ def draw_row(cell, unit, geometry, owners, nets, net, w):
     names = [n for n in ("D1", "D2", "D", "S") if n in nets]
     gap = rail_gap()
     band = rail_band(w, len(names))
-    half = tech.rule("V1_a") / 2 + tech.rule("V1_c")
+    half = route.via1_half()
     for k, name in enumerate(names):
         y1 = k * (band + gap)
         y2 = y1 + band

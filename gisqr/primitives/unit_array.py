@@ -2,7 +2,7 @@ import math
 
 from ..cell import Cell
 from .sizes import check_device, check_sizes, check_units, rename
-from .units import LINE_GAP, Geometry, draw_units, spread, symmetric_pairs, track_pitch
+from .units import LINE_GAP, UNIT_L, UNIT_W, Geometry, draw_units, spread, symmetric_pairs, track_pitch
 
 STYLES = ("common_centroid", "row")
 BITS = range(1, 9)
@@ -68,7 +68,7 @@ def placement(bits, style, rows=1, columns=None, unit_width=1.0, row_height=1.0)
     return [[bit[(r, c)] for c in range(columns)] for r in range(rows)]
 
 
-def unit_array(device, bits=6, style="common_centroid", w="2u", l="1u", dummies=True, name=None, ports=None, fingers=2):
+def unit_array(device, bits=6, style="common_centroid", w=UNIT_W, l=UNIT_L, dummies=True, name=None, ports=None, fingers=2):
     """2**bits - 1 equal units, bit k made of 2**k units with its own drain net.
 
     Ports G (all gates), S (all sources), D0 ... D{bits-1} and B. S and B may be

@@ -7,6 +7,10 @@ from ..netlist import Device, length
 from .guard_ring import guard_ring, ring_kind
 from .pair import finger_geometry, unit_device
 
+# default unit: a channel longer than the minimum, for matching and output resistance
+UNIT_W = "2u"
+UNIT_L = "1u"
+
 # Metal2 tracks and Metal3 lines are wide enough for a via's end enclosure
 TRACK = 0.30
 FIRST_TRACK = 0.40
@@ -103,7 +107,7 @@ def draw_units(cell, device, w_nm, l_nm, fingers, grid, owners, gate, source, bu
     """
     geometry = geometry or Geometry(cell.layout, device, w_nm, l_nm, fingers)
     l_text = length(l_nm)
-    half = tech.rule("V1_a") / 2 + tech.rule("V1_c")
+    half = route.via1_half()
 
     # netlist
     counts = {owner: sum(row.count(owner) for row in grid) for owner in owners}
