@@ -39,7 +39,7 @@ First review
      - With the 10 kohm loads the gain step was 8.1 dB, and a PMOS switch with 0.5 to 0.6 V of drive reaches the 6.9 dB bound near 450 ohm.
      - medium
      - A shunt of 2.5 kohm per side including a transmission gate, sized at slow_hot, and the step computed with the bench load.
-     - Not built yet (gisqr:bench:conversion, gisqr:cell:switch, gisqr:bench:second_methods).
+     - The parts of the fix are built: shunt_res (2.49 kohm per side) and gain_switch pass drc, lvs and pex in ``signoff run``, and the switch's worst on-resistance over 0.6 to 0.9 V is 77 ohm at slow_hot and 244 ohm at slow_cold (``make -C benches/switch``, doc/passives.rst). The step itself is not measured yet (gisqr:bench:conversion, gisqr:bench:second_methods).
    * - 6
      - A noise figure to +/-1 dB needs about 10 us of transient noise at each corner, which took CI to about 75 minutes on 2 cores.
      - high
@@ -49,7 +49,7 @@ First review
      - A 1 pF LO coupling capacitor into 80 to 160 fF of gate loses 14 % of the LO swing and about 2 dB of gain.
      - medium
      - LO coupling of 2 pF and RF coupling of 4 pF, at least ten times the gate capacitance.
-     - Not built yet (gisqr:cell:couplings, gisqr:bench:harmonic, gisqr:bench:conversion).
+     - The capacitors of the fix are built: lo_coupling (2.0 pF) and rf_coupling (4.0 pF) pass drc, lvs and pex in ``signoff run``, and their values agree with an AC run of their netlists (tests/test_capacitor.py). No bench drives the LO through them yet (gisqr:bench:harmonic, gisqr:bench:conversion).
 
 Second review
 -------------

@@ -1,6 +1,8 @@
 from .cell import Cell
 from .pcells import PCellError
-from .primitives import GuardError, MirrorError, PairError, UnitArrayError, guard_ring, mirror, pair, unit_array
+from .primitives import (CapacitorError, GuardError, MirrorError, PairError, ResistorError, SwitchError, UnitArrayError,
+                         capacitor, guard_ring, mirror, pair, resistor, switch, unit_array)
 
-__all__ = ["Cell", "GuardError", "MirrorError", "PCellError", "PairError", "UnitArrayError",
-           "guard_ring", "mirror", "pair", "unit_array"]
+__all__ = ["CapacitorError", "Cell", "GuardError", "MirrorError", "PCellError", "PairError", "ResistorError",
+           "SwitchError", "UnitArrayError", "capacitor", "guard_ring", "mirror", "pair", "resistor", "switch",
+           "unit_array"]

@@ -3,9 +3,10 @@ import sys
 from pathlib import Path
 
 from . import pcells
-from .blocks import pairs, sources
-from .primitives import mirror, pair, unit_array
+from .blocks import capacitors, pairs, resistors, sources, switches
+from .primitives import mirror, pair, switch, unit_array
 from .primitives.pair import requirements as unit_requirements
+from .primitives.switch import requirements as switch_requirements
 from .primitives.units import UNIT_L, UNIT_W
 
 
@@ -15,6 +16,10 @@ def example_pair():
 
 def example_mirror():
     return mirror("sg13_lv_pmos", ratio=(1, 4), guard="nwell_ring", name="example_mirror")
+
+
+def example_switch():
+    return switch(name="example_switch")
 
 
 def example_unit_array(bits=6):
@@ -27,8 +32,12 @@ BUILDERS = {
     "rf_pair": lambda: pairs.build_cell("rf_pair"),
     "inj_mirror": lambda: sources.build_cell("inj_mirror"),
     "tail_units": lambda: sources.build_cell("tail_units"),
+    **{name: (lambda name=name: resistors.build_cell(name)) for name in resistors.CELLS},
+    **{name: (lambda name=name: capacitors.build_cell(name)) for name in capacitors.CELLS},
+    "gain_switch": lambda: switches.build_cell("gain_switch"),
     "example_pair": example_pair,
     "example_mirror": example_mirror,
+    "example_switch": example_switch,
     "example_unit_array": example_unit_array,
     "example_unit_array_4": lambda: example_unit_array(4),
     "example_unit_array_8": lambda: example_unit_array(8),
@@ -38,8 +47,12 @@ REQUIREMENTS = {
     "rf_pair": lambda: pairs.requirements("rf_pair"),
     "inj_mirror": lambda: sources.requirements("inj_mirror"),
     "tail_units": lambda: sources.requirements("tail_units"),
+    **{name: (lambda name=name: resistors.requirements(name)) for name in resistors.CELLS},
+    **{name: (lambda name=name: capacitors.requirements(name)) for name in capacitors.CELLS},
+    "gain_switch": lambda: switches.requirements("gain_switch"),
     "example_pair": lambda: unit_requirements("sg13_lv_nmos", "4u", "0.13u"),
     "example_mirror": lambda: unit_requirements("sg13_lv_pmos", UNIT_W, UNIT_L),
+    "example_switch": switch_requirements,
     "example_unit_array": lambda: unit_requirements("sg13_lv_nmos", UNIT_W, UNIT_L),
     "example_unit_array_4": lambda: unit_requirements("sg13_lv_nmos", UNIT_W, UNIT_L),
     "example_unit_array_8": lambda: unit_requirements("sg13_lv_nmos", UNIT_W, UNIT_L),

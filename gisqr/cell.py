@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import route
+from . import route, tech
 from .netlist import Subckt
 
 # gds keeps only integer property names
@@ -48,6 +48,37 @@ class Cell:
         box = route.pin(self.top, name, metal, x1, y1, x2, y2)
         self.pins.setdefault(name, []).append((metal, box))
         return box
+
+    def absorb(self, other, dx=0.0, dy=0.0):
+        """Copies another Cell's drawing, devices, netlist cards and declarations into
+        this one, moved by (dx, dy). Its pins and labels are left out, so the nets that
+        are ports here get their pins from this cell."""
+        labels = {self.layout.layer(*number) for name, number in tech.layers().items()
+                  if name.endswith((".pin", ".text"))}
+        move = db.DTrans(db.DVector(dx, dy))
+        for index in other.layout.layer_indexes():
+            info = other.layout.get_info(index)
+            target = self.layout.layer(info)
+            if target in labels:
+                continue
+            for shape in other.top.shapes(index).each():
+                if not shape.is_text():
+                    self.top.shapes(target).insert(shape.dpolygon.transformed(move))
+        for instance in other.top.each_inst():
+            child = other.layout.cell(instance.cell_index)
+            own = self.layout.cell(child.name)
+            if own is None:
+                own = self.layout.create_cell(child.name)
+                own.copy_tree(child)
+            trans = db.DCplxTrans(move) * instance.dcplx_trans
+            placed = self.top.insert(db.DCellInstArray(own.cell_index(), trans))
+            device = instance.property(DEVICE_PROPERTY)
+            if device is not None:
+                placed.set_property(DEVICE_PROPERTY, device)
+        for card in other.subckt.cards:
+            self.subckt.add(card)
+        self.rings += other.rings
+        self.dummies += other.dummies
 
     def devices(self):
         """Names of the devices placed so far, in placing order."""

@@ -35,6 +35,18 @@ def klayout_path():
     return pdk_root() / "libs.tech" / "klayout"
 
 
+def models_folder():
+    return pdk_root() / "libs.tech" / "ngspice" / "models"
+
+
+def read_kit(path):
+    """A file of the kit as text, or a TechError that names it."""
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise TechError(f"{path} is not readable ({error.strerror})") from None
+
+
 @lru_cache(maxsize=None)
 def tech_params():
     path = klayout_path() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"

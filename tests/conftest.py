@@ -56,6 +56,22 @@ def census(gds_path):
     return found
 
 
+def device_boxes(gds, name):
+    """Boxes in um of one layer under each tagged instance, by the device it is tagged with
+    ("untagged" for other instances), and the count of that layer's shapes in the top cell itself."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    index = layout.layer(*tech.layer(name))
+    found = {}
+    for instance in top.each_inst():
+        device = instance.property(DEVICE_PROPERTY)
+        boxes = [polygon.bbox().transformed(instance.cplx_trans).to_dtype(layout.dbu)
+                 for polygon in db.Region(instance.cell.begin_shapes_rec(index)).merged().each()]
+        found.setdefault(device or "untagged", []).extend(boxes)
+    return found, db.Region(top.shapes(index)).count()
+
+
 def compare(gds, spice):
     """Netlist devices against the gates in the layout; returns a list of differences."""
     layout = census(gds)
@@ -102,3 +118,30 @@ def refused_before_drawing(monkeypatch, tmp_path, call, error):
     assert pcells.runs == before
     assert not (tmp_path / "empty").exists()
     return str(raised.value)
+
+
+def run_ngspice(folder, deck):
+    """Runs a deck in batch mode in its own folder with the kit's .spiceinit; returns the output."""
+    import os
+    import shutil
+    import subprocess
+
+    program = shutil.which("ngspice")
+    assert program, "ngspice is not on PATH"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(tech.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run([program, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout
+
+
+def printed(output, name):
+    """The value of `name = value` as ngspice prints it; fails where it is missing."""
+    import re
+
+    match = re.search(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", output, re.M)
+    assert match, f"{name} not printed:\n{output[-2000:]}"
+    return float(match.group(1))

@@ -157,6 +157,7 @@ BAD = [
     (dict(l="0.125u"), "l: 0.125u is under the kit's minimum of 0.13u"),
     (dict(l="2.002u"), "l: 2.002u is off the kit's 5 nm grid"),
     (dict(w="0.255u"), "w: 0.255u is under 0.3 um and must then be a multiple of 10 nm"),
+    (dict(w="0.29u"), "w: 0.29u is under 0.3u, the narrowest finger that the unit rows draw clean"),
     (dict(style="interdigitated"), "style: 'interdigitated' is not one of common_centroid, row"),
     (dict(fingers=3), "fingers: 3 is odd"),
     (dict(fingers=0), "fingers: 0 must be a whole number of at least 2"),
@@ -177,7 +178,7 @@ def test_bad_input_refused_before_drawing(pcell_cache, tmp_path, monkeypatch, ch
 
 
 @pytest.mark.parametrize("arguments", [
-    dict(w="0.15u", l="0.13u"),
+    dict(w="0.3u", l="0.13u"),
     dict(w="10u", l="0.13u", ratio=(1, 1)),
     dict(w="1u", l="10u", ratio=(1, 1)),
     dict(w="0.5u", l="0.13u", fingers=4, ratio=(1, 3)),

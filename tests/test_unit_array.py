@@ -129,6 +129,7 @@ BAD = [
     (dict(device="nokit"), "device: 'nokit' is not a MOS device"),
     (dict(style="interdigitated"), "style: 'interdigitated' is not one of common_centroid, row"),
     (dict(w="0.145u"), "w: 0.145u is under the kit's minimum of 0.15u"),
+    (dict(w="0.29u"), "w: 0.29u is under 0.3u, the narrowest finger that the unit rows draw clean"),
     (dict(l="10.005u"), "l: 10.005u is over the kit's maximum of 10u"),
     (dict(l="1.001u"), "l: 1.001u is off the kit's 5 nm grid"),
     (dict(fingers=1), "fingers: 1 must be a whole number of at least 2"),
@@ -147,6 +148,6 @@ def test_bad_input_refused_before_drawing(pcell_cache, tmp_path, monkeypatch, ch
 
 
 def test_widest_and_longest_units_are_accepted(built):
-    for arguments in (dict(w="10u", l="0.13u"), dict(w="0.15u", l="10u"), dict(w="1u", l="0.5u", fingers=6)):
+    for arguments in (dict(w="10u", l="0.13u"), dict(w="0.3u", l="10u"), dict(w="1u", l="0.5u", fingers=6)):
         cell, gds, spice = built(lambda: gisqr.unit_array("sg13_lv_nmos", bits=2, **arguments))
         assert compare(gds, spice) == []

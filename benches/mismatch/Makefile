@@ -14,8 +14,9 @@ UNIT_OP := $(foreach corner,$(CORNERS),$(RUNS)/unit_op_$(corner)/unit_op.log)
 MIRROR_OP := $(foreach corner,$(CORNERS),$(RUNS)/mirror_op_$(corner)/mirror_op.log)
 UNIT_MC := $(RUNS)/unit_mc/unit_mc.log
 MIRROR_MC := $(RUNS)/mirror_mc/mirror_mc.log
+LOAD_MC := $(RUNS)/load_mc/load_mc.log
 
-.PHONY: all unit_op mirror_op unit_mc mirror_mc figures clean
+.PHONY: all unit_op mirror_op unit_mc mirror_mc load_mc figures clean
 
 all: figures
 
@@ -27,8 +28,10 @@ unit_mc: $(UNIT_MC)
 
 mirror_mc: $(MIRROR_MC)
 
-figures: $(UNIT_OP) $(MIRROR_OP) $(UNIT_MC) $(MIRROR_MC)
-	@grep -E '^(unit|mirror)_(op|mc) ' $^
+load_mc: $(LOAD_MC)
+
+figures: $(UNIT_OP) $(MIRROR_OP) $(UNIT_MC) $(MIRROR_MC) $(LOAD_MC)
+	@grep -E '^(unit|mirror|load)_(op|mc) ' $^
 
 # a control-script error leaves ngspice's exit status at 0, so the log is searched
 define run_deck
@@ -54,6 +57,10 @@ $(UNIT_MC): unit_mc.sp $(CELLS)/tail_units.spice
 	$(run_deck)
 
 $(MIRROR_MC): mirror_mc.sp $(CELLS)/inj_mirror.spice
+	rm -rf $(@D) && mkdir -p $(@D)
+	$(run_deck)
+
+$(LOAD_MC): load_mc.sp $(CELLS)/load_res.spice
 	rm -rf $(@D) && mkdir -p $(@D)
 	$(run_deck)
 

@@ -1,3 +1,3 @@
-from . import pairs, sources
+from . import capacitors, pairs, resistors, sources, switches
 
-__all__ = ["pairs", "sources"]
+__all__ = ["capacitors", "pairs", "resistors", "sources", "switches"]

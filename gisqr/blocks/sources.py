@@ -10,9 +10,7 @@ REQUIRED = {
 
 
 def parameters(name, path=None):
-    if name not in REQUIRED:
-        raise KeyError(f"{name} is not one of the current source cells {', '.join(CELLS)}")
-    return specs.parameters(name, REQUIRED[name], path)
+    return specs.cell_parameters(name, CELLS, REQUIRED.get(name, ()), "current source", path)
 
 
 def requirements(name):

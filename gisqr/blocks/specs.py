@@ -14,3 +14,10 @@ def parameters(name, required, specs=None):
     if missing:
         raise KeyError(f"{specs} [{name}] lacks {', '.join(missing)}")
     return dict(table[name])
+
+
+def cell_parameters(name, cells, required, kind, specs=None):
+    """The parameters of one of a module's cells, refusing a name that is not among them."""
+    if name not in cells:
+        raise KeyError(f"{name} is not one of the {kind} cells {', '.join(cells)}")
+    return parameters(name, required, specs)

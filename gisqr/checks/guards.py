@@ -185,7 +185,10 @@ class Nets:
         def drawn(name):
             return self.l2n.make_layer(self.flat.layer(*tech.layer(f"{name}.drawing")), name)
 
-        self.layers = {name: drawn(name) for name in CONDUCTORS if name != "diffusion"}
+        self.layers = {name: drawn(name) for name in CONDUCTORS if name not in ("diffusion", "GatPoly")}
+        # a resistor's body joins its two heads only through the device
+        self.layers["GatPoly"] = self.l2n.make_layer(self.flat.layer(*tech.layer("GatPoly.drawing"))) - drawn("PolyRes")
+        self.l2n.register(self.layers["GatPoly"], "GatPoly")
         activ = drawn("Activ")
         self.layers["diffusion"] = activ - self.layers["GatPoly"]
         self.l2n.register(self.layers["diffusion"], "diffusion")
@@ -228,19 +231,26 @@ def net_misses(layout, loop, net):
     return []
 
 
+def footprint(layout, name):
+    """What a ring must enclose of a device: its Activ, or a resistor's body where it has none."""
+    region = layout.under(layout.devices[name], "Activ.drawing")
+    if region.is_empty():
+        region = layout.under(layout.devices[name], "PolyRes.drawing")
+    return region
+
+
 def check_rings(layout, declaration):
     misses, found = [], []
     free = loops(layout)
     for ring in declaration["rings"]:
         kind, net, encloses = ring["kind"], ring["net"], ring["encloses"]
         title = f"{kind} on {net}"
-        activ = {name: layout.under(layout.devices[name], "Activ.drawing")
-                 for name in encloses if name in layout.devices}
+        activ = {name: footprint(layout, name) for name in encloses if name in layout.devices}
         for name in encloses:
             if name not in layout.devices:
                 misses.append(f"device {name} missing (declared inside {title})")
             elif activ[name].is_empty():
-                misses.append(f"device {name} has no Activ")
+                misses.append(f"device {name} has no Activ and no resistor body")
         drawn = [region for region in activ.values() if not region.is_empty()]
 
         # of several loops, the one around most of its devices, then the one of the right implant, then the smallest
@@ -282,7 +292,8 @@ def check_dummies(layout, declaration):
             continue
         nets = layout.nets()
         wrong = []
-        gates = layout.under(layout.devices[name], "GatPoly.drawing")
+        # a resistor dummy's two heads stand for the gate, each judged on its own
+        gates = layout.under(layout.devices[name], "GatPoly.drawing") - layout.under(layout.devices[name], "PolyRes.drawing")
         if gates.is_empty():
             wrong.append(f"dummy {name} has no GatPoly")
         # each gate on its own, so that one tied finger does not vouch for a floating one

@@ -1,6 +1,10 @@
+from .capacitor import CapacitorError, capacitor
 from .guard_ring import GuardError, guard_ring
 from .mirror import MirrorError, mirror
 from .pair import PairError, pair
+from .resistor import ResistorError, resistor
+from .switch import SwitchError, switch
 from .unit_array import UnitArrayError, unit_array
 
-__all__ = ["GuardError", "MirrorError", "PairError", "UnitArrayError", "guard_ring", "mirror", "pair", "unit_array"]
+__all__ = ["CapacitorError", "GuardError", "MirrorError", "PairError", "ResistorError", "SwitchError", "UnitArrayError",
+           "capacitor", "guard_ring", "mirror", "pair", "resistor", "switch", "unit_array"]

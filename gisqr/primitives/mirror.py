@@ -1,6 +1,6 @@
 from ..cell import Cell
 from .guard_ring import KINDS, ring_kind
-from .sizes import check_device, check_sizes, check_units, rename
+from .sizes import check_device, check_sizes, check_unit_width, check_units, rename
 from .units import UNIT_L, UNIT_W, Geometry, draw_units, spread, symmetric_pairs
 
 STYLES = ("common_centroid", "row")
@@ -40,6 +40,7 @@ def check(device, ratio, guard, w, l, style, fingers, rows, dummies):
         even = all(count % 2 == 0 for count in counts)
         rows = 2 if style == "common_centroid" and even and sum(counts) > ONE_ROW_MOST else 1
     w_nm, l_nm = check_sizes(device, w, l, MirrorError)
+    check_unit_width(w, w_nm, MirrorError)
     return counts, w_nm, l_nm, rows
 
 

@@ -25,22 +25,36 @@ def check_units(style, styles, fingers, dummies, error):
         raise error(f"dummies: {dummies!r} is not True or False")
 
 
+# narrower unit rows fail DRC (Metal1 area and space) and LVS (split devices), as tried from 0.15 to 0.28 um
+NARROWEST_UNIT = "0.3u"
+
+
+def check_unit_width(w, w_nm, error, argument="w"):
+    """A finger wide enough for the rows of units that units.draw_units draws."""
+    if w_nm < tech.to_nm(NARROWEST_UNIT) - 1e-6:
+        raise error(f"{argument}: {w} is under {NARROWEST_UNIT}, the narrowest finger that the unit rows draw clean")
+
+
+def check_length(argument, value, low, high, device, error):
+    """A width or length in nm, within the kit's limits (low, high in nm) for the device and on its grid."""
+    try:
+        nm = tech.to_nm(value)
+    except ValueError as problem:
+        raise error(f"{argument}: {problem}") from None
+    if nm < low - 1e-6:
+        raise error(f"{argument}: {value} is under the kit's minimum of {length(low)} for {device}")
+    if nm > high + 1e-6:
+        raise error(f"{argument}: {value} is over the kit's maximum of {length(high)} for {device}")
+    if not tech.on_grid(value):
+        raise error(f"{argument}: {value} is off the kit's {tech.GRID_NM} nm grid")
+    return nm
+
+
 def check_sizes(device, w, l, error):
     """Finger width and length in nm, within the kit's limits and on its grid."""
     limits = tech.mos_limits(device)
-    sizes = {}
-    for name, value, low, high in (("w", w, limits["min_w"], limits["max_w"]), ("l", l, limits["min_l"], limits["max_l"])):
-        try:
-            nm = tech.to_nm(value)
-        except ValueError as problem:
-            raise error(f"{name}: {problem}") from None
-        if nm < low - 1e-6:
-            raise error(f"{name}: {value} is under the kit's minimum of {length(low)} for {device}")
-        if nm > high + 1e-6:
-            raise error(f"{name}: {value} is over the kit's maximum of {length(high)} for {device}")
-        if not tech.on_grid(value):
-            raise error(f"{name}: {value} is off the kit's {tech.GRID_NM} nm grid")
-        sizes[name] = nm
+    sizes = {"w": check_length("w", w, limits["min_w"], limits["max_w"], device, error),
+             "l": check_length("l", l, limits["min_l"], limits["max_l"], device, error)}
     if sizes["w"] < 300 and not tech.on_grid(w, 10):
         raise error(f"w: {w} is under 0.3 um and must then be a multiple of 10 nm, or the PCell draws no contacts")
     return sizes["w"], sizes["l"]

@@ -1,7 +1,7 @@
 import math
 
 from ..cell import Cell
-from .sizes import check_device, check_sizes, check_units, rename
+from .sizes import check_device, check_sizes, check_unit_width, check_units, rename
 from .units import LINE_GAP, UNIT_L, UNIT_W, Geometry, draw_units, spread, symmetric_pairs, track_pitch
 
 STYLES = ("common_centroid", "row")
@@ -19,7 +19,9 @@ def check(device, bits, style, w, l, fingers, dummies):
     if isinstance(bits, bool) or not isinstance(bits, int) or bits not in BITS:
         raise UnitArrayError(f"bits: {bits!r} is not a whole number from {BITS[0]} to {BITS[-1]}")
     check_units(style, STYLES, fingers, dummies, UnitArrayError)
-    return check_sizes(device, w, l, UnitArrayError)
+    w_nm, l_nm = check_sizes(device, w, l, UnitArrayError)
+    check_unit_width(w, w_nm, UnitArrayError)
+    return w_nm, l_nm
 
 
 def shape(bits, unit_width, row_height, dummies=True):

@@ -1,0 +1,43 @@
+import klayout.db as db
+import pytest
+
+import gisqr
+from gisqr import Cell, tech
+
+
+def test_absorb_moves_everything_but_the_pins(pcell_cache):
+    part = gisqr.mirror("sg13_lv_nmos", ratio=(1, 2), ports={"S": "VSS", "B": "VSS"}, name="part")
+    whole = Cell("whole", ["IN", "OUT", "VSS"])
+    whole.absorb(part, 10.0, 5.0)
+
+    before, after = part.bbox(), whole.bbox()
+    assert (after.left, after.bottom, after.right, after.top) == pytest.approx(
+        (before.left + 10, before.bottom + 5, before.right + 10, before.top + 5))
+    assert whole.devices() == part.devices()
+    assert [card.card() for card in whole.subckt.cards] == [card.card() for card in part.subckt.cards]
+    assert whole.rings == part.rings and whole.dummies == part.dummies
+
+    # drawing kept, pin shapes and labels left out
+    for name in ("Metal1", "Metal3"):
+        drawn = lambda cell: db.Region(cell.top.shapes(cell.layout.layer(*tech.layer(f"{name}.drawing")))).area()
+        assert drawn(whole) == drawn(part)
+        pins = whole.top.shapes(whole.layout.layer(*tech.layer(f"{name}.pin")))
+        assert pins.is_empty()
+    assert whole.pins == {}
+
+
+def test_absorbed_devices_keep_their_tags_and_places(pcell_cache):
+    part = gisqr.mirror("sg13_lv_pmos", ratio=(1, 2), name="tagged")
+    whole = Cell("moved", part.ports)
+    whole.absorb(part, -3.0, 7.5)
+    own = sorted((i.property(1), i.dcplx_trans.disp.x, i.dcplx_trans.disp.y) for i in part.top.each_inst())
+    moved = sorted((i.property(1), i.dcplx_trans.disp.x - (-3.0), i.dcplx_trans.disp.y - 7.5) for i in whole.top.each_inst())
+    assert [(n, pytest.approx(x), pytest.approx(y)) for n, x, y in own] == moved
+
+
+def test_a_card_name_twice_is_refused(pcell_cache):
+    part = gisqr.mirror("sg13_lv_nmos", ratio=(1, 2), ports={"S": "VSS", "B": "VSS"}, name="twice")
+    whole = Cell("twice_whole", ["IN", "OUT", "VSS"])
+    whole.absorb(part)
+    with pytest.raises(ValueError, match="already has an element M0"):
+        whole.absorb(part, 20.0, 0.0)

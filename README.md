@@ -1,6 +1,6 @@
 # gisqr
 
-gisqr is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Every primitive returns a cell that holds its layout, its SPICE subcircuit and its labelled pins together. Devices are drawn by the kit's SG13_dev PCells and composed with klayout.db. The first block is a trimmed sub-harmonic (LO/2) direct-conversion mixer for a 2.45 GHz receiver. This release holds the library core, the pair, mirror and unit array primitives with their guard rings, two own layout checks (guard rings and dummies, antenna rules), and the mixer's cells `lo_pair`, `rf_pair`, `inj_mirror` and `tail_units`.
+gisqr is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Every primitive returns a cell that holds its layout, its SPICE subcircuit and its labelled pins together. Devices are drawn by the kit's SG13_dev PCells and composed with klayout.db. The first block is a trimmed sub-harmonic (LO/2) direct-conversion mixer for a 2.45 GHz receiver. This release holds the library core, the pair, mirror, unit array, resistor, capacitor and switch primitives with their guard rings, two own layout checks (guard rings and dummies, antenna rules), and the mixer's cells `lo_pair`, `rf_pair`, `inj_mirror`, `tail_units`, `load_res`, `shunt_res`, `bias_res`, `term_res`, `bypass_cap`, `lo_coupling`, `rf_coupling` and `gain_switch`.
 
 ## Set-up
 
@@ -18,7 +18,8 @@ Two commands build and test the project:
 | signoff | the project's sign-off (DRC, LVS, extraction and the specification table) |
 | KLayout 0.30 (`klayout`) and the klayout Python module | PCells of the kit, layout composition, pictures |
 | Magic and Netgen | extraction and LVS inside signoff |
-| Python 3.11 with venv | the library and its tests |
+| Python 3.11 with venv, and NumPy | the library, its tests and the benches' post scripts |
+| ngspice 45 | the value tests of the passive cells and the benches in benches/ |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | PCells, layers, rules, models |
 
 signoff is a tool that the project needs. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (signoff/pending), which is the case in this release because the specification rows have no benches yet.
@@ -74,7 +75,7 @@ A mirror is made of equal units. The first entry of `ratio` is the diode-connect
 | device | | sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos |
 | ratio | (1, 4) | a tuple of at least two whole unit counts, each 1 or more |
 | guard | "auto" | nwell_ring (PMOS), substrate_ring (NMOS), auto (the one that ties the device's body) or None |
-| w, l | "2u", "1u" | finger width and length, within the kit's limits and on its grid; a 4 um by 1 um unit at the defaults |
+| w, l | "2u", "1u" | finger width and length, within the kit's limits and on its grid, with w at least 0.3 um; a 4 um by 1 um unit at the defaults |
 | fingers | 2 | fingers of each unit, even |
 | style | common_centroid | common_centroid or row (the branches one after another, for comparison) |
 | rows | None | 1 or 2; None chooses as below |
@@ -117,6 +118,70 @@ Each row has a channel below it with one Metal2 track for the source and one for
 
 The netlist has one card for each bit (or branch), with the width and finger count of all its units, and one card for each dummy unit. No card carries m=.
 
+## The resistor primitive
+
+    r = gisqr.resistor("rppd", value="16k", w="1u", segments=8, branches=2,
+                       ports={"A1": "IFP", "A2": "IFN", "B1": "CM", "B2": "CM", "SUB": "VSS"})
+
+A resistor is a row of equal straight segments of the kit's rppd PCell, joined in series by metal, with a dummy segment at each end of the row and a substrate ring around it. With `branches=2` the row holds two equal resistors whose segments alternate, for a matched pair. The segment length is solved from `value` with the sheet resistance, the end resistance and the width offsets of the kit's rppd model, read from its model files, and rounded to the 5 nm grid. `cell.resistance` is the value of one branch at typical and 27 C.
+
+| Argument | Default | Values |
+|---|---|---|
+| device | "rppd" | rppd |
+| value | None | the resistance of one branch, such as "16k", "2.45k", "50" or 50.0; give `value` or `length` |
+| length | None | the body length of each segment instead of a value, within the kit's 0.5 um to 1 mm and on its grid |
+| w | "1u" | segment width, within the kit's 0.5 um to 1 mm and on its grid |
+| segments | None | segments of each branch; None chooses the count that makes the row nearest a square |
+| branches | 1 | 1, or 2 for a matched pair |
+| style | common_centroid | for a pair: common_centroid (ABBA, an even count of segments) or interdigitated (ABAB) |
+| dummies | True | a dummy segment at each row end, both heads and body on SUB |
+| ports, name | | new port names; the cell's name |
+
+Ports are `A`, `B` and `SUB` (the body terminal of the kit device, tied by the ring), or `A1`, `B1`, `A2`, `B2` and `SUB` for a pair. B ends that share a name are joined in the cell (the centre tap of the IF loads), and a B end named as SUB is tied to the ring (the RF termination to VSS). Any other two ports with one name are refused.
+
+Neighbouring heads are joined by a Metal1 bridge. Heads further apart are joined by a Metal2 track beyond the heads, reached by Metal1 stubs, so a link never runs over another head. The A and B ends are labelled on Metal2 over their heads.
+
+Bad input is refused with a message that names the argument before anything is drawn: a device other than rppd, a width or length past the kit's limits or off its grid, both or neither of `value` and `length`, a value that is not a positive resistance, a value whose segments would be shorter than the kit's shortest or longer than its longest, a value that the grid cannot draw within 0.5 %, a segment count that is not a whole number of at least 1, an odd count in a common-centroid pair, a `branches` other than 1 or 2, an unknown style, unknown or clashing ports and a port named as one of the cell's own inner nodes (n1_1 and so on).
+
+## The capacitor primitive
+
+    c = gisqr.capacitor("cap_cmim", value="2p", unit="28u", ports={"A": "LOG", "B": "LO"})
+    c.gds("build/lo_coupling.gds"); c.spice("build/lo_coupling.spice")
+
+A capacitor is made of equal square MIM units (the kit's cmim PCell) in parallel, in a grid of rows by columns. Each unit is its own netlist card, `XC1 A B cap_cmim w=.. l=..`, with the top plate first. `A` is the top plate on TopMetal1 and `B` the bottom plate on Metal5.
+
+| Argument | Default | Values |
+|---|---|---|
+| device | "cap_cmim" | cap_cmim |
+| value | "10p" | a positive capacitance, such as "2p", "11.2p", "300f" or 2e-12 |
+| unit | "28u" | the largest side of a unit, from 2.4 um up to the side that gives the kit's 8 pF a unit (72.975 um), on the 5 nm grid |
+| ports | | new names for A and B, such as {"A": "LOG", "B": "LO"} |
+| name | | the cell's name |
+
+The count is the smallest number of units of side `unit` that reaches `value`, rounded up to the next count that fills a rectangle no more than twice as long as it is high. The drawn side is then the smallest side on the 5 nm grid for which all units together reach `value`. A cell therefore gives at least `value` at typical, and it exceeds it by less than 0.2 % for the mixer's cells. The capacitance of a unit is CJ w l + CJSW 2 (w + l), with CJ from the cap_typ section of the kit's corner library and CJSW from its cmim_core model, both in um. The cell holds the result as `capacitance` (F at typical), `units`, `rows`, `columns` and `side` (um).
+
+The units stand 1.8 um apart, which is the space for the bottom plates (0.6 um each side of the MIM) under the wide Metal5 rule. TopMetal1 and Metal5 straps join neighbouring units in rows and columns, and a Metal5 ring around the array is strapped to every outer unit. The gaps are otherwise left open. `A` is labelled on the top plate of the first unit and `B` on the bottom side of the ring.
+
+Bad input is refused with a message that names the argument before anything is drawn: a device other than cap_cmim; a value that is not a positive capacitance (a string such as "2x", zero, a negative, None or a bool); a value whose array would exceed the kit's recommended MIM area on a chip (174800 um2); a unit under 2.4 um, where the PCell's top plate is narrower than TM1.a; a unit of more than the kit's 8 pF (cmim_maxC) or with a MIM over 5625 um2 (MIM.g); a unit off the grid; a value or unit for which the units would come out under 2.4 um; unknown ports and A and B with one name.
+
+## The switch primitive
+
+    sw = gisqr.switch(w_n="2u", w_p="4u", l="0.13u", fingers=8)
+    sw.gds("build/example_switch.gds"); sw.spice("build/example_switch.spice")
+
+A switch is a transmission gate between `A` and `B`, an sg13_lv_nmos and an sg13_lv_pmos in parallel, on when `ON` is at VDD. A small inverter in the cell makes the PMOS gate drive (the internal net `ONB`) from `ON`, so the cell needs one control input. Ports are `A`, `B`, `ON`, `VDD` and `VSS`.
+
+| Argument | Default | Values |
+|---|---|---|
+| w_n, w_p | "2u", "4u" | finger width of the NMOS and of the PMOS, within the kit's limits and on its grid, and at least 0.3 um |
+| l | "0.13u" | channel length of both switch devices |
+| fingers | 8 | fingers of each switch device, even; more than 24 go into two rows |
+| ports, name | | new port names, such as {"ON": "GAIN_LOW"}; the cell's name |
+
+The inverter is fixed at 2 fingers of 1 um (NMOS) and 2 fingers of 2 um (PMOS) at 0.13 um. Each device is a row of two-finger units (A B A), drawn as for the mirror but with no dummies, the NMOS devices in one substrate ring on `VSS` and the PMOS devices above them in one well ring on `VDD`. The drains face left and the gates and sources right on Metal3 lines, which are joined between the rows through Metal4 straps. `A`, `B` and `ON` are labelled on Metal3 and `VDD` and `VSS` on the rings' bottom sides. `ONB` carries no label.
+
+Bad input is refused with a message that names the argument before anything is drawn: sizes off the kit's limits or grid, finger widths under 0.3 um (narrower unit rows fail DRC and LVS), an odd or non-integer finger count, unknown ports, two ports with one name, and a port named `ONB`.
+
 ## Guard rings
 
     ring = gisqr.guard_ring(cell, "substrate_ring", "VSS", around=None, encloses=None, clearance=0.6, width=0.36)
@@ -136,10 +201,18 @@ Every ring and every dummy that a primitive draws is declared, and `Cell.gds(pat
 | lo_pair | sg13_lv_nmos, 2 x 20 fingers x 4 um / 0.13 um | pair, drains and sources joined | X LOP LON S VSS |
 | rf_pair | sg13_lv_nmos, 2 x 32 fingers x 4 um / 0.13 um | pair, sources joined | IFN IFP RFP RFN X VSS |
 | inj_mirror | sg13_lv_pmos, units of 2 fingers x 8 um / 1 um, 1 : 24 | mirror, one row, nwell_ring | IINJ X VDD |
-| tail_units | sg13_lv_nmos, units of 2 fingers x 5 um / 1 um, 6 bits | unit array, 3 x 21, dummy ring | TBIAS VSS D0 ... D5 |
+| tail_units | sg13_lv_nmos, units of 4 fingers x 5 um / 1 um, 6 bits | unit array, 7 x 9, dummy ring | TBIAS VSS D0 ... D5 |
+| load_res | rppd, 2 x 16 kohm, 8 segments each of 1 um x 7.51 um | resistor pair, ABBA, dummies, substrate ring | IFP CM IFN VSS |
+| shunt_res | rppd, 2 x 2.49 kohm, 2 segments each of 1 um x 4.575 um | resistor pair, ABBA, dummies, substrate ring | IFP SHP IFN SHN VSS |
+| bias_res | rppd, 2 x 10 kohm, 4 segments each of 1 um x 9.46 um | resistor pair, ABBA, dummies, substrate ring | GP VB GN VSS |
+| term_res | rppd, 2 x 50 ohm, 1 segment each of 10 um x 1.655 um | resistor pair, AB, substrate ring, B ends on the ring | RFP RFN VSS |
+| bypass_cap | cap_cmim, 12 units of 24.895 um, 11.2 pF | capacitor, 3 x 4 | S VSS |
+| lo_coupling | cap_cmim, 2 units of 25.77 um, 2.0 pF | capacitor, 1 x 2 | LOG LO |
+| rf_coupling | cap_cmim, 4 units of 25.77 um, 4.0 pF | capacitor, 2 x 2 | RFG RF |
+| gain_switch | sg13_lv_nmos 32 x 2 um and sg13_lv_pmos 32 x 10 um at 0.13 um, inverter 2 x 1 um and 2 x 2 um | switch, two rows a device, substrate and well rings | SHP SHN GAIN_LOW VDD VSS |
 | example_mirror | sg13_lv_pmos, units of 2 fingers x 2 um / 1 um, 1 : 4 | the mirror call above | IN OUT S B |
 
-All are signed off in `signoff run` (drc, lvs, pex) and pass both own checks. Their parameters are in specs/mixer_2g45.toml, and doc/primitives.rst gives the matching choices and the sizes. inj_mirror gives the injection current, 0.75 of the tail current, from a reference branch of 1/32 of it. tail_units holds the switched part of the tail DAC, 63 units of 15.87 uA for the plan's 1.0 mA between the lowest and highest code. `make` writes build/CELL.gds, build/CELL.spice, build/CELL.guards.json and build/CELL.png for these cells and for example_pair, example_unit_array, example_unit_array_4 and example_unit_array_8, which are built but not signed off.
+All are signed off in `signoff run` (drc, lvs, pex) and pass both own checks. Their parameters are in specs/mixer_2g45.toml, doc/primitives.rst gives the matching choices and the sizes of the matched primitives, and doc/passives.rst those of the resistors, capacitors and the gain switch. inj_mirror gives the injection current, 0.75 of the tail current, from a reference branch of 1/32 of it. tail_units holds the switched part of the tail DAC, 63 units of 15.87 uA for the plan's 1.0 mA between the lowest and highest code. `make` writes build/CELL.gds, build/CELL.spice, build/CELL.guards.json and build/CELL.png for these cells and for example_pair, example_switch, example_unit_array, example_unit_array_4 and example_unit_array_8, which are built but not signed off. The shunt_res value is 2.5 kohm less half the on-resistance of gain_switch at tt and 0.75 V (19.8 ohm), so that each side of the low-gain shunt is 2.5 kohm with the switch.
 
 ## Folders
 
@@ -149,5 +222,5 @@ All are signed off in `signoff run` (drc, lvs, pex) and pass both own checks. Th
 | specs/ | block parameters |
 | signoff/ | configuration, the locked limits copy, the pending list |
 | tests/ | pytest tests, tests/cases for inputs written here, tests/faults for the planted faults, tests/misses.md for listed misses |
-| benches/ | ngspice decks; benches/mismatch holds the unit studies, run outside CI |
-| doc/ | primitives reference, design review table, build and sign-off times |
+| benches/ | ngspice decks and their post scripts; benches/mismatch holds the unit and load resistor studies and benches/switch the on-resistance bench of gain_switch, both run outside CI |
+| doc/ | references of the matched primitives and of the passives and gain switch, design review table, build and sign-off times |

@@ -8,3 +8,5 @@ Test cases that fail and weaknesses found by probes or by reasoning stay listed 
 | a ring that is not a rectangle | the guard check judges the four sides against the bounding box of the ring's hole, so contacts on an L-shaped ring are judged only roughly; the library draws rectangular rings only | open |
 | the kit's antenna deck and sg13g2_tech_mod.json | the deck merges the two rule files so that sg13g2_tech_default.json wins, while the runner's log names the mod file; a value changed in the mod file is silently ignored (both hold Ant_b = 200 in this kit); a find in the kit, which the project cannot mend | open, kit |
 | a cell name with a quote | the kit's run_drc.py builds its klayout command for a shell, so such a name breaks the antenna run; make check-antenna then reports a failed run, never a pass | open, kit |
+| a mirror or unit array with fingers of 0.15 to 0.29 um | the unit rows of units.draw_units fail the kit's M1.b and M1.d rules and split devices in LVS at those widths (found by drawing six widths from 0.15 to 0.28 um in a scratch sign-off run), so `mirror`, `unit_array` and `switch` refuse fingers under 0.3 um although the kit allows 0.15 um (`test_bad_input_refused_before_drawing[w-0.29u]` holds the message) | open, because the strips' Metal1 is not yet drawn for narrow fingers |
+| the kit's rppd mismatch draws | resistors_mod_mismatch.lib draws each segment's sheet, width and length deviations as gauss(1, 1) standard deviations, whose mean is one standard deviation, not zero, so every rppd in a mismatch run is high by its own sigma (0.30 % for the segments of load_res: a 200-sample mean of 16045 ohm against 15996 ohm in `make -C benches/mismatch load_mc`); the spread between two resistors is not affected; a find in the kit, which the project cannot mend | open, kit |
