@@ -1,7 +1,7 @@
 Passive primitives and the gain switch
 ======================================
 
-The mixer's loads, shunt, gate bias and RF termination are rppd resistors, its bypass and couplings are cap_cmim capacitors, and its gain step is a transmission gate. Each is drawn from the kit's SG13_dev PCells by a gisqr primitive that writes the netlist with the layout. The pictures are the ``build/CELL.png`` files that ``make`` writes, and every cell below passes drc, lvs and pex in ``signoff run`` and both own checks.
+The mixer's loads, shunt, gate bias and RF termination are rppd resistors, its bypass and couplings are cap_cmim capacitors, and its gain step is a transmission gate. Each is drawn from the kit's SG13_dev PCells by a gisqr primitive that writes the netlist with the layout. The pictures are the ``build/CELL.png`` files that ``make`` writes, and every cell below passes drc, lvs and pex in ``signoff run`` and both own checks. Magic's extraction in signoff recognises the kit's rppd and cap_cmim as drawn by the PCells, so no cell needs a stand-in extractor.
 
 Resistors
 ---------
@@ -53,7 +53,16 @@ with rsh 260 ohm per square in the typical section of the kit's corner library (
      - 22.88 x 5.00
      - RFP VSS RFN VSS VSS
 
-Each cell's value was compared with a DC operating point of its own netlist at tt (``test_value_against_simulation`` in tests/test_resistor.py). The simulated value lies within 0.1 % of the cell's ``resistance`` and within 1 % of the value asked. At res_bcs and res_wcs the value of bias_res moves to 0.9 and 1.1 of typical within 1 %, because the ends are small against the body. The 50 ohm termination is 14 % end resistance, so its value leans on the kit's rzspec, and Magic's extraction with wire resistance (``postsim=1`` on the extracted card) moves part of the end into the extracted metal.
+.. image:: ../build/shunt_res.png
+   :width: 300
+
+.. image:: ../build/bias_res.png
+   :width: 300
+
+.. image:: ../build/term_res.png
+   :width: 400
+
+The pictures above are shunt_res, bias_res and term_res. Each cell's value was compared with a DC operating point of its own netlist at tt (``test_value_against_simulation`` in tests/test_resistor.py). The simulated value lies within 0.1 % of the cell's ``resistance`` and within 1 % of the value asked. At res_bcs and res_wcs the value of bias_res moves to 0.9 and 1.1 of typical within 1 %, because the ends are small against the body. The 50 ohm termination is 14 % end resistance, so its value leans on the kit's rzspec, and Magic's extraction with wire resistance (``postsim=1`` on the extracted card) moves part of the end into the extracted metal.
 
 The load pair's matching follows the IF offset budget. The centre tap carries no DC current, because the common-mode amplifier senses it with a gate, so the loads carry only the offset current itself, and a load mismatch scales the raw offset by half its own size. A 0.3 % mismatch moves a 9 mV raw offset by under 0.02 mV, far inside the 1.25 mV of margin, so the width of 1 um (twice the kit's minimum), the dummies and the ABBA order are chosen for gain match and for the line edge at the row ends rather than for the offset. The kit's mismatch model draws each segment's sheet resistance (1.5 % um / sqrt(w l)), width (0.01 um^1.5 / sqrt(l)) and length (0.01 um^1.5 / sqrt(w)). For a 1 um by 7.51 um segment these give 0.64 % for the segment and 0.227 % for eight segments in series by hand, and 0.321 % between the two sides. A 200-sample Monte Carlo of load_res at tt (``make -C benches/mismatch load_mc``, seed 20252, one thread) gave 0.220 % for one side and 0.292 % between the sides. Note that the kit's mismatch draws have a mean of one standard deviation rather than zero, so every segment in a mismatch run is 0.30 % high (the run's mean side was 16045 ohm against 15996 ohm).
 
@@ -107,7 +116,56 @@ The capacitance of a unit of side s is CJ s^2 + 4 CJSW s, with CJ (cap_carea) fr
      - 4.400
      - RFG RF
 
-bypass_cap is asked for 11.2 pF, so that it stays above 10 pF at cap_bcs. The coupling capacitors have their top plate on the gate and their bottom plate, which carries the larger part of the parasitic capacitance to the substrate, on the driven side. The values are those of the kit's model for the drawn units at 27 C, and they agree with an AC run of each cell's own netlist at 1 MHz at tt, cap_bcs and cap_wcs (tests/test_capacitor.py, tolerance 0.1 %) to the seven digits that ngspice prints. In signoff's extraction of lo_coupling, Magic adds 3.1 fF between the plates of each unit, 4.9 fF from each top plate and 9.5 fF from each bottom plate to the substrate, and under 1 ohm of strap resistance.
+.. image:: ../build/lo_coupling.png
+   :width: 400
+
+.. image:: ../build/rf_coupling.png
+   :width: 400
+
+The pictures above are lo_coupling and rf_coupling. bypass_cap is asked for 11.2 pF, so that it stays above 10 pF at cap_bcs. The coupling capacitors have their top plate on the gate and their bottom plate, which carries the larger part of the parasitic capacitance to the substrate, on the driven side. The values are those of the kit's model for the drawn units at 27 C, and they agree with an AC run of each cell's own netlist at 1 MHz at tt, cap_bcs and cap_wcs (tests/test_capacitor.py, tolerance 0.1 %) to the seven digits that ngspice prints. In signoff's extraction of lo_coupling, Magic adds 3.1 fF between the plates of each unit, 4.9 fF from each top plate and 9.5 fF from each bottom plate to the substrate, and under 1 ohm of strap resistance.
+
+After extraction
+----------------
+
+The values were measured again on signoff's extracted netlists (``make -C benches/passives`` after ``make signoff``, one DC operating point and one AC point at 1 MHz at tt for each set of netlists).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Schematic
+     - Extracted
+     - Change
+   * - load_res (one side)
+     - 15996 ohm
+     - 16092 ohm
+     - +0.60 %
+   * - shunt_res (one side)
+     - 2491 ohm
+     - 2521 ohm
+     - +1.23 %
+   * - bias_res (one side)
+     - 10002 ohm
+     - 10054 ohm
+     - +0.53 %
+   * - term_res (one side)
+     - 49.99 ohm
+     - 51.56 ohm
+     - +3.1 %
+   * - lo_coupling
+     - 2.0005 pF
+     - 2.0117 pF
+     - +0.56 %
+   * - rf_coupling
+     - 4.0011 pF
+     - 4.0205 pF
+     - +0.48 %
+   * - bypass_cap
+     - 11.204 pF
+     - 11.250 pF
+     - +0.41 %
+
+On an extracted rppd Magic sets ``postsim=1``, with which the kit's model drops the part of the end resistance that the extracted metal now carries, and the extracted wire resistance of the heads, links and pins comes in its place. The resistors come out 0.5 to 1.2 % high. term_res is 3.1 % high, because its 1.6 ohm of metal (the B end through the ring to the VSS pin) counts against only 50 ohm. A block that joins the B ends to VSS nearer than the ring's pin keeps less of that metal in series. The capacitors gain the fringe between their plates and their straps.
 
 Gain switch
 -----------

@@ -223,3 +223,14 @@ def test_a_dummy_head_cut_from_the_ring_fails(built):
     options.gds2_write_cell_properties = True
     layout.write(str(gds), options)
     assert guards.check_cell("bias_res", gds) == (False, "bias_res: dummy RD2 gate not on VSS (its net carries no label)")
+
+
+@pytest.mark.parametrize("branches,style", [(1, "common_centroid"), (2, "common_centroid"), (2, "interdigitated")])
+def test_segments_left_open_make_a_row_near_a_square(built, branches, style):
+    cell, _, _ = built(lambda: gisqr.resistor("rppd", value="20k", w="1u", branches=branches, style=style,
+                                              name=f"open_{branches}_{style}"))
+    box = cell.bbox()
+    assert 0.5 < box.width() / box.height() < 2.0
+    if branches == 2 and style == "common_centroid":
+        assert cell.segments % 2 == 0
+    assert cell.resistance == pytest.approx(20e3, rel=0.005)

@@ -222,5 +222,5 @@ All are signed off in `signoff run` (drc, lvs, pex) and pass both own checks. Th
 | specs/ | block parameters |
 | signoff/ | configuration, the locked limits copy, the pending list |
 | tests/ | pytest tests, tests/cases for inputs written here, tests/faults for the planted faults, tests/misses.md for listed misses |
-| benches/ | ngspice decks and their post scripts; benches/mismatch holds the unit and load resistor studies and benches/switch the on-resistance bench of gain_switch, both run outside CI |
+| benches/ | ngspice decks and their post scripts; benches/mismatch holds the unit and load resistor studies and benches/switch the on-resistance bench of gain_switch, benches/passives the values of the passive cells on the schematic and extracted netlists, all run outside CI |
 | doc/ | references of the matched primitives and of the passives and gain switch, design review table, build and sign-off times |
