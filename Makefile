@@ -7,7 +7,7 @@ SOURCES := $(shell find gisqr -name '*.py') specs/mixer_2g45.toml
 # a copy of the project (signoff's fault runs) must import its own gisqr, not the editable install's
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all test signoff pending check-guards check-antenna clean
+.PHONY: all test signoff pending check-guards check-antenna trim check-trim clean
 
 all: $(BUILD)/.views
 
@@ -20,7 +20,7 @@ $(BUILD)/.views: $(VENV)/.installed $(SOURCES)
 	$(PY) -m gisqr.build --out $(BUILD)
 	touch $@
 
-test: all
+test: all trim
 	$(PY) -m pytest -q tests
 	$(MAKE) check-guards
 	$(MAKE) check-antenna
@@ -32,6 +32,13 @@ check-guards:
 
 check-antenna:
 	$(PY) -m gisqr.checks.antenna signoff/mixer.toml --out $(BUILD)/antenna
+
+# the controller's lint, its Icarus testbench and its ngspice library (build/trim/trim_ctrl.so)
+trim:
+	$(MAKE) -C trim
+
+check-trim: trim
+	$(PY) -m pytest -q tests/test_trim.py
 
 signoff: all
 	signoff run signoff/mixer.toml

@@ -29,7 +29,7 @@ First review
      - The replica sat above S at every code, so the tail search always returned code 0 and lost 2 dB of gain. The ratio falls monotonically with tail current and has no plateau.
      - high
      - The search finds the largest tail current at which the ratio still reaches 35 %, with a replica density chosen from simulation. A search that ends at code 0 or 63 fails the bench.
-     - Not built yet (gisqr:bench:harmonic, gisqr:trim:controller).
+     - The harmonic bench at every corner of ``signoff run`` (benches/harmonic/harmonic.sp, on the extracted harmonic_gen with the controller in the loop): the search ended at codes 27 to 31 with ratios of 44.4 to 54.8 %, and the bench fails a search that ends at 0 or 63 (``test_a_search_at_an_end_code_fails``). It prints the ratio at both end codes. The controller's Icarus testbench with a plant model holds every threshold (``make -C trim sim``). The replica density and tail range come from ``make -C benches/harmonic codes`` (doc/harmonic.rst).
    * - 4
      - A sign-and-magnitude offset search truncates, so the residue lies anywhere in one LSB and a 3-sigma comparator fails a 200-sample run with 42 % probability.
      - high
@@ -49,7 +49,7 @@ First review
      - A 1 pF LO coupling capacitor into 80 to 160 fF of gate loses 14 % of the LO swing and about 2 dB of gain.
      - medium
      - LO coupling of 2 pF and RF coupling of 4 pF, at least ten times the gate capacitance.
-     - The capacitors of the fix are built: lo_coupling (2.0 pF) and rf_coupling (4.0 pF) pass drc, lvs and pex in ``signoff run``, and their values agree with an AC run of their netlists (tests/test_capacitor.py). No bench drives the LO through them yet (gisqr:bench:harmonic, gisqr:bench:conversion).
+     - The capacitors of the fix are built: lo_coupling (2.0 pF) and rf_coupling (4.0 pF) pass drc, lvs and pex in ``signoff run``, and their values agree with an AC run of their netlists (tests/test_capacitor.py). The harmonic bench drives the LO from 100 ohm through the two 2 pF couplings inside harmonic_gen at every corner of ``signoff run``. No conversion bench drives the RF through rf_coupling yet (gisqr:bench:conversion).
 
 Second review
 -------------
@@ -79,7 +79,7 @@ The five cases of the second review all hold for the plan as written. They were 
    * - 4
      - The controller starts both searches after reset with no link to EN. With EN raised after reset the decisions are made with every branch off, the codes end at their limits, and the offset DAC alone adds about 46 mV. Nothing starts a new search.
      - The controller takes EN and starts the searches a fixed count of STROBE periods after reset is released with EN high. The calibration bench includes a late-EN sequence.
-     - gisqr:case:search_after_enable, gisqr:trim:controller, gisqr:bench:calibration
+     - For the tail search: the controller's Icarus testbench runs the late-EN sequence (reset released with EN low, EN raised, then dropped and raised with a new threshold) and holds the start 16 STROBE periods after each rising EN (``make -C trim sim``, tests/test_trim.py). The offset search and the calibration bench are not built (gisqr:case:search_after_enable, gisqr:trim:controller, gisqr:bench:calibration).
    * - 5
      - The 2LO current at X couples equally through both gate-source capacitances to RFP and RFN. A bench that reads the RF pins into one 100 ohm differential source cancels this common-mode leakage, so the isolation row reads high whatever the leakage is (an estimate of 32 dB against 55 dB).
      - The leakage bench drives RFP and RFN from separate 50 ohm sources to VSS and adds the 2LO power delivered to both pins.

@@ -3,8 +3,9 @@ import sys
 from pathlib import Path
 
 from . import pcells
-from .blocks import capacitors, pairs, resistors, sources, switches
-from .primitives import mirror, pair, switch, unit_array
+from .blocks import capacitors, comparators, harmonic_gen, pairs, resistors, sources, switches, tail_switches
+from .primitives import comparator, mirror, pair, switch, unit_array
+from .primitives.comparator import requirements as comparator_requirements
 from .primitives.pair import requirements as unit_requirements
 from .primitives.switch import requirements as switch_requirements
 from .primitives.units import UNIT_L, UNIT_W
@@ -22,6 +23,10 @@ def example_switch():
     return switch(name="example_switch")
 
 
+def example_comparator():
+    return comparator(name="example_comparator")
+
+
 def example_unit_array(bits=6):
     suffix = "" if bits == 6 else f"_{bits}"
     return unit_array("sg13_lv_nmos", bits=bits, style="common_centroid", name=f"example_unit_array{suffix}")
@@ -35,9 +40,13 @@ BUILDERS = {
     **{name: (lambda name=name: resistors.build_cell(name)) for name in resistors.CELLS},
     **{name: (lambda name=name: capacitors.build_cell(name)) for name in capacitors.CELLS},
     "gain_switch": lambda: switches.build_cell("gain_switch"),
+    "tail_switches": lambda: tail_switches.build_cell("tail_switches"),
+    "cmp_tail": lambda: comparators.build_cell("cmp_tail"),
+    "harmonic_gen": harmonic_gen.build_cell,
     "example_pair": example_pair,
     "example_mirror": example_mirror,
     "example_switch": example_switch,
+    "example_comparator": example_comparator,
     "example_unit_array": example_unit_array,
     "example_unit_array_4": lambda: example_unit_array(4),
     "example_unit_array_8": lambda: example_unit_array(8),
@@ -50,9 +59,13 @@ REQUIREMENTS = {
     **{name: (lambda name=name: resistors.requirements(name)) for name in resistors.CELLS},
     **{name: (lambda name=name: capacitors.requirements(name)) for name in capacitors.CELLS},
     "gain_switch": lambda: switches.requirements("gain_switch"),
+    "tail_switches": lambda: tail_switches.requirements("tail_switches"),
+    "cmp_tail": lambda: comparators.requirements("cmp_tail"),
+    "harmonic_gen": harmonic_gen.requirements,
     "example_pair": lambda: unit_requirements("sg13_lv_nmos", "4u", "0.13u"),
     "example_mirror": lambda: unit_requirements("sg13_lv_pmos", UNIT_W, UNIT_L),
     "example_switch": switch_requirements,
+    "example_comparator": comparator_requirements,
     "example_unit_array": lambda: unit_requirements("sg13_lv_nmos", UNIT_W, UNIT_L),
     "example_unit_array_4": lambda: unit_requirements("sg13_lv_nmos", UNIT_W, UNIT_L),
     "example_unit_array_8": lambda: unit_requirements("sg13_lv_nmos", UNIT_W, UNIT_L),

@@ -49,10 +49,10 @@ class Cell:
         self.pins.setdefault(name, []).append((metal, box))
         return box
 
-    def absorb(self, other, dx=0.0, dy=0.0):
+    def absorb(self, other, dx=0.0, dy=0.0, prefix=""):
         """Copies another Cell's drawing, devices, netlist cards and declarations into
-        this one, moved by (dx, dy). Its pins and labels are left out, so the nets that
-        are ports here get their pins from this cell."""
+        this one, moved by (dx, dy), with `prefix` before every device name. Its pins and
+        labels are left out, so the nets that are ports here get their pins from this cell."""
         labels = {self.layout.layer(*number) for name, number in tech.layers().items()
                   if name.endswith((".pin", ".text"))}
         move = db.DTrans(db.DVector(dx, dy))
@@ -74,11 +74,13 @@ class Cell:
             placed = self.top.insert(db.DCellInstArray(own.cell_index(), trans))
             device = instance.property(DEVICE_PROPERTY)
             if device is not None:
-                placed.set_property(DEVICE_PROPERTY, device)
+                placed.set_property(DEVICE_PROPERTY, prefix + str(device))
+        # the part's own inner nets take the prefix too, so that two parts never share one
+        inner = lambda net: net if net in other.ports or not prefix else prefix + net  # noqa: E731
         for card in other.subckt.cards:
-            self.subckt.add(card)
-        self.rings += other.rings
-        self.dummies += other.dummies
+            self.subckt.add(card.renamed(prefix + card.name, [inner(net) for net in card.nodes]) if prefix else card)
+        self.rings += [dict(ring, encloses=[prefix + name for name in ring["encloses"]]) for ring in other.rings]
+        self.dummies += [dict(dummy, device=prefix + dummy["device"]) for dummy in other.dummies]
 
     def devices(self):
         """Names of the devices placed so far, in placing order."""

@@ -20,6 +20,9 @@ class Device:
         self.nodes = list(nodes)
         self.params = params
 
+    def renamed(self, name, nodes=None):
+        return Device(name, self.model, nodes or self.nodes, **self.params)
+
     def card(self):
         values = " ".join(f"{key}={value}" for key, value in self.params.items())
         return f"X{self.name} {' '.join(self.nodes)} {self.model} {values}".rstrip()
@@ -34,6 +37,9 @@ class Instance:
         self.name = name
         self.subckt = subckt
         self.nodes = list(nodes)
+
+    def renamed(self, name, nodes=None):
+        return Instance(name, self.subckt, nodes or self.nodes)
 
     def card(self):
         return f"X{self.name} {' '.join(self.nodes)} {self.subckt.name}"

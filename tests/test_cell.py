@@ -41,3 +41,14 @@ def test_a_card_name_twice_is_refused(pcell_cache):
     whole.absorb(part)
     with pytest.raises(ValueError, match="already has an element M0"):
         whole.absorb(part, 20.0, 0.0)
+
+
+def test_a_prefix_renames_cards_tags_and_declarations(pcell_cache):
+    part = gisqr.mirror("sg13_lv_nmos", ratio=(1, 2), ports={"S": "VSS", "B": "VSS"}, name="prefixed")
+    whole = Cell("prefixed_whole", ["IN", "OUT", "VSS"])
+    whole.absorb(part, prefix="A")
+    whole.absorb(part, 30.0, 0.0, prefix="B")
+    assert [card.name for card in whole.subckt.cards] == ["A" + c.name for c in part.subckt.cards] + ["B" + c.name for c in part.subckt.cards]
+    assert sorted(whole.devices()) == sorted(["A" + d for d in part.devices()] + ["B" + d for d in part.devices()])
+    assert whole.rings[1]["encloses"] == ["B" + name for name in part.rings[0]["encloses"]]
+    assert whole.dummies[-1]["device"] == "B" + part.dummies[-1]["device"]

@@ -37,9 +37,10 @@ def test_the_example_call(built):
     assert set(found) == {"IN", "OUT", "S", "B"} and all(all(on) for on in found.values())
 
 
-@pytest.mark.parametrize("ratio,rows", [((1, 4), 1), ((1, 4, 4), 1), ((2, 16), 2), ((1, 24), 1), ((4, 2, 6), 1), ((3, 4), 1)])
-def test_centroids_coincide_where_the_counts_allow(built, ratio, rows):
-    cell, gds, _ = built(lambda: gisqr.mirror("sg13_lv_nmos", ratio=ratio))
+@pytest.mark.parametrize("ratio,rows,asked", [((1, 4), 1, None), ((1, 4, 4), 1, None), ((2, 16), 2, None), ((1, 24), 1, None),
+                                             ((4, 2, 6), 1, None), ((3, 4), 1, None), ((1, 32, 2), 5, 5), ((1, 8), 3, 3)])
+def test_centroids_coincide_where_the_counts_allow(built, ratio, rows, asked):
+    cell, gds, _ = built(lambda: gisqr.mirror("sg13_lv_nmos", ratio=ratio, rows=asked))
     assert len(cell.grid) == rows
     means, centre = centroids(gds)
     for k in range(len(ratio)):
@@ -161,7 +162,9 @@ BAD = [
     (dict(style="interdigitated"), "style: 'interdigitated' is not one of common_centroid, row"),
     (dict(fingers=3), "fingers: 3 is odd"),
     (dict(fingers=0), "fingers: 0 must be a whole number of at least 2"),
-    (dict(rows=3), "rows: 3 is not 1, 2 or None"),
+    (dict(rows=3), "rows: 3 rows do not divide the 5 units of (1, 4)"),
+    (dict(rows=0), "rows: 0 must be a whole number of at least 1"),
+    (dict(rows=1.0), "rows: 1.0 must be a whole number"),
     (dict(rows=2, ratio=(1, 4)), "rows: two rows need an even count in every branch"),
     (dict(rows=2, style="row", ratio=(2, 4)), "rows: style 'row' places the units in one row"),
     (dict(dummies="yes"), "dummies: 'yes' is not True or False"),

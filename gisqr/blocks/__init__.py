@@ -1,3 +1,3 @@
-from . import capacitors, pairs, resistors, sources, switches
+from . import capacitors, comparators, harmonic_gen, pairs, resistors, sources, switches, tail_switches
 
-__all__ = ["capacitors", "pairs", "resistors", "sources", "switches"]
+__all__ = ["capacitors", "comparators", "harmonic_gen", "pairs", "resistors", "sources", "switches", "tail_switches"]

@@ -15,10 +15,12 @@ IMPLANTS = {
 }
 
 # diffusion is Activ without GatPoly
-CONDUCTORS = ["GatPoly", "diffusion", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+CONDUCTORS = ["GatPoly", "diffusion", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
+              "Metal5", "TopVia1", "TopMetal1"]
 JOINS = [("GatPoly", "Cont"), ("diffusion", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"),
-         ("Via1", "Metal2"), ("Metal2", "Via2"), ("Via2", "Metal3")]
-LABELS = {metal: [f"{metal}.pin", f"{metal}.text"] for metal in ("Metal1", "Metal2", "Metal3")}
+         ("Via1", "Metal2"), ("Metal2", "Via2"), ("Via2", "Metal3"), ("Metal3", "Via3"), ("Via3", "Metal4"),
+         ("Metal4", "Via4"), ("Via4", "Metal5"), ("Metal5", "TopVia1"), ("TopVia1", "TopMetal1")]
+LABELS = {metal: [f"{metal}.pin", f"{metal}.text"] for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")}
 
 SIDES = ("left", "right", "bottom", "top")
 

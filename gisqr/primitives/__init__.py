@@ -1,4 +1,5 @@
 from .capacitor import CapacitorError, capacitor
+from .comparator import ComparatorError, comparator
 from .guard_ring import GuardError, guard_ring
 from .mirror import MirrorError, mirror
 from .pair import PairError, pair
@@ -6,5 +7,5 @@ from .resistor import ResistorError, resistor
 from .switch import SwitchError, switch
 from .unit_array import UnitArrayError, unit_array
 
-__all__ = ["CapacitorError", "GuardError", "MirrorError", "PairError", "ResistorError", "SwitchError", "UnitArrayError",
-           "capacitor", "guard_ring", "mirror", "pair", "resistor", "switch", "unit_array"]
+__all__ = ["CapacitorError", "ComparatorError", "GuardError", "MirrorError", "PairError", "ResistorError", "SwitchError",
+           "UnitArrayError", "capacitor", "comparator", "guard_ring", "mirror", "pair", "resistor", "switch", "unit_array"]

@@ -1,6 +1,6 @@
 from ..cell import Cell
 from .guard_ring import KINDS, ring_kind
-from .sizes import check_device, check_sizes, check_unit_width, check_units, rename
+from .sizes import check_device, check_sizes, check_unit_width, check_units, check_whole, rename
 from .units import UNIT_L, UNIT_W, Geometry, draw_units, spread, symmetric_pairs
 
 STYLES = ("common_centroid", "row")
@@ -30,12 +30,14 @@ def check(device, ratio, guard, w, l, style, fingers, rows, dummies):
         raise MirrorError(f"guard: {guard} cannot tie the body of {device}; use {need}")
     check_units(style, STYLES, fingers, dummies, MirrorError)
     counts = list(ratio)
-    if rows not in (None, 1, 2):
-        raise MirrorError(f"rows: {rows!r} is not 1, 2 or None")
-    if rows == 2 and style == "row":
-        raise MirrorError("rows: style 'row' places the units in one row")
-    if rows == 2 and any(count % 2 for count in counts):
-        raise MirrorError(f"rows: two rows need an even count in every branch, not {tuple(counts)}")
+    if rows is not None:
+        check_whole("rows", rows, MirrorError)
+        if rows > 1 and style == "row":
+            raise MirrorError("rows: style 'row' places the units in one row")
+        if rows == 2 and any(count % 2 for count in counts):
+            raise MirrorError(f"rows: two rows need an even count in every branch, not {tuple(counts)}")
+        if sum(counts) % rows:
+            raise MirrorError(f"rows: {rows} rows do not divide the {sum(counts)} units of {tuple(counts)}")
     if rows is None:
         even = all(count % 2 == 0 for count in counts)
         rows = 2 if style == "common_centroid" and even and sum(counts) > ONE_ROW_MOST else 1

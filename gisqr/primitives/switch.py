@@ -1,12 +1,11 @@
-import klayout.db as db
-
 from .. import route, tech
 from ..cell import Cell
 from ..netlist import length
+from .compose import array, box_of, centre, jog_across, line, moved, rows_of, strap, tie
 from .guard_ring import guard_ring
 from .pair import unit_device
 from .sizes import check_sizes, check_unit_width, check_whole, rename
-from .units import LINE_GAP, TRACK, draw_units
+from .units import LINE_GAP
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -20,8 +19,6 @@ INVERTER_W_P = "2u"
 INVERTER_L = "0.13u"
 INVERTER_FINGERS = 2
 
-# more fingers than this go into two rows
-ONE_ROW_MOST = 24
 # room between the two rings, for the NWell's space to the substrate tie and the Metal4 jogs
 RING_GAP = 1.2
 
@@ -65,36 +62,6 @@ def requirements(w_n="2u", w_p="4u", l="0.13u"):
         if item not in found:
             found.append(item)
     return found
-
-
-def rows_of(owner, units):
-    """Rows of `units` units from the bottom, the longer row first."""
-    if 2 * units <= ONE_ROW_MOST:
-        return [[owner] * units]
-    return [[owner] * (units - units // 2), [owner] * (units // 2)]
-
-
-def array(device, w_nm, l_nm, units, owner, drain, gate, source, bulk):
-    """One device as a scratch Cell of units without ring or dummies."""
-    scratch = Cell(owner, list(dict.fromkeys([drain, gate, source, bulk])))
-    draw_units(scratch, device, w_nm, l_nm, 2, rows_of(owner, units), {owner: drain},
-               gate=gate, source=source, bulk=bulk, ring=False)
-    return scratch
-
-
-def line(scratch, net, dx=0.0, dy=0.0):
-    """The Metal3 line of a net beside a scratch array, moved by (dx, dy)."""
-    box = scratch.pins[net][0][1]
-    return db.DBox(box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
-
-
-def centre(box):
-    return (box.left + box.right) / 2
-
-
-def moved(scratch, dx, dy):
-    box = scratch.bbox()
-    return db.DBox(box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
 
 
 def switch(w_n="2u", w_p="4u", l="0.13u", fingers=8, name=None, ports=None):
@@ -163,38 +130,3 @@ def switch(w_n="2u", w_p="4u", l="0.13u", fingers=8, name=None, ports=None):
     cell.pin(on, "Metal3", *box_of(line(mn, on)))
     cell.rows = len(rows_of("MN", units))
     return cell
-
-
-def box_of(box):
-    return box.left, box.bottom, box.right, box.top
-
-
-def jog_across(cell, lower, upper, y):
-    """Joins a line of the bottom row to one of the top row through a Metal4 jog at y."""
-    half = TRACK / 2
-    route.rect(cell.top, "Metal3.drawing", lower.left, lower.top, lower.right, y + half)
-    route.rect(cell.top, "Metal3.drawing", upper.left, y - half, upper.right, upper.bottom)
-    strap(cell, db.DBox(lower.left, y - half, lower.right, y + half), db.DBox(upper.left, y - half, upper.right, y + half), y)
-
-
-def strap(cell, first, second, y=None):
-    """A Metal4 strap between two Metal3 lines, at y or halfway up the shorter one."""
-    half = TRACK / 2
-    if y is None:
-        shorter = min((first, second), key=lambda box: box.height())
-        y = (shorter.bottom + shorter.top) / 2
-    for box in (first, second):
-        route.via(cell.top, 3, box.left, y - half, box.right, y + half)
-    left, right = sorted((centre(first), centre(second)))
-    route.rect(cell.top, "Metal4.drawing", left - half, y - half, right + half, y + half)
-
-
-def tie(cell, source, ring):
-    """A source line down to the bottom side of its ring, through Via2 and Via1."""
-    half = TRACK / 2
-    x = centre(source)
-    route.rect(cell.top, "Metal3.drawing", source.left, ring.outer.bottom, source.right, source.bottom)
-    route.via(cell.top, 1, x - half, ring.outer.bottom, x + half, ring.inner.bottom)
-    route.via(cell.top, 2, x - half, ring.outer.bottom, x + half, ring.inner.bottom)
-    # the stack alone is under the Metal2 area rule
-    route.rect(cell.top, "Metal2.drawing", x - TRACK, ring.outer.bottom, x + TRACK, ring.inner.bottom)

@@ -1,0 +1,7 @@
+.lib cornerMOSlv.lib mos_tt_mismatch
+.param vdd = 1.2
+.temp 27
+* mismatch kept for each device type, 1 or 0
+.csparam keep_nmos = 0
+.csparam keep_pmos = 0
+.csparam samples = 2

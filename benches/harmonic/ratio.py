@@ -1,0 +1,196 @@
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SCALE = "time"
+# a record of P + e periods leaks a few e / P of each other harmonic into the 2LO bin, so 1e-6 of a period
+# moves the figure by far less than the printed 0.01; times written with numdgt=15 sit far inside it
+PERIOD_TOLERANCE = 1e-6
+# far below the steps of an axis that was not linearized, far above the rounding of the written times
+STEP_TOLERANCE = 1e-3
+LEAST_SAMPLES = 8
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+class RatioError(Exception):
+    pass
+
+
+def locate(path):
+    """A relative path is taken in $SIGNOFF_DIR when signoff runs this script as a bench's post."""
+    path = Path(path)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder and not path.is_absolute():
+        return Path(folder) / path
+    return path
+
+
+def read_record(path):
+    """Times and drain currents of one record written by wrdata, with the file's line of each sample."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise RatioError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise RatioError(f"{path}: not readable ({getattr(error, 'strerror', None) or error})") from None
+    lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
+    if not lines:
+        raise RatioError(f"{path}: empty")
+
+    number, header = lines[0]
+    words = header.split()
+    if len(words) != 2 or words[0] != SCALE:
+        raise RatioError(f"{path} line {number}: {header.strip()!r} is not the header '{SCALE} NAME'")
+    if len(lines) == 1:
+        raise RatioError(f"{path}: a header and no samples")
+
+    rows = []
+    for number, line in lines[1:]:
+        words = line.split()
+        try:
+            if len(words) != 2:
+                raise ValueError
+            time, current = float(words[0]), float(words[1])
+        except ValueError:
+            raise RatioError(f"{path} line {number}: {line.strip()!r} is not a time and a current") from None
+        if not (math.isfinite(time) and math.isfinite(current)):
+            raise RatioError(f"{path} line {number}: {line.strip()!r} is not finite")
+        rows.append((time, current, number))
+    if len(rows) < 2:
+        raise RatioError(f"{path}: one sample is no record")
+    values = np.array(rows)
+    return values[:, 0], values[:, 1], values[:, 2].astype(int)
+
+
+def second_harmonic(path, times, currents, numbers, f_lo):
+    """DC and the complex peak amplitude at 2 f_LO of a record over whole LO periods."""
+    steps = np.diff(times)
+    backwards = np.flatnonzero(steps <= 0)
+    if backwards.size:
+        index = backwards[0] + 1
+        raise RatioError(f"{path} line {numbers[index]}: time {times[index]:.9e} s does not increase")
+
+    intervals = len(times) - 1
+    mean_step = (times[-1] - times[0]) / intervals
+    uneven = np.flatnonzero(np.abs(steps - mean_step) > STEP_TOLERANCE * mean_step)
+    if uneven.size:
+        index = uneven[0]
+        raise RatioError(
+            f"{path} line {numbers[index + 1]}: a step of {steps[index]:.6e} s against the record's "
+            f"{mean_step:.6e} s; the time axis is not uniform (the bench must linearize)")
+
+    # the step fitted over every sample, so that the rounding of the two end times does not count
+    counts = np.arange(len(times))
+    centred = counts - counts.mean()
+    step = float(np.sum(centred * (times - times[0])) / np.sum(centred ** 2))
+    periods = intervals * step * f_lo
+    whole = round(periods)
+    if whole < 1 or abs(periods - whole) > PERIOD_TOLERANCE:
+        raise RatioError(
+            f"{path}: the record spans {periods:.7f} LO periods of {f_lo / 1e9:g} GHz, not a whole number "
+            f"(within {PERIOD_TOLERANCE:g} of a period, first and last sample included)")
+
+    per_period = intervals / (2 * whole)
+    if per_period < LEAST_SAMPLES:
+        raise RatioError(f"{path}: {per_period:.2f} samples per 2LO period, at least {LEAST_SAMPLES} are needed")
+
+    # linearize writes both ends of the window, so the last sample repeats the first one's phase and is left out
+    samples = currents[:-1]
+    dc = float(np.mean(samples))
+    if dc <= 0:
+        raise RatioError(
+            f"{path}: the mean current is {dc:.6e} A; the drain current into X must be positive "
+            f"(the 0 V source from the held supply into X)")
+    phase = 2 * np.pi * (2 * whole) * counts[:-1] / intervals
+    amplitude = 2 * np.sum(samples * np.exp(-1j * phase)) / intervals
+    return dc, complex(amplitude)
+
+
+def ratio_pct(path, f_lo):
+    return figures_of(path, f_lo)[0]
+
+
+def figures_of(path, f_lo):
+    """(ratio in %, DC in mA) of one record."""
+    times, currents, numbers = read_record(path)
+    dc, amplitude = second_harmonic(path, times, currents, numbers, f_lo)
+    return 100 * abs(amplitude) / dc, dc * 1e3
+
+
+def search(path, last):
+    """The tail code that the controller chose, from the bench's log; refused where the search
+    ended at an end code (0 or `last`), raised its flag, or left no code."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise RatioError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise RatioError(f"{path}: not readable ({getattr(error, 'strerror', None) or error})") from None
+    found = {}
+    for name in ("tail_code", "tail_fail"):
+        values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(values) != 1:
+            raise RatioError(f"{path}: {len(values)} lines of {name}, not one")
+        try:
+            found[name] = int(float(values[0]))
+        except ValueError:
+            raise RatioError(f"{path}: {name} = {values[0]!r} is not a number") from None
+        if float(values[0]) != found[name]:
+            raise RatioError(f"{path}: {name} = {values[0]} is not a whole number")
+    code, flag = found["tail_code"], found["tail_fail"]
+    if not 0 <= code <= last:
+        raise RatioError(f"{path}: tail_code = {code} is outside 0 to {last}")
+    if flag or code in (0, last):
+        raise RatioError(f"{path}: the tail search ended at code {code} (flag {flag}), an end of the range")
+    return code
+
+
+def frequency(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a frequency in Hz") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive frequency in Hz")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="ratio.py", description="2LO-to-DC ratio of the LO pair's drain current from the harmonic bench's records")
+    parser.add_argument("--f-lo", type=frequency, required=True, help="LO frequency in Hz")
+    parser.add_argument("--search", metavar="LOG", help="the bench's log, whose tail search must end inside the code range")
+    parser.add_argument("--last-code", type=int, default=63, help="the highest tail code (default 63)")
+    parser.add_argument("--dc", action="store_true", help="print each record's DC as NAME_dc_ma too")
+    parser.add_argument("records", nargs="+", metavar="NAME=FILE", help="a figure's name and the record it is taken from")
+    args = parser.parse_args(argv)
+
+    try:
+        figures = {}
+        if args.search is not None:
+            search(locate(args.search), args.last_code)
+        for argument in args.records:
+            name, separator, path = argument.partition("=")
+            if not separator or not path or not NAME.fullmatch(name):
+                raise RatioError(f"{argument!r} is not NAME=FILE")
+            if name in figures:
+                raise RatioError(f"{name} given twice")
+            figures[name] = figures_of(locate(path), args.f_lo)
+    except RatioError as error:
+        print(f"ratio: {error}", file=sys.stderr)
+        return 1
+    for name, (value, dc) in figures.items():
+        print(f"{name} = {value:.2f}")
+        if args.dc:
+            print(f"{name}_dc_ma = {dc:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+.lib cornerMOSlv.lib mos_ss
+.param vdd = 1.08
+.temp 85

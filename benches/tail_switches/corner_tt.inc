@@ -1,0 +1,3 @@
+.lib cornerMOSlv.lib mos_tt
+.param vdd = 1.2
+.temp 27

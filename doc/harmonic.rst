@@ -1,0 +1,321 @@
+Harmonic generation cell
+========================
+
+harmonic_gen holds the LO pair and everything that sets its operating point: the 6-bit tail DAC with its bit switches and a fixed base current, the bypass capacitor from S to VSS, the LO coupling network, the bias that sets the LO common mode and the DAC's reference from IBIAS, the replica LO finger, and the clocked tail comparator with its RC filter on S. Its drain X is a port, so that the harmonic bench can hold it and measure the drain current. Every part is a gisqr cell drawn from the kit's PCells, and ``gisqr/blocks/harmonic_gen.py`` places the parts in one row and routes them.
+
+.. image:: ../build/harmonic_gen.png
+   :width: 700
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - X
+     - joined drains of the LO pair (the mixing stage's RF pair in the block; the bench holds it at 0.5 V)
+   * - LOP, LON
+     - LO inputs, on the driven plates of the 2 pF coupling capacitors
+   * - IBIAS
+     - 20 uA sunk into the DAC's reference unit
+   * - TAIL0 ... TAIL5
+     - tail code, 0 / VDD
+   * - STROBE
+     - comparator clock
+   * - CMP_TAIL
+     - comparator decision, VDD when the filtered S is above the replica's source
+   * - VDD, VSS
+     - supply
+
+Parts
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Cell
+     - Nets
+   * - LO pair
+     - lo_pair as signed off (2 x 20 fingers x 4 um / 0.13 um)
+     - X, GP, GN, S, VSS
+   * - tail DAC
+     - tail_units (63 units of 4 x 5 um / 1 um) and tail_switches (switch k of 2^k units of 2 x 2 um / 0.13 um)
+     - IBIAS, D0 ... D5, S, TAIL0 ... TAIL5
+   * - reference and base
+     - bias_mirror, a mirror of the same unit with ratio 1 : 32 : 2 on a 5 x 7 grid
+     - IBIAS (diode), S (32 units, the base), PB (2 units)
+   * - replica bias
+     - replica_mirror (sg13_lv_pmos, 2 : 2) and replica, a LO finger of 2 x 4 um / 0.13 um between dummies, diode-connected, with replica_res (5.5 kohm) under its source
+     - PB, VB, REP
+   * - bypass
+     - cap_cmim, 11.2 pF as bypass_cap
+     - S, VSS
+   * - LO coupling
+     - two 2 pF cap_cmim as lo_coupling, and the 10 kohm pair of bias_res to VB
+     - LOP, GP, LON, GN, VB
+   * - RC filter
+     - 10 kohm rppd and 0.2 pF cap_cmim
+     - S, SF
+   * - tail comparator
+     - cmp_tail
+     - SF, REP, STROBE, CMP_TAIL
+
+The reference unit takes IBIAS, so a DAC unit carries 20 uA when its drain sits at the reference's gate voltage. The units sit at S less the switch's drop (about 0.2 V), so a unit carries about 18.4 uA (tail_switches' own sizing run at slow_hot). The tail current is the base of 32 units and 0 to 63 switched units, 0.65 to 1.82 mA at tt (table below).
+
+The replica finger is diode-connected on VB, which is also the LO common mode through the 10 kohm bias resistors, and its source REP sits on replica_res. So REP lies one finger's gate-source voltage at 40 uA (5 uA per um) below the LO gates, while S lies the LO pair's gate-source voltage at its own current below them. The comparator tells whether the pair's gate-source voltage, with the LO on, is smaller than the replica's. As the code rises S falls, and the search finds the highest code at which S stays above REP. The replica's density therefore sets the ratio at which the search ends, and replica_res only sets the level of REP and VB.
+
+Layout
+------
+
+The parts stand in one row with their bottoms aligned, and a channel under the row holds one Metal4 track for each net (3 um wide for S and VSS, 0.6 um for the others). Each pin drops to its net's track on its own vertical: Metal3 from the Metal2 and Metal3 pins (resistor heads, pair rails, the lines of the unit arrays), Metal1 from the rings' bottom sides, Metal5 from the bypass ring and TopMetal1 from its top plate. The comparator's pins and the tail switches' gate lines lie among their own Metal3 and Metal4, so each is lifted by a via stack to Metal5 at the first point of the pin where the stack clears the part's own metal. The channel refuses two verticals of one metal that would meet, so a clash stops the build.
+
+Two paths carry the tail current and are drawn outside the channel. The LO pair's S rail goes up to TopMetal1 and straight across to the bypass capacitor's first top plate, 2 um wide. The tail switches stand beside the unit array, and each drain net is a Metal4 strap across the 1 um between them, in the band of its switch, with Via3 along both drain lines, because the extraction gives each via cut about 9 ohm.
+
+Choice of the replica and the tail range
+----------------------------------------
+
+The cell's schematic was run at fixed codes at the four corners (``make -C benches/harmonic codes``, one ngspice run of 60 ns settling and 40 LO periods for each code and corner, the LO from 100 ohm at -10 dBm, X at 0.5 V). Each line gives the drain DC, the ratio and S less REP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Drain DC (mA)
+     - Ratio (%)
+     - S less REP (mV)
+   * - tt
+     - 0
+     - 0.648
+     - 62.29
+     - +43.4
+   * - tt
+     - 16
+     - 0.954
+     - 53.68
+     - +19.4
+   * - tt
+     - 32
+     - 1.253
+     - 47.47
+     - +1.0
+   * - tt
+     - 48
+     - 1.548
+     - 42.70
+     - -14.2
+   * - tt
+     - 63
+     - 1.821
+     - 39.10
+     - -26.5
+   * - slow_hot
+     - 0
+     - 0.620
+     - 59.31
+     - +41.8
+   * - slow_hot
+     - 16
+     - 0.912
+     - 50.83
+     - +17.0
+   * - slow_hot
+     - 32
+     - 1.198
+     - 44.70
+     - -2.1
+   * - slow_hot
+     - 48
+     - 1.479
+     - 40.00
+     - -17.8
+   * - slow_hot
+     - 63
+     - 1.738
+     - 36.45
+     - -30.5
+   * - slow_cold
+     - 0
+     - 0.597
+     - 73.11
+     - +44.8
+   * - slow_cold
+     - 16
+     - 0.877
+     - 63.45
+     - +22.4
+   * - slow_cold
+     - 32
+     - 1.150
+     - 56.40
+     - +5.1
+   * - slow_cold
+     - 48
+     - 1.419
+     - 50.91
+     - -9.2
+   * - slow_cold
+     - 63
+     - 1.667
+     - 46.74
+     - -20.7
+   * - fast_cold
+     - 0
+     - 0.681
+     - 64.85
+     - +45.0
+   * - fast_cold
+     - 16
+     - 1.003
+     - 55.87
+     - +21.9
+   * - fast_cold
+     - 32
+     - 1.319
+     - 49.38
+     - +4.0
+   * - fast_cold
+     - 48
+     - 1.630
+     - 44.39
+     - -10.7
+   * - fast_cold
+     - 63
+     - 1.917
+     - 40.63
+     - -22.6
+
+With a replica density of 5 uA per um the crossing of S and REP falls near code 30 at slow_hot, 33 at tt, 36 at fast_cold and 38 at slow_cold, so the search ends inside the code range at every corner with about 25 codes to spare each way. S less REP moves by about 1 mV a code. The ratio at the crossing is 45 to 55 %, and even the largest code keeps it at 36 % or more (slow_hot), against the 25 % of the specification. The largest code draws 1.82 mA at tt and 1.2 V, inside the 1.90 mA of the tail line of the supply budget. The ratio falls as the tail current rises, so the search target trades ratio for tail current, which the mixing stage turns into conversion gain. The target could move to a higher code by a lower replica density once the mixing stage asks for more current.
+
+The preliminary study that led to these sizes used kit devices in place of the bit switches and had no comparator or filter. It gave the same crossings within two codes.
+
+Tail comparator
+---------------
+
+.. image:: ../build/cmp_tail.png
+   :width: 600
+
+The trim controller finds the tail code by comparing the DC level of the tail node S, through a 10 kohm and 0.2 pF filter (SF), with the source of a replica LO finger (REP). Both lie 0.15 to 0.35 V above VSS. cmp_tail compares them at each rising edge of STROBE (50 MHz), and CMP is at VDD when SF is above REP.
+
+A PMOS pair (4 fingers of 4 um by 1 um each, common centroid with a dummy at each end) with NMOS diode and cross-coupled loads amplifies SF minus REP by 2.5 to 3.0 all the time. An NMOS StrongARM latch, reset to VDD while STROBE is low, decides on the amplifier's outputs, and an inverter drives CMP. Because the input pair's bias never changes, the latch's switching reaches SF only through the pair's gate-drain overlap. A StrongARM with its PMOS pair on SF directly moved SF by up to 290 mV at each edge and decided wrong through the filter at 1 mV (one-off runs of a hand-written netlist, not kept), so the amplifier is needed. It costs 11.7 to 43.3 uA from VDD.
+
+.. list-table:: Decision time for 1 mV (ns), ``make -C benches/comparator``
+   :header-rows: 1
+
+   * - Corner
+     - CM 0.15 V
+     - CM 0.35 V
+     - Kickback on SF (mV)
+   * - tt
+     - 1.03
+     - 1.21
+     - 2.66
+   * - slow_hot
+     - 1.55
+     - 1.92
+     - 2.31
+   * - slow_cold
+     - 1.53
+     - 1.99
+     - 1.99
+   * - fast_cold
+     - 0.73
+     - 0.83
+     - 2.98
+
+Decision time runs from STROBE at VDD/2 to the rising output at VDD/2. With the extracted wiring it is at most 3.75 ns (slow_cold). The kickback is the peak difference between SF and the source behind the filter over one period. About 1 mV of it comes while the latch decides and shifts the threshold by some 30 uV, and it falls to under 50 uV before the next decision. CMP returns to VSS 0.05 to 0.11 ns after STROBE falls, so the controller must sample it on or before that edge.
+
+The input-referred offset has a sigma of 1.86 mV at tt (50 mismatch samples, ``make -C benches/comparator offset``). The input pair alone gives 0.78 mV by the kit's A_VT, and the NMOS loads and latch inputs give the rest. The latch is drawn as a mirror image about its middle, because its inner nets shift the threshold by 1 to 3 mV for each fF of imbalance, and the extracted layout's own offset is under 0.3 mV at every corner.
+
+After a large input of the other sign the amplifier needs time to recover. 10 ns after +50 mV, an input of 1 mV is decided right at tt and 5 mV at slow_hot, where the amplifier's time constant is 3.3 ns.
+
+The offset's 3.5 sigma (6.5 mV) is several codes of S less REP, about 1 mV a code. It moves the code that the search ends at, but not whether the search ends inside the range, which holds about 25 codes each way.
+
+Tail search
+-----------
+
+The tail search is part of the trim controller (trim/trim_ctrl.v). It starts 16 CLK periods after RESET_N is released with EN high, and again 16 periods after each rising EN, and makes one decision per period. It is a 6-bit successive approximation for the highest code at which CMP_TAIL is 1: each trial sets the next bit, and a decision of 0 clears it again. A search that ends at code 0 or 63 raises TAIL_FAIL, which holds until the next search starts. The offset search of a later release has its ports already (OFS held at 16, OFS_HALF at 0, GAIN equal to GAIN_REQ).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time from a rising CLK edge
+     - Event
+   * - 0
+     - CMP_TAIL is sampled, TAIL takes the next trial code, STROBE falls and the comparator resets
+   * - 0 to 10 ns
+     - the code settles
+   * - 10 ns
+     - CLK falls, STROBE rises and the comparator decides
+   * - 10 ns plus the decision time
+     - CMP_TAIL is valid until STROBE falls at 20 ns
+
+STROBE is CLK inverted and gated by a flop, so it runs only during a search. While EN is low no decision is made and TAIL keeps the last result. The Icarus testbench (``make -C trim sim``, 237 checks) drives a plant model of the comparator and holds the result for every threshold from 0 to 63, the start count of 16 periods, the late-EN sequence (reset released with EN low, EN raised, then dropped and raised with a new threshold), stuck comparators at 1 and at 0 and an unknown comparator output, each of which ends at an end code with the flag. In ngspice the controller runs through d_cosim from a Verilator build that ``make -C trim`` makes with vlnggen, and tests/test_trim.py runs a short deck with a behavioural comparator at three thresholds.
+
+Note that each trial code has half a period (10 ns) to settle before the decision. The filter's time constant with the comparator's input is about 2.9 ns.
+
+Harmonic bench
+--------------
+
+benches/harmonic/harmonic.sp runs on signoff's extracted harmonic_gen (capacitance only, see below) at every corner of the specification. The LO comes from 100 ohm differential through the cell's own coupling network, X is held at 0.5 V through a 0 V source, IBIAS is fed 20 uA, and the controller runs through d_cosim from reset, released at 30 ns with EN high. The search ends near 460 ns, and the record of 40 whole LO periods starts at 540 ns. Two further runs force the code to 0 and to 63 (B-sources between the controller and the cell's TAIL pins, switched by alterparam and reset) and record 40 periods after 60 ns. The post script reads the three records and the log, prints ratio_pct, ratio_code0_pct and ratio_code63_pct, and fails when the search ended at code 0 or 63, raised its flag or did not finish, or when a record is not a whole number of LO periods.
+
+.. list-table:: The signoff run of ``make test`` on 2026-12-23 (extracted netlist)
+   :header-rows: 1
+
+   * - Corner
+     - tail_code
+     - ratio_pct
+     - ratio_code0_pct
+     - ratio_code63_pct
+   * - tt
+     - 29
+     - 46.64
+     - 59.94
+     - 37.46
+   * - slow_hot
+     - 27
+     - 44.44
+     - 56.83
+     - 34.77
+   * - slow_cold
+     - 31
+     - 54.78
+     - 70.64
+     - 44.91
+   * - fast_cold
+     - 31
+     - 48.00
+     - 62.71
+     - 39.09
+
+The harmonic_ratio row (at least 25 %) is met at every corner with 19 points to spare at slow_hot. The search ended two to seven codes lower than the crossing of the schematic study, and every end lies well inside the range. The extraction adds capacitance only (``parasitics = "c"`` for this cell in signoff/mixer.toml). With wire resistance the bench had not finished one corner after 17 minutes, against 6 minutes with capacitance alone, because Magic splits the cell's 850 fingers into as many devices. The via resistance on the S path is therefore not in the figure.
+
+Faults
+------
+
+``tail_bit_opened`` cuts 0.5 um out of the Metal4 strap of bit 3 in the built GDS (tests/faults/open_tail_bit.py), and lvs of harmonic_gen must fail. ``bypass_removed`` is a patch that drops the bypass capacitor, its TopMetal1 strap and its drops from the generator, in layout and netlist alike. The row holds without it: the schematic search at slow_hot ended at code 27 with 31.7 % (``signoff sim`` in a patched copy), against 44.4 % with the bypass, so the fault is not caught by the harmonic_ratio row and stays on the pending list. The rest of S's capacitance to VSS at 2LO (junctions of the base mirror, the tail switches and the LO pair's own sources, and the pair's gate-source capacitance) was not measured apart.
+
+Second-harmonic ratio
+---------------------
+
+The harmonic bench holds the drain node X of the LO pair at a fixed voltage through a 0 V source and writes the drain current into X over a record that follows the tail search. The record is written by ``wrdata`` after ``linearize``, so its time axis is uniform, and its length from the first to the last sample is a whole number of LO periods. The post script ``benches/harmonic/ratio.py`` takes the DC as the mean over those periods and the 2LO amplitude as twice the magnitude of the single-bin DFT at exactly 2 f_LO, which is exact for such a record. The figure is ratio_pct = 100 |I(2 f_LO)| / I(DC), printed with two decimals for each record it is given (``ratio_pct``, ``ratio_code0_pct`` and ``ratio_code63_pct``).
+
+The script refuses a record rather than measure it when the time axis is not uniform within 1e-3 of a step or does not increase, when the record misses a whole number of LO periods by more than 1e-6 of a period, when it holds fewer than 8 samples per 2LO period, when the mean current is zero or negative, and when the file is missing, empty, garbled or holds a value that is not finite. A record that is off by e periods leaks a few e / P of every other harmonic into the 2LO bin, so the period tolerance keeps the error far below the printed resolution. The drain current is written positive into X, and a negative mean is taken as a wrong bench, never as a magnitude. The deck must therefore give its window in full precision and write its times with ``set numdgt=15``. The fixed-code study takes its record at 32 points per LO period with a maximum time step of 6.38 ps (128 points per period). The harmonic bench keeps the maximum step at one point per record sample (25.5 ps), because the finer step took the extracted cell past 17 minutes at one corner. On the square-law pair below that step read the ratio 0.7 % low, and on the cell's schematic at tt the search run read 47.02 % against 47.86 % with the finer step (``signoff sim signoff/mixer.toml harmonic --corner tt --schematic``, both runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - By hand
+     - Quasi-static (1.225 MHz)
+     - At 1.225 GHz
+   * - Square-law pair, 2 x 5 um / 2 um, tt
+     - 1.017 %
+     - 1.060 %
+     - 1.112 %
+
+The method was checked against the square law on a pair of long-channel sg13_lv_nmos (W = 5 um, L = 2 um each) at tt, with the sources at AC ground behind 100 pF, a 100 uA tail, X at 0.8 V and the gates at 0.9 V plus and minus 50 mV at 1.225 GHz (``make -C benches/squarelaw``, outside CI). For square-law devices the two drain currents add up to a 2LO amplitude of K A^2 / 4, so the ratio is K A^2 / (4 I_tail), with K = gm^2 / (4 Id) of one device from the operating point without LO (0.407 mA/V2 at an overdrive of 0.35 V). The bench reads 9.3 % above the hand value. The quasi-static run of the same deck reads 4.3 % above it. That part is what remains of two opposite errors of the square law, which reads low toward moderate inversion and high under mobility reduction. The rest of the difference at 1.225 GHz is a current from the devices' drain charge, in quadrature with the conduction current. Channel-length modulation and the body effect do not enter, because X is held and S carries no LO swing. The check is tight enough to catch a factor of 2 in the script, but only in strong inversion. In a one-off run of the same deck at W = 20 um (an overdrive of 0.18 V) the bench read 1.62 times the hand value.
+

@@ -1,0 +1,92 @@
+import klayout.db as db
+import pytest
+
+from gisqr import netlist, pcells, tech
+from gisqr.blocks import harmonic_gen
+
+from conftest import census, labels
+
+
+def mos_cards(spice):
+    """MOS cards of the flat netlist by name without the X, with (nodes, w_nm, l_nm, ng)."""
+    found = {}
+    for line in spice.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        if positional[-1] not in tech.MOS_DEVICES:
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        found[words[0][1:]] = (positional[:-1], tech.to_nm(params["w"]), tech.to_nm(params["l"]), int(params["ng"]))
+    return found
+
+
+@pytest.fixture(scope="module")
+def cell_files(pcell_cache, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("harmonic_gen")
+    cell = harmonic_gen.build_cell()
+    return cell, cell.gds(folder / "harmonic_gen.gds"), cell.spice(folder / "harmonic_gen.spice")
+
+
+def test_ports_and_pins(cell_files):
+    cell, gds, spice = cell_files
+    assert netlist.subckt_ports(spice.read_text(), "harmonic_gen") == harmonic_gen.PORTS
+    # labels on Metal1 to Metal3 are the parts' own pins, which absorb leaves out
+    assert labels(gds) == {}
+    for port in harmonic_gen.PORTS:
+        assert [metal for metal, _ in cell.pins[port]] == ["Metal4"], port
+
+
+def test_every_mos_card_is_drawn_and_no_card_has_m(cell_files):
+    _, gds, spice = cell_files
+    cards = mos_cards(spice)
+    drawn = census(gds)
+    assert sorted(drawn) == sorted(cards)
+    for name, (_, w_nm, l_nm, ng) in cards.items():
+        gates = drawn[name]
+        assert len(gates) == ng, name
+        assert {gate[2] for gate in gates} == {round(w_nm / ng)} and {gate[3] for gate in gates} == {round(l_nm)}, name
+    assert " m=" not in spice.read_text()
+
+
+def test_every_part_is_in_the_netlist_once(cell_files):
+    cell, _, spice = cell_files
+    text = spice.read_text()
+    for key, part in cell.parts.items():
+        for card in part.subckt.cards:
+            assert text.count(f"X{key}_{card.name} ") == 1, (key, card.name)
+
+
+def test_the_requirements_hold_every_pcell(pcell_cache):
+    pcells.prepare(harmonic_gen.requirements())
+    before = pcells.runs
+    harmonic_gen.build_cell()
+    assert pcells.runs == before
+
+
+def test_each_bit_strap_joins_its_switch_to_its_units(cell_files):
+    cell, gds, _ = cell_files
+    layout = db.Layout()
+    layout.read(str(gds))
+    metal = db.Region(layout.top_cell().shapes(layout.layer(*tech.layer("Metal4.drawing"))))
+    for k in range(6):
+        strap = cell.straps[f"D{k}"]
+        _, left = cell.parts["tail_switches"].pins[f"D{k}"][0]
+        _, right = cell.parts["tail_units"].pins[f"D{k}"][0]
+        dx_left = cell.places["tail_switches"][0]
+        dx_right = cell.places["tail_units"][0]
+        assert strap.left <= left.left + dx_left + 1e-6 and strap.right >= right.right + dx_right - 1e-6
+        assert not metal.interacting(db.Region(strap.to_itype(layout.dbu))).is_empty()
+    # one strap for each bit, each in its own band
+    bands = sorted((strap.bottom, strap.top) for strap in cell.straps.values())
+    assert all(first[1] < second[0] for first, second in zip(bands, bands[1:]))
+
+
+def test_the_replica_matches_the_lo_finger(cell_files):
+    _, _, spice = cell_files
+    cards = mos_cards(spice)
+    nodes, w_nm, l_nm, ng = cards["replica_MR"]
+    _, finger_w, finger_l, finger_ng = cards["lo_pair_M1"]
+    assert l_nm == finger_l and w_nm / ng == finger_w / finger_ng
+    assert nodes[:3] == ["VB", "VB", "REP"]

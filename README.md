@@ -1,6 +1,6 @@
 # gisqr
 
-gisqr is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Every primitive returns a cell that holds its layout, its SPICE subcircuit and its labelled pins together. Devices are drawn by the kit's SG13_dev PCells and composed with klayout.db. The first block is a trimmed sub-harmonic (LO/2) direct-conversion mixer for a 2.45 GHz receiver. This release holds the library core, the pair, mirror, unit array, resistor, capacitor and switch primitives with their guard rings, two own layout checks (guard rings and dummies, antenna rules), and the mixer's cells `lo_pair`, `rf_pair`, `inj_mirror`, `tail_units`, `load_res`, `shunt_res`, `bias_res`, `term_res`, `bypass_cap`, `lo_coupling`, `rf_coupling` and `gain_switch`.
+gisqr is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Every primitive returns a cell that holds its layout, its SPICE subcircuit and its labelled pins together. Devices are drawn by the kit's SG13_dev PCells and composed with klayout.db. The first block is a trimmed sub-harmonic (LO/2) direct-conversion mixer for a 2.45 GHz receiver. This release holds the library core, the pair, mirror, unit array, resistor, capacitor, switch and comparator primitives with their guard rings, two own layout checks (guard rings and dummies, antenna rules), the trim controller's tail search, and the mixer's cells `lo_pair`, `rf_pair`, `inj_mirror`, `tail_units`, the passive cells, `gain_switch`, `tail_switches`, `cmp_tail` and the harmonic generation cell `harmonic_gen`, whose second-harmonic ratio is the first row of the specification that a bench judges.
 
 ## Set-up
 
@@ -19,10 +19,11 @@ Two commands build and test the project:
 | KLayout 0.30 (`klayout`) and the klayout Python module | PCells of the kit, layout composition, pictures |
 | Magic and Netgen | extraction and LVS inside signoff |
 | Python 3.11 with venv, and NumPy | the library, its tests and the benches' post scripts |
+| Icarus Verilog, Verilator and ngspice's vlnggen | the trim controller's testbench and its ngspice build |
 | ngspice 45 | the value tests of the passive cells and the benches in benches/ |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | PCells, layers, rules, models |
 
-signoff is a tool that the project needs. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (signoff/pending), which is the case in this release because the specification rows have no benches yet.
+signoff is a tool that the project needs. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (signoff/pending), which is the case in this release because most specification rows have no benches yet.
 
 ## Layout checks
 
@@ -78,7 +79,7 @@ A mirror is made of equal units. The first entry of `ratio` is the diode-connect
 | w, l | "2u", "1u" | finger width and length, within the kit's limits and on its grid, with w at least 0.3 um; a 4 um by 1 um unit at the defaults |
 | fingers | 2 | fingers of each unit, even |
 | style | common_centroid | common_centroid or row (the branches one after another, for comparison) |
-| rows | None | 1 or 2; None chooses as below |
+| rows | None | a whole number of rows that divides the units; None chooses as below |
 | dummies | True | a dummy unit at each row end, gate on the ring, source and drain on the source net |
 | ports, name | | new port names, such as {"OUT": "X"}; the cell's name |
 
@@ -92,9 +93,9 @@ The order is found by pairing slots that mirror each other through the array's c
 | at most one odd count, or 12 units or fewer | one row | coincide |
 | two or more odd counts | one row, the unpaired units at the centre | off by half a unit over the count |
 
-With `rows=2` every count must be even. The example above gives the row `D O O R O O D` (R the reference, O the output, D a dummy).
+With `rows=2` every count must be even. More rows can be asked for where they divide the units, such as `ratio=(1, 32, 2), rows=5`, which gives a 5 x 7 grid with the reference on its centre slot. The example above gives the row `D O O R O O D` (R the reference, O the output, D a dummy).
 
-Bad input is refused with a message that names the argument before anything is drawn: a ratio that is not a tuple, is empty, has one entry or holds a zero, a negative, a float or a bool; a device that is not a MOS device of the kit on this machine; sizes off the kit's limits or grid; a guard that cannot tie the device (a substrate_ring around PMOS, an nwell_ring around NMOS); an odd finger count; two rows with an odd count; unknown ports and clashing port names.
+Bad input is refused with a message that names the argument before anything is drawn: a ratio that is not a tuple, is empty, has one entry or holds a zero, a negative, a float or a bool; a device that is not a MOS device of the kit on this machine; sizes off the kit's limits or grid; a guard that cannot tie the device (a substrate_ring around PMOS, an nwell_ring around NMOS); an odd finger count; two rows with an odd count; a row count that is not a whole number or does not divide the units; unknown ports and clashing port names.
 
 With `guard=None` no ring is drawn. The dummies' gates then tie to their own source strips, `B` remains a port of the subcircuit with no pin in the layout, and a PMOS mirror gets an NWell over the whole array. Such a cell is meant for a block whose ring ties the body, and it cannot pass LVS or the latch-up rules on its own.
 
@@ -182,6 +183,16 @@ The inverter is fixed at 2 fingers of 1 um (NMOS) and 2 fingers of 2 um (PMOS) a
 
 Bad input is refused with a message that names the argument before anything is drawn: sizes off the kit's limits or grid, finger widths under 0.3 um (narrower unit rows fail DRC and LVS), an odd or non-integer finger count, unknown ports, two ports with one name, and a port named `ONB`.
 
+## The comparator primitive
+
+    cmp = gisqr.comparator(w="4u", l="1u", fingers=4, ports={"INP": "SF", "INN": "REP"})
+
+A comparator decides at the rising edge of `STROBE` whether `INP` is above `INN`, and drives `CMP` to VDD if it is. `CMP` is valid about 2 ns after the edge (under 4 ns at every corner with the extracted wiring) and returns to VSS when `STROBE` falls. A common-centroid PMOS pair feeds an always-on amplifier, so the inputs see almost no clocked charge, and an NMOS StrongARM latch makes the decision. The inputs work from 0.15 to 0.35 V. The arguments are `w`, `l` and `fingers` of the input pair (w at least 1.47 um, fingers even), `ports` (INP, INN, STROBE, CMP, VDD, VSS) and `name`. Sizes off the kit's limits or grid, an odd finger count, unknown or clashing ports and a port named as one of the comparator's own nets are refused before anything is drawn. doc/harmonic.rst gives its decision times, kickback and offset.
+
+## The harmonic generation cell and the trim controller
+
+harmonic_gen is the LO pair with everything that sets its operating point, built by gisqr/blocks/harmonic_gen.py from the parts above and signed off whole. doc/harmonic.rst describes its parts, its layout, the choice of its replica and tail range, and the harmonic bench. The trim controller's tail search is Verilog in trim/trim_ctrl.v. `make trim` lints it with Verilator, runs its Icarus testbench and builds build/trim/trim_ctrl.so with vlnggen, which the harmonic bench loads through d_cosim. `make test` makes it first.
+
 ## Guard rings
 
     ring = gisqr.guard_ring(cell, "substrate_ring", "VSS", around=None, encloses=None, clearance=0.6, width=0.36)
@@ -210,6 +221,9 @@ Every ring and every dummy that a primitive draws is declared, and `Cell.gds(pat
 | lo_coupling | cap_cmim, 2 units of 25.77 um, 2.0 pF | capacitor, 1 x 2 | LOG LO |
 | rf_coupling | cap_cmim, 4 units of 25.77 um, 4.0 pF | capacitor, 2 x 2 | RFG RF |
 | gain_switch | sg13_lv_nmos 32 x 2 um and sg13_lv_pmos 32 x 10 um at 0.13 um, inverter 2 x 1 um and 2 x 2 um | switch, two rows a device, substrate and well rings | SHP SHN GAIN_LOW VDD VSS |
+| tail_switches | sg13_lv_nmos, switch k of 2^k units of 2 fingers x 2 um / 0.13 um | one switch per bit of tail_units, substrate ring | D0 ... D5 S TAIL0 ... TAIL5 VSS |
+| cmp_tail | sg13_lv_pmos input pair 4 x 4 um / 1 um, NMOS loads, NMOS StrongARM latch, 25 devices | comparator, substrate ring, well ring, pair ring | SF REP STROBE CMP VDD VSS |
+| harmonic_gen | lo_pair, tail_units, tail_switches, the base and reference mirror, the replica finger and its bias, bypass, LO coupling, RC filter, cmp_tail | one row of parts over a routing channel | X LOP LON IBIAS TAIL0 ... TAIL5 STROBE CMP_TAIL VDD VSS |
 | example_mirror | sg13_lv_pmos, units of 2 fingers x 2 um / 1 um, 1 : 4 | the mirror call above | IN OUT S B |
 
 All are signed off in `signoff run` (drc, lvs, pex) and pass both own checks. Their parameters are in specs/mixer_2g45.toml, doc/primitives.rst gives the matching choices and the sizes of the matched primitives, and doc/passives.rst those of the resistors, capacitors and the gain switch. inj_mirror gives the injection current, 0.75 of the tail current, from a reference branch of 1/32 of it. tail_units holds the switched part of the tail DAC, 63 units of 15.87 uA for the plan's 1.0 mA between the lowest and highest code. `make` writes build/CELL.gds, build/CELL.spice, build/CELL.guards.json and build/CELL.png for these cells and for example_pair, example_switch, example_unit_array, example_unit_array_4 and example_unit_array_8, which are built but not signed off. The shunt_res value is 2.5 kohm less half the on-resistance of gain_switch at tt and 0.75 V (19.8 ohm), so that each side of the low-gain shunt is 2.5 kohm with the switch.
@@ -222,5 +236,6 @@ All are signed off in `signoff run` (drc, lvs, pex) and pass both own checks. Th
 | specs/ | block parameters |
 | signoff/ | configuration, the locked limits copy, the pending list |
 | tests/ | pytest tests, tests/cases for inputs written here, tests/faults for the planted faults, tests/misses.md for listed misses |
-| benches/ | ngspice decks and their post scripts; benches/mismatch holds the unit and load resistor studies and benches/switch the on-resistance bench of gain_switch, benches/passives the values of the passive cells on the schematic and extracted netlists, all run outside CI |
+| benches/ | ngspice decks and their post scripts; benches/harmonic holds the harmonic bench that signoff runs and the fixed-code study of harmonic_gen; benches/mismatch, switch, passives, tail_switches, comparator and squarelaw hold studies run outside CI |
+| trim/ | the trim controller, its Icarus testbench and its d_cosim build |
 | doc/ | references of the matched primitives and of the passives and gain switch, design review table, build and sign-off times |
