@@ -31,3 +31,10 @@ These times were taken on commit 505ed7e (resistor, capacitor and switch primiti
 In the three ``.ci/run`` runs pytest reported 137.5 s, 147.9 s and 138.5 s for its 391 tests, which now hold 31 short ngspice runs (the value tests of the resistors, capacitors and the switch). The planned budget for the layout build and for drc, lvs, pex and lef of all cells is 15 CPU minutes, and the own tests have 5 CPU minutes. This release uses 0.73 CPU minutes for signoff (median of its three runs) and about 2.5 CPU minutes for pytest. The benches, which hold most of the budget, are not built yet (gisqr:study:ci_budget in signoff/pending).
 
 The unit studies of doc/primitives.rst (``make -C benches/mismatch``) run outside CI and took 37 s on one core at commit 766a2e2. The on-resistance bench of gain_switch (``make -C benches/switch``) took 9.8 and 11.7 s in two unpinned runs with the PCells cached.
+
+Harmonic bench
+--------------
+
+One run of ``.ci/run`` on a fresh clone of commit d410294 (harmonic generation cell, 567 tests, 16 signed-off cells, five faults), pinned to cores 0 and 1 with HOME pointing at an empty folder and timed with ``time`` around it, took 45 min 19 s (59.4 CPU minutes). pytest took 4 min 12 s of it. In signoff the drc, lvs and pex of 16 cells with the harmonic bench at four corners took 836 s, and the five faults took 1572 s, of which the bypass_removed fault runs the harmonic bench at four corners one after another.
+
+The harmonic bench takes about 6 CPU minutes a corner on the extracted cell (one run at tt took 5 min 52 s on one core with ``signoff sim``), so it adds about 24 CPU minutes to ``signoff run`` and its fault as much again, against the plan's 4 CPU minutes for the bench at four corners and 8 for all faults. Its time step was already shortened once, to 1/32 of the LO period. The 16 wait periods and six decisions of the controller fix 460 ns of the 573 ns of its main run, and the cell's 850 extracted fingers set the cost of each step (gisqr:study:ci_budget in signoff/pending).

@@ -262,7 +262,7 @@ Harmonic bench
 
 benches/harmonic/harmonic.sp runs on signoff's extracted harmonic_gen (capacitance only, see below) at every corner of the specification. The LO comes from 100 ohm differential through the cell's own coupling network, X is held at 0.5 V through a 0 V source, IBIAS is fed 20 uA, and the controller runs through d_cosim from reset, released at 30 ns with EN high. The search ends near 460 ns, and the record of 40 whole LO periods starts at 540 ns. Two further runs force the code to 0 and to 63 (B-sources between the controller and the cell's TAIL pins, switched by alterparam and reset) and record 40 periods after 60 ns. The post script reads the three records and the log, prints ratio_pct, ratio_code0_pct and ratio_code63_pct, and fails when the search ended at code 0 or 63, raised its flag or did not finish, or when a record is not a whole number of LO periods.
 
-.. list-table:: The signoff run of ``make test`` on 2026-12-23 (extracted netlist)
+.. list-table:: signoff in ``.ci/run`` on commit d410294 (extracted netlist)
    :header-rows: 1
 
    * - Corner
@@ -296,7 +296,7 @@ The harmonic_ratio row (at least 25 %) is met at every corner with 19 points to 
 Faults
 ------
 
-``tail_bit_opened`` cuts 0.5 um out of the Metal4 strap of bit 3 in the built GDS (tests/faults/open_tail_bit.py), and lvs of harmonic_gen must fail. ``bypass_removed`` is a patch that drops the bypass capacitor, its TopMetal1 strap and its drops from the generator, in layout and netlist alike. The row holds without it: the schematic search at slow_hot ended at code 27 with 31.7 % (``signoff sim`` in a patched copy), against 44.4 % with the bypass, so the fault is not caught by the harmonic_ratio row and stays on the pending list. The rest of S's capacitance to VSS at 2LO (junctions of the base mirror, the tail switches and the LO pair's own sources, and the pair's gate-source capacitance) was not measured apart.
+``tail_bit_opened`` cuts 0.5 um out of the Metal4 strap of bit 3 in the built GDS (tests/faults/open_tail_bit.py), and lvs of harmonic_gen must fail. ``bypass_removed`` is a patch that drops the bypass capacitor, its TopMetal1 strap and its drops from the generator, in layout and netlist alike. The row holds without it. In signoff's fault run on the extracted cell the searches ended at codes 27 to 31 with 36.2 % (slow_hot) to 43.0 % (slow_cold), against 44.4 to 54.8 % with the bypass, and the schematic at slow_hot gave 31.7 % (``signoff sim`` in a patched copy). The fault is therefore not caught by the harmonic_ratio row and stays on the pending list. The rest of S's capacitance to VSS at 2LO (junctions of the base mirror, the tail switches and the LO pair's own sources, and the pair's gate-source capacitance) was not measured apart.
 
 Second-harmonic ratio
 ---------------------
