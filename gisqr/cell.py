@@ -16,6 +16,12 @@ def guards_path(gds):
     return gds.with_name(gds.stem + ".guards.json")
 
 
+def straps_path(gds):
+    """The boxes of a cell's named straps, written beside its GDS for the faults that cut one."""
+    gds = Path(gds)
+    return gds.with_name(gds.stem + ".straps.json")
+
+
 class Cell:
     """A layout, its subcircuit and its labelled pins, kept together."""
 
@@ -28,6 +34,8 @@ class Cell:
         self.pins = {}
         self.rings = []
         self.dummies = []
+        # boxes in um of metal straps by net, kept for the faults
+        self.straps = {}
         # ports that the block above ties, such as the body of a cell with no ring
         self.unpinned = set()
 
@@ -100,6 +108,12 @@ class Cell:
     def declaration(self):
         return {"cell": self.name, "rings": self.rings, "dummies": self.dummies}
 
+    def strap_boxes(self):
+        """The straps file's table: each strap's box in um by its net."""
+        sides = ("left", "bottom", "right", "top")
+        boxes = {net: {side: round(getattr(box, side), 3) for side in sides} for net, box in self.straps.items()}
+        return {"cell": self.name, "straps": boxes}
+
     def bbox(self):
         return self.top.dbbox()
 
@@ -115,6 +129,11 @@ class Cell:
         options.gds2_write_cell_properties = True
         self.layout.write(str(path), options)
         guards_path(path).write_text(json.dumps(self.declaration(), indent=1) + "\n")
+        # only a cell with straps has the file, so a stale one is removed
+        if self.straps:
+            straps_path(path).write_text(json.dumps(self.strap_boxes(), indent=1) + "\n")
+        else:
+            straps_path(path).unlink(missing_ok=True)
         return Path(path)
 
     def spice(self, path):

@@ -135,10 +135,6 @@ class Channel:
                 return bottom, bottom + self.widths[net]
             top = bottom
 
-    @property
-    def bottom(self):
-        return self.track(self.order[-1])[0] if self.order else self.top
-
     def drop(self, net, x, y, level, width=None):
         """A vertical on metal `level` from y down to the net's track at x, stacked to Metal4 there."""
         if level == 4:

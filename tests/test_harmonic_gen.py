@@ -1,8 +1,16 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from gisqr import netlist, pcells, tech
-from gisqr.blocks import harmonic_gen
+from gisqr.blocks import capacitors, harmonic_gen, pairs, resistors
+from gisqr.cell import straps_path
 
 from conftest import census, labels
 
@@ -81,6 +89,39 @@ def test_each_bit_strap_joins_its_switch_to_its_units(cell_files):
     # one strap for each bit, each in its own band
     bands = sorted((strap.bottom, strap.top) for strap in cell.straps.values())
     assert all(first[1] < second[0] for first, second in zip(bands, bands[1:]))
+
+
+def test_the_straps_file_holds_each_bit_strap(cell_files):
+    cell, gds, _ = cell_files
+    table = json.loads(straps_path(gds).read_text())
+    assert table["cell"] == "harmonic_gen" and sorted(table["straps"]) == [f"D{k}" for k in range(6)]
+    for net, box in cell.straps.items():
+        assert table["straps"][net] == pytest.approx({"left": box.left, "bottom": box.bottom,
+                                                      "right": box.right, "top": box.top}, abs=5e-4)
+
+
+def test_the_tail_bit_fault_cuts_the_built_cell(cell_files, tmp_path):
+    _, gds, _ = cell_files
+    copy = tmp_path / gds.name
+    shutil.copy(gds, copy)
+    shutil.copy(straps_path(gds), straps_path(copy))
+    root = Path(__file__).resolve().parents[1]
+    result = subprocess.run([sys.executable, str(root / "tests" / "faults" / "open_tail_bit.py"), str(copy)],
+                            capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(root)))
+    assert result.returncode == 0, result.stderr
+    assert "cut the strap of D3" in result.stdout
+
+
+@pytest.mark.parametrize("make,ports", [
+    (lambda: capacitors.build_cell("lo_coupling", ports={"A": "GP", "B": "LOP"}, cell_name="part"), ["GP", "LOP"]),
+    (lambda: resistors.build_cell("bias_res", ports={"A1": "GP", "A2": "GN", "B1": "VB", "B2": "VB", "SUB": "VSS"},
+                                  cell_name="part"), ["GP", "VB", "GN", "VSS"]),
+    (lambda: pairs.build_cell("lo_pair", ports={"G1": "GP", "G2": "GN"}, cell_name="part"), ["D", "GP", "GN", "S", "B"]),
+], ids=["capacitor", "resistor", "pair"])
+def test_a_part_takes_its_own_name_and_ports(built, make, ports):
+    cell, _, spice = built(make)
+    assert cell.name == "part" and cell.ports == ports
+    assert netlist.subckt_ports(spice.read_text(), "part") == ports
 
 
 def test_the_replica_matches_the_lo_finger(cell_files):

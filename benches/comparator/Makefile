@@ -1,19 +1,10 @@
-ROOT := ../..
-RUNS := $(ROOT)/build/comparator
+include ../common.mk
+
 NETLIST := $(RUNS)/cmp_tail.spice
 CORNERS := tt slow_hot slow_cold fast_cold
 MISMATCH := all pmos nmos
 # the netlist that signoff's pex writes, once cmp_tail is in the library
 EXTRACTED ?= $(ROOT)/build/signoff/mixer/netlists/cmp_tail.spice
-PY := $(abspath $(ROOT)/.venv/bin/python)
-
-ifndef PDK_ROOT
-$(error PDK_ROOT is not set)
-endif
-SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-
-export PDK := ihp-sg13g2
-export OMP_NUM_THREADS := 1
 export PYTHONPATH := $(abspath $(ROOT))
 
 SOURCES := $(addprefix $(ROOT)/,gisqr/primitives/comparator.py gisqr/primitives/compose.py gisqr/primitives/pair.py gisqr/primitives/units.py specs/mixer_2g45.toml)
@@ -46,16 +37,13 @@ $(NETLIST): $(SOURCES) netlist.py
 	mkdir -p $(@D)
 	cd $(ROOT) && $(PY) benches/comparator/netlist.py $(abspath $@)
 
-# a control-script error leaves ngspice's exit status at 0, so the log is searched
+# $(1) is the corner or mismatch file, $(2) the deck, $(3) the netlist
 define run_deck
-rm -rf $(@D) && mkdir -p $(@D)
-cp $(SPICEINIT) $(@D)/.spiceinit
+$(run_folder)
 cp $(3) $(@D)/cmp_tail.spice
 cp $(1) $(@D)/corner.inc
 cp $(2) $(@D)/
-cd $(@D) && ngspice -b $(2) > run.log.partial 2>&1
-! grep -E '^(Error|PPerror|ERROR)' $(@D)/run.log.partial
-mv $(@D)/run.log.partial $(@D)/run.log
+$(call ngspice,$(2),run.log)
 endef
 
 $(RUNS)/decision_%/run.log: decision.sp corner_%.inc $(NETLIST)

@@ -3,7 +3,9 @@ import math
 import sys
 from pathlib import Path
 
-from gisqr import netlist
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import records  # noqa: E402
+from gisqr import netlist  # noqa: E402
 
 # STROBE rising to the rising output, at every corner
 DECISION_LIMIT_NS = 5.0
@@ -21,12 +23,7 @@ class PostError(Exception):
 def read_lines(path, tag, fields):
     """The numbers of every line that starts with `tag` in one run's log, `fields` of them a line."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise PostError(f"{path}: no such file") from None
-    except OSError as error:
-        raise PostError(f"{path}: not readable ({error.strerror})") from None
+    text = records.read_text(path, PostError)
     rows = []
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
@@ -153,10 +150,7 @@ def amplifier(runs):
 
 def read_offset(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise PostError(f"{path}: no such file") from None
+    text = records.read_text(path, PostError)
     found = {}
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
@@ -176,10 +170,7 @@ def read_offset(path):
 
 def pair_area(path):
     """W and L in um of the input pair's first device (XM1) of the schematic netlist."""
-    try:
-        devices = {device["name"]: device for device in netlist.read_devices(Path(path).read_text())}
-    except FileNotFoundError:
-        raise PostError(f"{path}: no such file") from None
+    devices = {device["name"]: device for device in netlist.read_devices(records.read_text(path, PostError))}
     if "XM1" not in devices or devices["XM1"]["w_nm"] is None or devices["XM1"]["l_nm"] is None:
         raise PostError(f"{path}: no XM1 card with w and l")
     return devices["XM1"]["w_nm"] / 1000, devices["XM1"]["l_nm"] / 1000

@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import records  # noqa: E402
+
 SCALE = "time"
 # a record of P + e periods leaks a few e / P of each other harmonic into the 2LO bin, so 1e-6 of a period
 # moves the figure by far less than the printed 0.01; times written with numdgt=15 sit far inside it
@@ -33,15 +36,7 @@ def locate(path):
 def read_record(path):
     """Times and drain currents of one record written by wrdata, with the file's line of each sample."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise RatioError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise RatioError(f"{path}: not readable ({getattr(error, 'strerror', None) or error})") from None
-    lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
-    if not lines:
-        raise RatioError(f"{path}: empty")
+    lines = records.read_lines(path, RatioError)
 
     number, header = lines[0]
     words = header.split()
@@ -126,12 +121,7 @@ def figures_of(path, f_lo):
 def search(path, last):
     """The tail code that the controller chose, from the bench's log; refused where the search
     ended at an end code (0 or `last`), raised its flag, or left no code."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise RatioError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise RatioError(f"{path}: not readable ({getattr(error, 'strerror', None) or error})") from None
+    text = records.read_text(path, RatioError)
     found = {}
     for name in ("tail_code", "tail_fail"):
         values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)

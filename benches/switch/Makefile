@@ -1,18 +1,10 @@
-ROOT := ../..
-RUNS := $(ROOT)/build/switch
+include ../common.mk
+
 NETLIST := $(ROOT)/build/gain_switch.spice
 CORNERS := tt slow_hot slow_cold fast_cold
 # sizes tried for gain_switch: finger width of the NMOS and of the PMOS, fingers of each
 SIZES := 2u-4u-8 2u-10u-4 2u-10u-8 2u-10u-24 2u-10u-32 2u-8u-40 5u-10u-32 10u-10u-32
-PY := $(abspath $(ROOT)/.venv/bin/python)
 
-ifndef PDK_ROOT
-$(error PDK_ROOT is not set)
-endif
-SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-
-export PDK := ihp-sg13g2
-export OMP_NUM_THREADS := 1
 export PYTHONPATH := $(abspath $(ROOT))
 
 SOURCES := $(addprefix $(ROOT)/,gisqr/primitives/switch.py gisqr/primitives/units.py gisqr/blocks/switches.py specs/mixer_2g45.toml)
@@ -46,16 +38,13 @@ $(RUNS)/sizes/%/gain_switch.spice: $(SOURCES) netlist.py
 
 comma := ,
 
-# a control-script error leaves ngspice's exit status at 0, so the log is searched
+# $(1) is the netlist, $(2) the corner file, $(3) the deck
 define run_deck
-rm -rf $(@D) && mkdir -p $(@D)
-cp $(SPICEINIT) $(@D)/.spiceinit
+$(run_folder)
 cp $(1) $(@D)/gain_switch.spice
 cp $(2) $(@D)/corner.inc
 cp $(3) $(@D)/
-cd $(@D) && ngspice -b $(3) > run.log.partial 2>&1
-! grep -E '^(Error|PPerror|ERROR)' $(@D)/run.log.partial
-mv $(@D)/run.log.partial $(@D)/run.log
+$(call ngspice,$(3),run.log)
 endef
 
 $(RUNS)/ron_%/ron.txt: ron.sp corner_%.inc $(NETLIST)

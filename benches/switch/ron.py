@@ -4,6 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import records  # noqa: E402
+
 # the sweep of ron.sp: A from 0.6 to 0.9 V in 10 mV steps
 FIRST = 0.6
 STEP = 0.01
@@ -19,15 +22,7 @@ class RonError(Exception):
 def read_run(path):
     """Voltages of A and the on-resistance at each, from one run's wrdata file."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise RonError(f"{path}: no such file") from None
-    except OSError as error:
-        raise RonError(f"{path}: not readable ({error.strerror})") from None
-    lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
-    if not lines:
-        raise RonError(f"{path}: empty")
+    lines = records.read_lines(path, RonError)
     number, header = lines[0]
     if header.split() != HEADER:
         raise RonError(f"{path} line {number}: {header.strip()!r} is not the header {' '.join(HEADER)}")

@@ -1,5 +1,5 @@
-ROOT := ../..
-RUNS := $(ROOT)/build/tail_switches
+include ../common.mk
+
 NETLISTS := $(RUNS)/netlists
 CORNERS := tt slow_hot slow_cold fast_cold
 # finger widths tried for the switches, at the spec's bits and l
@@ -7,15 +7,6 @@ SIZES := 1u 1.5u 2u 3u 4u
 SIZE_CORNERS := slow_hot slow_cold
 # the extracted netlist of a sign-off run that lists tail_switches
 EXTRACTED := $(ROOT)/build/signoff/mixer/netlists/tail_switches.spice
-PY := $(abspath $(ROOT)/.venv/bin/python)
-
-ifndef PDK_ROOT
-$(error PDK_ROOT is not set)
-endif
-SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-
-export PDK := ihp-sg13g2
-export OMP_NUM_THREADS := 1
 export PYTHONPATH := $(abspath $(ROOT))
 
 SOURCES := $(addprefix $(ROOT)/,gisqr/blocks/tail_switches.py gisqr/blocks/sources.py gisqr/primitives/units.py \
@@ -46,18 +37,13 @@ $(RUNS)/sizes/%/tail_switches.spice: $(SOURCES) netlist.py
 	mkdir -p $(@D)
 	cd $(ROOT) && $(PY) benches/tail_switches/netlist.py $(abspath $(@D)) --w $*
 
-# a control-script error leaves ngspice's exit status at 0, so the log is searched;
-# $(1) is the folder of the netlists, $(2) the corner, $(3) the deck
+# $(1) is the folder of the netlists, $(2) the corner, $(3) the deck; a run that prints no figure fails too
 define run_deck
-rm -rf $(@D) && mkdir -p $(@D)
-cp $(SPICEINIT) $(@D)/.spiceinit
+$(run_folder)
 cp $(1)/tail_units.spice $(1)/tail_switches.spice $(1)/tail_reference.spice $(@D)/
 cp corner_$(2).inc $(@D)/corner.inc
 cp $(3) $(@D)/
-cd $(@D) && ngspice -b $(3) > run.log.partial 2>&1
-! grep -E '^(Error|PPerror|ERROR)' $(@D)/run.log.partial
-grep -q -E '^tail_(on|off) ' $(@D)/run.log.partial
-mv $(@D)/run.log.partial $(@D)/run.log
+$(call ngspice,$(3),run.log,grep -q -E '^tail_(on|off) ' $(@D)/run.log.partial)
 endef
 
 $(RUNS)/on_%/run.log: on.sp corner_%.inc $(NETLISTS)/tail_switches.spice

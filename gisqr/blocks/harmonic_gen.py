@@ -2,7 +2,7 @@ import klayout.db as db
 
 from .. import route, tech
 from ..cell import Cell
-from ..primitives import capacitor, mirror, pair, resistor, unit_array
+from ..primitives import capacitor, mirror, resistor, unit_array
 from ..primitives.comparator import comparator
 from ..primitives.comparator import requirements as comparator_requirements
 from ..primitives.pair import requirements as pair_requirements
@@ -34,20 +34,14 @@ def parts(path=None):
     tail = sources.parameters("tail_units", path)
     found = {}
 
-    found["coupling_p"] = capacitor(value=capacitors.parameters("lo_coupling", path)["value"],
-                                    unit=capacitors.parameters("lo_coupling", path)["unit"],
-                                    name="coupling_p", ports={"A": "GP", "B": "LOP"})
-    bias = resistors.parameters("bias_res", path)
-    found["bias_res"] = resistor(bias["device"], value=bias["value"], w=bias["w"], segments=bias["segments"],
-                                 branches=2, style=bias["style"], name="bias_res",
-                                 ports={"A1": "GP", "A2": "GN", "B1": "VB", "B2": "VB", "SUB": "VSS"})
-    found["coupling_n"] = capacitor(value=capacitors.parameters("lo_coupling", path)["value"],
-                                    unit=capacitors.parameters("lo_coupling", path)["unit"],
-                                    name="coupling_n", ports={"A": "GN", "B": "LON"})
-    found["lo_pair"] = pair(lo["device"], w=lo["w"], l=lo["l"], fingers=lo["fingers"], style=lo["style"],
-                            join=lo["join"], name="lo_pair", ports={"G1": "GP", "G2": "GN", "D": "X", "S": "S", "B": "VSS"})
-    bypass = capacitors.parameters("bypass_cap", path)
-    found["bypass"] = capacitor(value=bypass["value"], unit=bypass["unit"], name="bypass", ports={"A": "S", "B": "VSS"})
+    found["coupling_p"] = capacitors.build_cell("lo_coupling", path, ports={"A": "GP", "B": "LOP"},
+                                                cell_name="coupling_p")
+    found["bias_res"] = resistors.build_cell("bias_res", path,
+                                             ports={"A1": "GP", "A2": "GN", "B1": "VB", "B2": "VB", "SUB": "VSS"})
+    found["coupling_n"] = capacitors.build_cell("lo_coupling", path, ports={"A": "GN", "B": "LON"},
+                                                cell_name="coupling_n")
+    found["lo_pair"] = pairs.build_cell("lo_pair", path, ports={"G1": "GP", "G2": "GN", "D": "X", "S": "S", "B": "VSS"})
+    found["bypass"] = capacitors.build_cell("bypass_cap", path, ports={"A": "S", "B": "VSS"}, cell_name="bypass")
     found["tail_switches"] = tail_switches.build_cell("tail_switches", path)
     found["tail_units"] = unit_array(tail["device"], bits=tail["bits"], w=tail["w"], l=tail["l"], fingers=tail["fingers"],
                                      style=tail["style"], name="tail_units",
@@ -89,18 +83,15 @@ def requirements(path=None):
 
     values = parameters(path)
     lo = pairs.parameters("lo_pair", path)
-    bias = resistors.parameters("bias_res", path)
-    found = pair_requirements(lo["device"], lo["w"], lo["l"])
+    found = pairs.requirements("lo_pair", path)
     found += pair_requirements(lo["device"], values["replica_w"], lo["l"])
     found += pair_requirements("sg13_lv_pmos", values["pmos_w"], values["pmos_l"])
     found += sources.requirements("tail_units")
     found += tail_switches.requirements("tail_switches", path)
     for name in ("lo_coupling", "bypass_cap"):
-        cap = capacitors.parameters(name, path)
-        found += capacitor_requirements(cap["value"], cap["unit"])
+        found += capacitors.requirements(name, path)
     found += capacitor_requirements(values["filter_cap"], FILTER_UNIT)
-    found += resistor_requirements(bias["device"], value=bias["value"], w=bias["w"], segments=bias["segments"],
-                                   branches=2, style=bias["style"])
+    found += resistors.requirements("bias_res", path)
     for value in (values["replica_res"], values["filter_res"]):
         found += resistor_requirements("rppd", value=value, w="1u")
     arguments = comparator_arguments(path)
@@ -214,7 +205,6 @@ def build_cell(path=None):
 
     # tail switches: each drain strapped straight across to its bit of the unit array, in the band of its
     # switch, with Via3 along both lines; each gate jogs left in Metal4 to a Metal5 vertical of its own
-    cell.straps = {}
     for k in range(6):
         _, gate = pin("tail_switches", f"TAIL{k}")
         _, left = pin("tail_switches", f"D{k}")

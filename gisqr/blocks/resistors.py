@@ -20,6 +20,9 @@ def requirements(name, path=None):
     return resistor_requirements(parameters(name, path)["device"], **arguments(name, path))
 
 
-def build_cell(name, path=None):
+def build_cell(name, path=None, ports=None, cell_name=None):
+    """The cell of the spec's table `name`; `ports` and `cell_name`, where given, take the place of the
+    table's ports and of its name, for a part inside a larger cell."""
     values = parameters(name, path)
-    return resistor(values["device"], name=name, ports=values.get("ports"), **arguments(name, path))
+    return resistor(values["device"], name=cell_name or name, ports=values.get("ports") if ports is None else ports,
+                    **arguments(name, path))

@@ -1,0 +1,20 @@
+from pathlib import Path
+
+
+def read_text(path, error):
+    """The text of one file; a missing or unreadable file raises `error` with a message that names it."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise error(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as reason:
+        raise error(f"{path}: not readable ({getattr(reason, 'strerror', None) or reason})") from None
+
+
+def read_lines(path, error):
+    """(number, line) of every line of a file that is not blank, counted from 1; a file with none is refused."""
+    lines = [(number, line) for number, line in enumerate(read_text(path, error).splitlines(), start=1) if line.strip()]
+    if not lines:
+        raise error(f"{Path(path)}: empty")
+    return lines
