@@ -1,0 +1,3 @@
+* a header as signoff writes it, without models
+.temp 27
+.param vdd=1.2

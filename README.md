@@ -37,7 +37,7 @@ signoff is a tool that the project needs. Its last line is the verdict, and only
 
 signoff leaves the antenna rules out (its drc notes say so), so the project runs them itself on every cell of signoff/mixer.toml. Its LVS is Magic's extraction matched by Netgen, not the kit's KLayout LVS deck, and its extraction (pex) is Magic's as well.
 
-Three faults are planted by signoff in a copy of the project on every run (tests/faults). One widens the first LO device of lo_pair in the layout only, and one swaps the labels of rf_pair's IF drains. Both must be caught by lvs. The third deletes the guard ring of inj_mirror from its built GDS, and `make check-guards` must fail on it.
+Five faults are planted by signoff in a copy of the project on every run (tests/faults). The fault lo_device_widened widens the first LO device of lo_pair in the layout only, and if_ports_swapped swaps the labels of rf_pair's IF drains. Both must be caught by lvs of their cell. The fault guard_ring_deleted deletes the guard ring of inj_mirror from its built GDS, and `make check-guards` must fail on it. The fault tail_bit_opened cuts the Metal4 strap of tail DAC bit 3 in the built GDS of harmonic_gen, at the box that the build writes beside the GDS in harmonic_gen.straps.json, and lvs of harmonic_gen must catch it. The fault bypass_removed drops the bypass capacitor of harmonic_gen together with its TopMetal1 strap and its drops to the channel, and the harmonic_ratio row is meant to catch it. That row still holds without the bypass, so the fault is not caught and stays on signoff/pending as a listed miss.
 
 ## The pair primitive
 
@@ -193,6 +193,13 @@ A comparator decides at the rising edge of `STROBE` whether `INP` is above `INN`
 
 harmonic_gen is the LO pair with everything that sets its operating point, built by gisqr/blocks/harmonic_gen.py from the parts above and signed off whole. doc/harmonic.rst describes its parts, its layout, the choice of its replica and tail range, and the harmonic bench. The trim controller's tail search is Verilog in trim/trim_ctrl.v. `make trim` lints it with Verilator, runs its Icarus testbench and builds build/trim/trim_ctrl.so with vlnggen, which the harmonic bench loads through d_cosim. `make test` makes it first.
 
+## Benches on reduced netlists
+
+Every bench of the specification is a command bench of signoff. `benches/command.py` reduces signoff's extracted netlist with `benches/reduce.py`, which writes each group of parallel kit MOS fingers as one instance with m and drops every MOS whose four terminals share one net, and runs the bench deck on the reduced copy with one ngspice thread, then its post script. The reduction makes no approximation, and the harmonic bench at tt gives the same figures to 6e-6 on the reduced and the unreduced extraction in 31 s against 410 s. In mismatch runs a merged group draws its length once, as the schematic's card does, so offsets read high against Magic's finger cards (2.09 times for rf_pair). doc/reduction.rst gives the rules, the refused inputs, the checks of the command and both comparisons. The same command runs a bench by hand:
+
+    python3 benches/command.py --deck benches/harmonic/harmonic.sp --header benches/harmonic/corner_tt.inc \
+        --netlist build/harmonic_gen.spice --dir build/harmonic/hand_tt
+
 ## Guard rings
 
     ring = gisqr.guard_ring(cell, "substrate_ring", "VSS", around=None, encloses=None, clearance=0.6, width=0.36)
@@ -236,6 +243,6 @@ All are signed off in `signoff run` (drc, lvs, pex) and pass both own checks. Th
 | specs/ | block parameters |
 | signoff/ | configuration, the locked limits copy, the pending list |
 | tests/ | pytest tests, tests/cases for inputs written here, tests/faults for the planted faults, tests/misses.md for listed misses |
-| benches/ | ngspice decks and their post scripts; benches/harmonic holds the harmonic bench that signoff runs and the fixed-code study of harmonic_gen; benches/mismatch, switch, passives, tail_switches, comparator and squarelaw hold studies run outside CI |
+| benches/ | ngspice decks and their post scripts; command.py and reduce.py run a bench on a reduced netlist, and common.mk holds what the bench folders' Makefiles share; benches/harmonic holds the harmonic bench that signoff runs, the fixed-code study, the convergence study and the probe of S; benches/mismatch, switch, passives, tail_switches, comparator and squarelaw hold studies run outside CI |
 | trim/ | the trim controller, its Icarus testbench and its d_cosim build |
-| doc/ | references of the matched primitives and of the passives and gain switch, design review table, build and sign-off times |
+| doc/ | references of the matched primitives, of the passives and gain switch, of the harmonic generation cell and of the reduced netlists, design review table, build and sign-off times |
