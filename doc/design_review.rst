@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The mixer plan was reviewed twice before design work. The first review worked concrete cases with schematic probes on the kit's models and changed the plan. The second review worked cases by reading the plan and the specification only. This table keeps every finding that held for the plan, with the fix and the test or run that covers it. A finding whose part is not built yet has no covering run, and its row names the pending item (signoff/pending) that stands for it.
+The mixer plan was reviewed twice before design work and once more after the harmonic generation release. The first review worked concrete cases with schematic probes on the kit's models and changed the plan. The second review worked cases by reading the plan and the specification only. This table keeps every finding that held for the plan, with the fix and the test or run that covers it. A finding whose part is not built yet has no covering run, and its row names the pending item (signoff/pending) that stands for it.
 
 First review
 ------------
@@ -84,3 +84,43 @@ The five cases of the second review all hold for the plan as written. They were 
      - The 2LO current at X couples equally through both gate-source capacitances to RFP and RFN. A bench that reads the RF pins into one 100 ohm differential source cancels this common-mode leakage, so the isolation row reads high whatever the leakage is (an estimate of 32 dB against 55 dB).
      - The leakage bench drives RFP and RFN from separate 50 ohm sources to VSS and adds the 2LO power delivered to both pins.
      - gisqr:bench:leakage
+
+Third review
+------------
+
+The plan changed after the harmonic generation release, so that benches simulate a reduced copy of the extracted netlist, the whole block is laid out stage by stage, and the time budget is counted again. The third review worked cases by reading the changed plan and the specification. Its five findings hold, and each is fixed in the plan as below or answered with the reason for another fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 13
+     - A fault runs the corners of its row one after another with one job, so its whole time adds to the wall. The harmonic fault alone took 31 minutes of a 42-minute CI on eight cores, and the budget as first drawn came to 85 to 90 minutes on two cores.
+     - high
+     - The budget is counted with the faults serial. The supply bench runs at forced codes without a search, the feedthrough figures come from the leakage run, the conversion window is 0.5 us in each mode, the late-EN sequence runs at the corners only, the wait after reset is set from the start-up run, and there is no block-level bypass fault. The estimate is 54 minutes on two cores.
+     - The harmonic bench and its fault now run on the reduced extraction (Reduced netlists), and Build and sign-off times records this release's CI on two cores with each item's share. The benches of the later stages are not built (gisqr:bench:conversion, gisqr:bench:supply, gisqr:bench:calibration, gisqr:bench:leakage, gisqr:bench:noise), so the recount from the first block bench is still to come.
+   * - 14
+     - Moved to the block's gain row, the bypass fault would be caught only with a gain margin under about 1.8 dB at slow_hot, which the design aims to exceed, and it would add about 11 serial minutes to every CI run.
+     - high
+     - Not moved. The fault stays a listed miss on the ratio row, stated with the capacitance that S keeps without the bypass and with the block's gain with and without it. The proposed own check of at least 10 pF from S to VSS in the extracted netlist was not taken, because it would only confirm that the patched part is gone.
+     - The AC probe of S on the extracted cell without the bypass (``make -C benches/harmonic s_probe``): 1.69 pF at tt and 1.72 pF at slow_hot at 2.45 GHz, against 12.96 and 11.88 pF with it (Harmonic generation cell, Faults). The fault is listed in tests/misses.md and stays on the pending list (mixer:faults:bypass_removed). The study of the block's gain at slow_hot with and without the bypass needs the block (gisqr:cell:harmonic_mixer).
+   * - 15
+     - Shortening a bench to fit the budget can move its figures with no check failing, for example a noise record under 10 us, settling cut before an offset read, or a step coarser than 1/16 of the RF period.
+     - medium
+     - Each bench states its smallest settling, window and step from a convergence run, and is never shortened below them.
+     - For the harmonic bench, ``benches/harmonic/convergence.py`` halves and doubles the step, the settling, the record and the end-code settling at tt (Harmonic generation cell, Convergence). The step is kept at 1/32 of the LO period, which moves the ratio by 0.67 points when halved against a tenth of the margin of 1.9 points. The other benches are not built, and each must bring its own convergence run (gisqr:bench:conversion, gisqr:bench:calibration, gisqr:bench:noise and the others).
+   * - 16
+     - The plan still set the search target at 35 %. The drawn pair crosses 35 % above the tail range, so a target of 35 or 40 % ends the search at code 63 at tt.
+     - medium
+     - The plan states the target as built, a replica density of 5 uA per um with the search ending at codes 27 to 31 after extraction and ratios of 44 to 55 %, and the condition for moving it.
+     - The harmonic bench at every corner of ``signoff run``, whose post script fails a search that ends at code 0 or 63 (``test_a_search_at_an_end_code_fails``).
+   * - 17
+     - A merged group draws one length deviation where Magic's 32 finger cards average 32 draws. For the RF pair that was estimated at 0.77 mV of input offset against 0.14 mV, and a 20-sample sigma cannot tell them apart.
+     - low
+     - Stated in the plan. The error reads the offset high and never passes a failing sample. It is measured once with at least 50 samples on a cheap cell. Leaving minimum-length fingers unmerged in mismatch runs was not taken, because it would cost about 1.7 times the time of each sample.
+     - ``make -C benches/mismatch rf_offset``, 200 samples of rf_pair's input offset at tt (Reduced netlists, Mismatch): 2.75 mV sigma on the schematic, 1.34 mV on the unreduced extraction and 2.81 mV on the reduced one. The reduction reads 2.09 times high, more than the estimate, because the current's sensitivity to length is 2.64 at 0.13 um. The consequence for the offset DAC's span is carried by gisqr:bench:calibration.

@@ -260,9 +260,9 @@ Note that each trial code has half a period (10 ns) to settle before the decisio
 Harmonic bench
 --------------
 
-benches/harmonic/harmonic.sp runs on signoff's extracted harmonic_gen (capacitance only, see below) at every corner of the specification. The LO comes from 100 ohm differential through the cell's own coupling network, X is held at 0.5 V through a 0 V source, IBIAS is fed 20 uA, and the controller runs through d_cosim from reset, released at 30 ns with EN high. The search ends near 460 ns, and the record of 40 whole LO periods starts at 540 ns. Two further runs force the code to 0 and to 63 (B-sources between the controller and the cell's TAIL pins, switched by alterparam and reset) and record 40 periods after 60 ns. The post script reads the three records and the log, prints ratio_pct, ratio_code0_pct and ratio_code63_pct, and fails when the search ended at code 0 or 63, raised its flag or did not finish, or when a record is not a whole number of LO periods.
+benches/harmonic/harmonic.sp runs on signoff's extracted harmonic_gen (capacitance only, see below) at every corner of the specification. It is a command bench: ``benches/command.py`` reduces the extracted netlist, so that each group of parallel fingers is one instance with m, runs the deck on the reduced copy with one ngspice thread and runs the post script (Reduced netlists). The LO comes from 100 ohm differential through the cell's own coupling network, X is held at 0.5 V through a 0 V source, IBIAS is fed 20 uA, and the controller runs through d_cosim from reset, released at 30 ns with EN high. The search ends near 460 ns, and the record of 40 whole LO periods starts at 540 ns. Two further runs force the code to 0 and to 63 (B-sources between the controller and the cell's TAIL pins, switched by alterparam and reset) and record 40 periods after 60 ns. The post script reads the three records and the log, prints ratio_pct, ratio_code0_pct and ratio_code63_pct, and fails when the search ended at code 0 or 63, raised its flag or did not finish, or when a record is not a whole number of LO periods. The command fails on any ngspice error, a failed measure, a d_cosim library that did not load (as on a checkout whose controller was not built), or a record that was not written.
 
-.. list-table:: signoff in ``.ci/run`` on commit d410294 (extracted netlist)
+.. list-table:: signoff in ``.ci/run`` on commit d410294 (unreduced extracted netlist)
    :header-rows: 1
 
    * - Corner
@@ -291,19 +291,155 @@ benches/harmonic/harmonic.sp runs on signoff's extracted harmonic_gen (capacitan
      - 62.71
      - 39.09
 
-The harmonic_ratio row (at least 25 %) is met at every corner with 19 points to spare at slow_hot. The search ended two to seven codes lower than the crossing of the schematic study, and every end lies well inside the range. The extraction adds capacitance only (``parasitics = "c"`` for this cell in signoff/mixer.toml). With wire resistance the bench had not finished one corner after 17 minutes, against 6 minutes with capacitance alone, because Magic splits the cell's 850 fingers into as many devices. The via resistance on the S path is therefore not in the figure.
+The harmonic_ratio row (at least 25 %) is met at every corner with 19 points to spare at slow_hot. The search ended two to seven codes lower than the crossing of the schematic study, and every end lies well inside the range. The extraction adds capacitance only (``parasitics = "c"`` for this cell in signoff/mixer.toml). With wire resistance every finger sits on nodes of its own, so the reduction merges nothing, and the bench had not finished one corner after 17 minutes. The via resistance on the S path is therefore not in the figure.
+
+Convergence
+~~~~~~~~~~~
+
+``benches/harmonic/convergence.py`` runs the bench on the reduced extraction with its time step, the start of the search record, the record's length and the settling of the end-code runs each halved and doubled, one at a time. Its copy of the bench is checked against harmonic.sp, so the study fails when the deck's analyses change. At tt (``python3 benches/harmonic/convergence.py --corner tt --jobs 2`` after ``signoff extract signoff/mixer.toml harmonic_gen``) it gave:
+
+.. list-table:: Harmonic bench at tt with one setting changed, reduced extraction
+   :header-rows: 1
+
+   * - Variant
+     - Points a LO period
+     - Record start (ns)
+     - LO periods
+     - End-code settling (ns)
+     - ratio_pct
+     - ratio_code0_pct
+     - ratio_code63_pct
+     - CPU (s)
+   * - bench
+     - 32
+     - 540
+     - 40
+     - 60
+     - 46.64
+     - 59.94
+     - 37.46
+     - 33.6
+   * - step halved
+     - 64
+     - 540
+     - 40
+     - 60
+     - 47.31
+     - 60.80
+     - 37.99
+     - 66.9
+   * - step quartered
+     - 128
+     - 540
+     - 40
+     - 60
+     - 47.48
+     - 61.02
+     - 38.13
+     - 127.1
+   * - earlier record
+     - 32
+     - 500
+     - 40
+     - 60
+     - 46.56
+     - 59.94
+     - 37.46
+     - 33.7
+   * - later record
+     - 32
+     - 620
+     - 40
+     - 60
+     - 46.67
+     - 59.94
+     - 37.46
+     - 38.8
+   * - shorter record
+     - 32
+     - 540
+     - 20
+     - 60
+     - 46.63
+     - 59.92
+     - 37.42
+     - 29.4
+   * - longer record
+     - 32
+     - 540
+     - 80
+     - 60
+     - 46.65
+     - 59.96
+     - 37.51
+     - 36.9
+   * - shorter end-code settling
+     - 32
+     - 540
+     - 40
+     - 30
+     - 46.64
+     - 59.86
+     - 37.28
+     - 31.0
+   * - longer end-code settling
+     - 32
+     - 540
+     - 40
+     - 120
+     - 46.64
+     - 60.00
+     - 37.61
+     - 33.9
+
+The search ended at code 29 in every run. The step is the only setting that moves the ratio by more than 0.2 points. Halving it raises ratio_pct by 0.67 points and quartering it by 0.84, so the bench reads about 0.9 points (1.8 %) low against the limit of fine steps, much as on the square-law pair. The margin against the row's 25 % is 21.6 points at tt and 19.4 at slow_hot, and a tenth of the smaller is 1.9 points, so the step of 1/32 of the LO period is kept. A step of 1/64 would double the bench's cost to about 67 CPU seconds a corner, which the time budget does not leave for the bench and its fault (Build and sign-off times). Halving the settling before the record and the record's length moves the ratio by at most 0.08 points, so 40 ns of settling after the search and 20 LO periods would do. The bench keeps 80 ns and 40 periods, which cost little against the search's 460 ns, and is never shortened below the halved values. Steps coarser than 1/32 were not tried.
 
 Faults
 ------
 
-``tail_bit_opened`` cuts 0.5 um out of the Metal4 strap of bit 3 in the built GDS (tests/faults/open_tail_bit.py), and lvs of harmonic_gen must fail. ``bypass_removed`` is a patch that drops the bypass capacitor, its TopMetal1 strap and its drops from the generator, in layout and netlist alike. The row holds without it. In signoff's fault run on the extracted cell the searches ended at codes 27 to 31 with 36.2 % (slow_hot) to 43.0 % (slow_cold), against 44.4 to 54.8 % with the bypass, and the schematic at slow_hot gave 31.7 % (``signoff sim`` in a patched copy). The fault is therefore not caught by the harmonic_ratio row and stays on the pending list. The rest of S's capacitance to VSS at 2LO (junctions of the base mirror, the tail switches and the LO pair's own sources, and the pair's gate-source capacitance) was not measured apart.
+``tail_bit_opened`` cuts 0.5 um out of the Metal4 strap of bit 3 in the built GDS (tests/faults/open_tail_bit.py), and lvs of harmonic_gen must fail. ``bypass_removed`` is a patch that drops the bypass capacitor, its TopMetal1 strap and its drops from the generator, in layout and netlist alike. The row holds without it. In signoff's fault run on the extracted cell the searches ended at codes 27 to 31 with 36.2 % (slow_hot) to 43.0 % (slow_cold), against 44.4 to 54.8 % with the bypass, and the schematic at slow_hot gave 31.7 % (``signoff sim`` in a patched copy). The fault is therefore not caught by the harmonic_ratio row and stays on the pending list.
+
+S keeps the capacitance of everything else on the net without the bypass, and that capacitance is why the ratio holds. ``make -C benches/harmonic s_probe PATCHED=...`` measures the admittance of S to VSS on the extracted cell with and without the bypass. The deck biases the cell as the bench does with the LO sources at zero (X at 0.5 V, IBIAS 20 uA, LOP and LON to ground through 50 ohm, STROBE low, the TAIL pins at the search's code of that corner), adds S to the ports of a copy of the netlist and drives it with 1 A of AC current, so C = Im(1 / V(S)) / (2 pi f). The netlist without the bypass was extracted by ``signoff extract signoff/mixer.toml harmonic_gen`` in a copy of commit 41ff450 with tests/faults/bypass_removed.patch applied.
+
+.. list-table:: Admittance of S to VSS without the LO, extracted harmonic_gen
+   :header-rows: 1
+
+   * - Corner
+     - Bypass
+     - C at 2.45 GHz (pF)
+     - C at 250 MHz (pF)
+     - Re(Y) at 2.45 GHz (mS)
+   * - tt, code 29
+     - placed
+     - 12.96
+     - 13.20
+     - 23.99
+   * - tt, code 29
+     - removed
+     - 1.69
+     - 1.93
+     - 23.85
+   * - slow_hot, code 27
+     - placed
+     - 11.88
+     - 12.11
+     - 21.95
+   * - slow_hot, code 27
+     - removed
+     - 1.72
+     - 1.96
+     - 21.84
+
+The bypass accounts for 11.27 pF at tt and 10.16 pF at slow_hot. The kit's model gives 11.20 pF for its twelve plates at cap_typ and 10.09 pF at cap_bcs, and the extracted wiring capacitance from S to VSS falls by 66 fF without the bypass, so the probe reads the capacitor to better than 1 %. Below about 100 MHz the figure is not a capacitance, because the LO gates on VB and the reference line follow S and act back on it through the transconductances (21 pF at 10 MHz without the bypass). An operating-point sum of the extracted capacitance on S and of each device terminal's capacitance at tt without the bypass (a one-off script, not kept) gives 2.0 pF, of which the base mirror's drains hold 443 fF, the tail switches 204 fF, the units behind the closed switches with their drain wiring 797 fF, the LO pair's sources 131 fF, its two end dummies 160 fF and the wiring of S 280 fF. The tail DAC and the base mirror are about 70 % of it.
+
+At 2.45 GHz 1.69 pF is 38.5 ohm, against 60 ohm for 1/(2 gm) of the LO pair (54 ohm with gmb) and 5.0 ohm with the bypass. The 2LO current divides between the capacitance and the admittance's real part, which is mostly the pair's own source conductance, so about |2 pi f C / Y| of it reaches X: 0.99 with the bypass, 0.74 (tt) and 0.77 (slow_hot) without it. At slow_hot this small-signal estimate predicts 34.5 % from the bench's 44.44 %, against 36.2 % in the fault run. By the same estimate the row would catch the missing bypass at slow_hot only if S kept less than about 1.0 pF, while the tail DAC and the base mirror alone put 1.4 pF on it.
 
 Second-harmonic ratio
 ---------------------
 
 The harmonic bench holds the drain node X of the LO pair at a fixed voltage through a 0 V source and writes the drain current into X over a record that follows the tail search. The record is written by ``wrdata`` after ``linearize``, so its time axis is uniform, and its length from the first to the last sample is a whole number of LO periods. The post script ``benches/harmonic/ratio.py`` takes the DC as the mean over those periods and the 2LO amplitude as twice the magnitude of the single-bin DFT at exactly 2 f_LO, which is exact for such a record. The figure is ratio_pct = 100 |I(2 f_LO)| / I(DC), printed with two decimals for each record it is given (``ratio_pct``, ``ratio_code0_pct`` and ``ratio_code63_pct``).
 
-The script refuses a record rather than measure it when the time axis is not uniform within 1e-3 of a step or does not increase, when the record misses a whole number of LO periods by more than 1e-6 of a period, when it holds fewer than 8 samples per 2LO period, when the mean current is zero or negative, and when the file is missing, empty, garbled or holds a value that is not finite. A record that is off by e periods leaks a few e / P of every other harmonic into the 2LO bin, so the period tolerance keeps the error far below the printed resolution. The drain current is written positive into X, and a negative mean is taken as a wrong bench, never as a magnitude. The deck must therefore give its window in full precision and write its times with ``set numdgt=15``. The fixed-code study takes its record at 32 points per LO period with a maximum time step of 6.38 ps (128 points per period). The harmonic bench keeps the maximum step at one point per record sample (25.5 ps), because the finer step took the extracted cell past 17 minutes at one corner. On the square-law pair below that step read the ratio 0.7 % low, and on the cell's schematic at tt the search run read 47.02 % against 47.86 % with the finer step (``signoff sim signoff/mixer.toml harmonic --corner tt --schematic``, both runs).
+The script refuses a record rather than measure it when the time axis is not uniform within 1e-3 of a step or does not increase, when the record misses a whole number of LO periods by more than 1e-6 of a period, when it holds fewer than 8 samples per 2LO period, when the mean current is zero or negative, and when the file is missing, empty, garbled or holds a value that is not finite. A record that is off by e periods leaks a few e / P of every other harmonic into the 2LO bin, so the period tolerance keeps the error far below the printed resolution. The drain current is written positive into X, and a negative mean is taken as a wrong bench, never as a magnitude. The deck must therefore give its window in full precision and write its times with ``set numdgt=15``. The fixed-code study takes its record at 32 points per LO period with a maximum time step of 6.38 ps (128 points per period). The harmonic bench takes its maximum step equal to the record's step, 1/32 of the LO period (25.5 ps), as its convergence run below allows.
 
 .. list-table::
    :header-rows: 1

@@ -1,14 +1,7 @@
-RUNS := ../../build/mismatch
-CELLS := ../../build
+include ../common.mk
+
+CELLS := $(ROOT)/build
 CORNERS := tt slow_hot slow_cold fast_cold
-
-ifndef PDK_ROOT
-$(error PDK_ROOT is not set)
-endif
-SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-
-export PDK := ihp-sg13g2
-export OMP_NUM_THREADS := 1
 
 UNIT_OP := $(foreach corner,$(CORNERS),$(RUNS)/unit_op_$(corner)/unit_op.log)
 MIRROR_OP := $(foreach corner,$(CORNERS),$(RUNS)/mirror_op_$(corner)/mirror_op.log)
@@ -33,36 +26,78 @@ load_mc: $(LOAD_MC)
 figures: $(UNIT_OP) $(MIRROR_OP) $(UNIT_MC) $(MIRROR_MC) $(LOAD_MC)
 	@grep -E '^(unit|mirror|load)_(op|mc) ' $^
 
-# a control-script error leaves ngspice's exit status at 0, so the log is searched
+# the deck is the rule's first prerequisite
 define run_deck
-cp $(SPICEINIT) $(@D)/.spiceinit
 cp $< $(@D)/
-cd $(@D) && ngspice -b $(<F) > $(@F).partial 2>&1
-! grep -E '^(Error|PPerror|ERROR)' $@.partial
-mv $@.partial $@
+$(call ngspice,$(<F),$(@F))
 endef
 
 $(RUNS)/unit_op_%/unit_op.log: unit_op.sp corner_%.inc $(CELLS)/tail_units.spice
-	rm -rf $(@D) && mkdir -p $(@D)
+	$(run_folder)
 	cp corner_$*.inc $(@D)/corner.inc
 	$(run_deck)
 
 $(RUNS)/mirror_op_%/mirror_op.log: mirror_op.sp corner_%.inc $(CELLS)/inj_mirror.spice
-	rm -rf $(@D) && mkdir -p $(@D)
+	$(run_folder)
 	cp corner_$*.inc $(@D)/corner.inc
 	$(run_deck)
 
 $(UNIT_MC): unit_mc.sp $(CELLS)/tail_units.spice
-	rm -rf $(@D) && mkdir -p $(@D)
+	$(run_folder)
 	$(run_deck)
 
 $(MIRROR_MC): mirror_mc.sp $(CELLS)/inj_mirror.spice
-	rm -rf $(@D) && mkdir -p $(@D)
+	$(run_folder)
 	$(run_deck)
 
 $(LOAD_MC): load_mc.sp $(CELLS)/load_res.spice
-	rm -rf $(@D) && mkdir -p $(@D)
+	$(run_folder)
 	$(run_deck)
 
 clean:
 	rm -rf $(RUNS)
+
+# rf pair input offset on the schematic, the extraction and its reduced copy. the extraction keeps to "c",
+# as the larger cells do, because with wire resistance every finger sits on nodes of its own and none merge
+RF_EXTRACT := $(RUNS)/rf_offset_extract
+RF_NETLISTS := schematic extracted reduced
+RF_OFFSET_OP := $(RUNS)/rf_offset_op/rf_offset_op.log
+RF_OFFSET_MC := $(foreach netlist,$(RF_NETLISTS),$(RUNS)/rf_offset_$(netlist)/rf_offset_mc.log)
+
+.PHONY: rf_offset
+
+rf_offset: $(RF_OFFSET_OP) $(RF_OFFSET_MC)
+	@grep -h -E '^rf_offset_op ' $(RF_OFFSET_OP)
+	@for netlist in $(RF_NETLISTS); do \
+	  printf 'rf_offset_mc %s mos cards %s\n' $$netlist "$$(grep -ciw sg13_lv_nmos $(RUNS)/rf_offset_$$netlist/dut.spice)"; \
+	  sed -n "s/^rf_offset_mc /rf_offset_mc $$netlist /p" $(RUNS)/rf_offset_$$netlist/rf_offset_mc.log; \
+	done
+
+# signoff reads its paths from the project's root
+$(RF_EXTRACT)/rf_pair.spice: $(ROOT)/signoff/mixer.toml $(CELLS)/rf_pair.gds $(CELLS)/rf_pair.spice
+	rm -rf $(@D) && mkdir -p $(@D)
+	{ cat $<; printf '\n[[cell]]\nname = "rf_pair"\nparasitics = "c"\n'; } > $(@D)/extract.toml
+	cd $(ROOT) && signoff extract $(abspath $(@D))/extract.toml rf_pair --to $(abspath $(@D))
+
+$(RF_EXTRACT)/rf_pair_reduced.spice: $(RF_EXTRACT)/rf_pair.spice $(ROOT)/benches/reduce.py
+	python3 $(ROOT)/benches/reduce.py $< $@
+
+$(RF_OFFSET_OP): rf_offset_op.sp $(CELLS)/rf_pair.spice
+	$(run_folder)
+	$(run_deck)
+
+# the netlist is the rule's second prerequisite
+define rf_offset_run
+$(run_folder)
+cp $(word 2,$^) $(@D)/dut.spice
+$(run_deck)
+endef
+
+$(RUNS)/rf_offset_schematic/rf_offset_mc.log: rf_offset_mc.sp $(CELLS)/rf_pair.spice
+	$(rf_offset_run)
+
+$(RUNS)/rf_offset_extracted/rf_offset_mc.log: rf_offset_mc.sp $(RF_EXTRACT)/rf_pair.spice
+	$(rf_offset_run)
+
+$(RUNS)/rf_offset_reduced/rf_offset_mc.log: rf_offset_mc.sp $(RF_EXTRACT)/rf_pair_reduced.spice
+	$(rf_offset_run)

@@ -1,0 +1,93 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+DECK = HERE / "harmonic.sp"
+F_LO = 1.225e9
+# the bench as committed: 32 points a LO period, the record from 540 ns, 40 periods, 60 ns at each end code
+BENCH = {"points": 32, "start_ns": 540, "periods": 40, "settle_ns": 60}
+VARIANTS = {
+    "bench": {},
+    "step_64": {"points": 64},
+    "step_128": {"points": 128},
+    "start_500": {"start_ns": 500},
+    "start_620": {"start_ns": 620},
+    "periods_20": {"periods": 20},
+    "periods_80": {"periods": 80},
+    "settle_30": {"settle_ns": 30},
+    "settle_120": {"settle_ns": 120},
+}
+MAIN = re.compile(r"^tran \S+ \S+ 540n \S+$", re.M)
+END = re.compile(r"^tran \S+ \S+ 60n \S+$", re.M)
+FIGURES = ("tail_code", "ratio_pct", "ratio_code0_pct", "ratio_code63_pct")
+
+
+def tran(points, start_ns, periods):
+    step_ps = 1e12 / F_LO / points
+    return f"tran {step_ps!r}p {start_ns + periods / F_LO * 1e9!r}n {start_ns}n {step_ps!r}p"
+
+
+def deck(points, start_ns, periods, settle_ns):
+    """harmonic.sp with its three analyses set to the given step, record start, length and end-code settling."""
+    text = DECK.read_text()
+    if len(MAIN.findall(text)) != 1 or len(END.findall(text)) != 2:
+        raise SystemExit(f"{DECK}: the search run and the two end-code runs are not where this study expects them")
+    text = MAIN.sub(tran(points, start_ns, periods), text)
+    return END.sub(tran(points, settle_ns, periods), text)
+
+
+def run(name, folder, header, netlist):
+    values = dict(BENCH, **VARIANTS[name])
+    folder = folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "harmonic.sp").write_text(deck(**values))
+    records = "ratio_pct=drain.txt ratio_code0_pct=drain_code0.txt ratio_code63_pct=drain_code63.txt"
+    command = [sys.executable, str(ROOT / "benches" / "command.py"), "--deck", str(folder / "harmonic.sp"),
+               "--header", str(header), "--netlist", str(netlist), "--dir", str(folder / "run"),
+               "--post", f"{sys.executable} benches/harmonic/ratio.py --f-lo {F_LO} --search run.log {records}"]
+    with open(folder / "command.log", "w") as log:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=log, text=True)
+        output = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise SystemExit(f"{name}: the bench failed ({folder / 'command.log'})")
+    found = dict(re.findall(r"^(\w+) = (\S+)$", output, re.M))
+    missing = [figure for figure in FIGURES if figure not in found]
+    if missing:
+        raise SystemExit(f"{name}: {', '.join(missing)} not printed")
+    return name, values, found, usage.ru_utime + usage.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="convergence.py",
+                                     description="the harmonic bench with its step, settling and window halved and doubled")
+    parser.add_argument("--corner", default="tt", help="a corner of benches/harmonic/corner_*.inc (default tt)")
+    parser.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / "harmonic_gen.spice"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "harmonic" / "convergence"))
+    parser.add_argument("--jobs", type=int, default=1, help="runs at once, each ngspice on one thread")
+    args = parser.parse_args(argv)
+
+    header = HERE / f"corner_{args.corner}.inc"
+    for path in (header, Path(args.netlist)):
+        if not path.is_file():
+            raise SystemExit(f"{path}: no such file")
+    folder = Path(args.out) / args.corner
+    if deck(**BENCH) != DECK.read_text():
+        raise SystemExit(f"{DECK}: its analyses are no longer those of the study's own copy; mend BENCH")
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda name: run(name, folder, header, Path(args.netlist)), VARIANTS))
+    print(f"{'variant':<12} {'points':>6} {'start':>6} {'periods':>7} {'settle':>6} "
+          + " ".join(f"{figure:>16}" for figure in FIGURES) + f" {'cpu_s':>7}")
+    for name, values, found, seconds in results:
+        print(f"{name:<12} {values['points']:>6} {values['start_ns']:>6} {values['periods']:>7} {values['settle_ns']:>6} "
+              + " ".join(f"{found[figure]:>16}" for figure in FIGURES) + f" {seconds:>7.1f}")
+
+
+if __name__ == "__main__":
+    main()
