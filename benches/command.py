@@ -23,6 +23,7 @@ TROUBLE = [
     (re.compile(r"^\s*meas\b.*\bfailed!"), "a failed measure"),
     (re.compile(r"is not available or has zero length"), "a missing vector"),
     (re.compile(r"[Tt]imestep too small|simulation\(s\) aborted"), "an aborted analysis"),
+    (re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*([-+]?(nan|inf)\w*)?\s*$", re.I), "a figure with no finite value"),
 ]
 
 

@@ -293,6 +293,34 @@ benches/harmonic/harmonic.sp runs on signoff's extracted harmonic_gen (capacitan
 
 The harmonic_ratio row (at least 25 %) is met at every corner with 19 points to spare at slow_hot. The search ended two to seven codes lower than the crossing of the schematic study, and every end lies well inside the range. The extraction adds capacitance only (``parasitics = "c"`` for this cell in signoff/mixer.toml). With wire resistance every finger sits on nodes of its own, so the reduction merges nothing, and the bench had not finished one corner after 17 minutes. The via resistance on the S path is therefore not in the figure.
 
+The bench was run at tt once on the reduced and once on the unreduced extraction, with the same header and netlist (``signoff sim signoff/mixer.toml harmonic --corner tt``, then ``benches/command.py --unreduced`` on that run's header.spice and cells.spice, each pinned to one core). The search ended at code 29 in both runs, and every figure agrees far inside 0.1 %. Both runs printed the same figures to the bench's two decimals. The figures below were computed from both runs' records by a one-off script that calls ratio.py's read_record and second_harmonic, to more digits than the bench prints.
+
+.. list-table:: Harmonic bench at tt, reduced against unreduced extraction
+   :header-rows: 1
+
+   * - Record
+     - Drain DC, reduced (mA)
+     - Drain DC, unreduced (mA)
+     - Ratio, reduced (%)
+     - Ratio, unreduced (%)
+   * - search, code 29
+     - 1.192280
+     - 1.192280
+     - 46.6432
+     - 46.6432
+   * - code 0
+     - 0.647543
+     - 0.647542
+     - 59.9379
+     - 59.9379
+   * - code 63
+     - 1.822362
+     - 1.822351
+     - 37.4614
+     - 37.4616
+
+The largest difference is 6e-6 of the drain DC at code 63. The reduced run took 31 s of CPU time and the unreduced one 410 s.
+
 Convergence
 ~~~~~~~~~~~
 

@@ -30,7 +30,7 @@ Each bench of the specification is a ``command`` bench of signoff. ``benches/com
 The command exits non-zero, with a message that names the cause, when:
 
 - ngspice exits with a status other than zero,
-- a line of the log is an error (``Error``, ``ERROR``, ``PPerror``), a failed measure, a library that did not load, a d_cosim instance without its library, a missing vector, or an aborted analysis (ngspice goes on after each of these and still exits with 0),
+- a line of the log is an error (``Error``, ``ERROR``, ``PPerror``), a failed measure, a library that did not load, a d_cosim instance without its library, a missing vector, an aborted analysis, or a figure printed as nan, inf or nothing (ngspice goes on after each of these and still exits with 0),
 - an output file named by ``--output`` was not written or is empty (outputs of an earlier run in the folder are removed first),
 - the post script fails or prints a line that is not ``name = number``,
 - no figure was printed at all,
@@ -48,33 +48,7 @@ The command exits non-zero, with a message that names the cause, when:
 Equivalence
 -----------
 
-The harmonic bench was run at tt once on the reduced and once on the unreduced extraction of harmonic_gen, with the same header and netlist (``signoff sim signoff/mixer.toml harmonic --corner tt``, then ``benches/command.py --unreduced`` on that run's header.spice and cells.spice, each pinned to one core). The search ended at code 29 in both runs, and every figure agrees far inside 0.1 %. The figures below were computed from both runs' records with ratio.py's own functions, to more digits than the bench prints.
-
-.. list-table:: Harmonic bench at tt, reduced against unreduced extraction
-   :header-rows: 1
-
-   * - Record
-     - Drain DC, reduced (mA)
-     - Drain DC, unreduced (mA)
-     - Ratio, reduced (%)
-     - Ratio, unreduced (%)
-   * - search, code 29
-     - 1.192280
-     - 1.192280
-     - 46.6432
-     - 46.6432
-   * - code 0
-     - 0.647543
-     - 0.647542
-     - 59.9379
-     - 59.9379
-   * - code 63
-     - 1.822362
-     - 1.822351
-     - 37.4614
-     - 37.4616
-
-The largest difference is 6e-6 of the drain DC at code 63. The reduced run took 31 s of CPU time and the unreduced one 410 s.
+The harmonic bench at tt gives the same figures on the reduced and on the unreduced extraction of harmonic_gen to 6e-6, in 31 s of CPU time against 410 s (Harmonic generation cell, Harmonic bench).
 
 Mismatch
 --------

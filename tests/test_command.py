@@ -80,6 +80,9 @@ def test_log_trouble_fails(tmp_path, deck, words):
     ("Warning from checkvalid: vector tx is not available or has zero length.", "a missing vector"),
     ("doAnalyses: TRAN:  Timestep too small; time = 1e-9, timestep = 1e-21: trouble with node x", "an aborted"),
     ("tran simulation(s) aborted", "an aborted analysis"),
+    ("ratio = nan", "a figure with no finite value"),
+    ("ratio = -inf", "a figure with no finite value"),
+    ("ratio =", "a figure with no finite value"),
 ])
 def test_each_kind_of_trouble_named(line, what):
     found = command.trouble(f"Circuit: bench\n\n{line}\nNo. of Data Rows : 10\n")
