@@ -32,9 +32,46 @@ In the three ``.ci/run`` runs pytest reported 137.5 s, 147.9 s and 138.5 s for i
 
 The unit studies of doc/primitives.rst (``make -C benches/mismatch``) run outside CI and took 37 s on one core at commit 766a2e2. The on-resistance bench of gain_switch (``make -C benches/switch``) took 9.8 and 11.7 s in two unpinned runs with the PCells cached.
 
-Harmonic bench
---------------
+Harmonic bench on the extracted cell
+------------------------------------
 
-One run of ``.ci/run`` on a fresh clone of commit d410294 (harmonic generation cell, 567 tests, 16 signed-off cells, five faults), pinned to cores 0 and 1 with HOME pointing at an empty folder and timed with ``time`` around it, took 45 min 19 s (59.4 CPU minutes). pytest took 4 min 12 s of it. In signoff the drc, lvs and pex of 16 cells with the harmonic bench at four corners took 836 s, and the five faults took 1572 s, of which the bypass_removed fault runs the harmonic bench at four corners one after another.
+One run of ``.ci/run`` on a fresh clone of commit d410294 (harmonic generation cell, 567 tests, 16 signed-off cells, five faults), pinned to cores 0 and 1 with HOME pointing at an empty folder and timed with ``time`` around it, took 45 min 19 s (59.4 CPU minutes). pytest took 4 min 12 s of it. In signoff the drc, lvs and pex of 16 cells with the harmonic bench at four corners took 836 s, and the five faults took 1572 s, of which the bypass_removed fault runs the harmonic bench at four corners one after another. The bench took about 6 CPU minutes a corner on the unreduced extraction (one run at tt took 5 min 52 s on one core with ``signoff sim``), against the budget's 3 CPU minutes for the bench at four corners.
 
-The harmonic bench takes about 6 CPU minutes a corner on the extracted cell (one run at tt took 5 min 52 s on one core with ``signoff sim``), so it adds about 24 CPU minutes to ``signoff run`` and its fault as much again, against the plan's 4 CPU minutes for the bench at four corners and 8 for all faults. Its time step was already shortened once, to 1/32 of the LO period. The 16 wait periods and six decisions of the controller fix 460 ns of the 573 ns of its main run, and the cell's 850 extracted fingers set the cost of each step (gisqr:study:ci_budget in signoff/pending).
+Harmonic bench on the reduced netlist
+-------------------------------------
+
+From commit 64e7948 the harmonic bench simulates a reduced copy of the extracted netlist (Reduced netlists). Three runs of ``.ci/run``, each on a fresh clone of commit 1e687be placed beside a copy of shared/, pinned to cores 0 and 1 with HOME pointing at an empty folder, were timed by a harness that reports each whole process. The other six cores ran short studies during part of the first run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of ``.ci/run`` (3 runs)
+     - Minimum
+     - Median
+     - Maximum
+   * - wall time
+     - 562.5 s
+     - 589.0 s (9 min 49 s)
+     - 617.0 s
+   * - CPU time (user and system)
+     - 711.7 s
+     - 753.9 s (12.6 min)
+     - 784.2 s
+
+Each run reported 648 tests passed, in 242 to 252 s. In signoff's own report the spec check (the harmonic bench at four corners, two at a time) took 84 to 115 s and the faults 160 to 187 s.
+
+.. list-table:: The harmonic bench alone, ``signoff sim signoff/mixer.toml harmonic --corner C`` on one core, commit 1e687be
+   :header-rows: 1
+
+   * - Corner
+     - CPU time
+   * - tt
+     - 35.4 s
+   * - slow_hot
+     - 34.7 s
+   * - slow_cold
+     - 38.3 s
+   * - fast_cold
+     - 34.3 s
+
+The four corners take 2.4 CPU minutes against the budget's 3, and the bypass_removed fault, which runs them one after another with one job, took 135 s of wall time in the fault run of a fresh clone of commit c6fc5e6 on two cores, against about 3 of the 7 minutes that the budget gives the faults. The unreduced bench at tt took 410 s of CPU time against 31 s for the reduced one in the comparison of the harmonic generation page. The whole CI run now takes a fifth of the 45 min 19 s that it took before.

@@ -44,7 +44,7 @@ First review
      - A noise figure to +/-1 dB needs about 10 us of transient noise at each corner, which took CI to about 75 minutes on 2 cores.
      - high
      - The noise row at tt only, with its reason, in the locked limits, and every bench in the time budget with the 2-core machine as the binding case.
-     - The noise row carries corners = ["tt"] in the locked limits. The bench is not built yet (gisqr:bench:noise), and only the layout and sign-off times of this release are recorded (doc/build_times.rst, gisqr:study:ci_budget).
+     - The noise row carries corners = ["tt"] in the locked limits. The bench is not built yet (gisqr:bench:noise). The times of each release are recorded in Build and sign-off times, where the harmonic bench and its fault now fit their lines of the budget on two cores.
    * - 7
      - A 1 pF LO coupling capacitor into 80 to 160 fF of gate loses 14 % of the LO swing and about 2 dB of gain.
      - medium

@@ -262,7 +262,7 @@ Harmonic bench
 
 benches/harmonic/harmonic.sp runs on signoff's extracted harmonic_gen (capacitance only, see below) at every corner of the specification. It is a command bench: ``benches/command.py`` reduces the extracted netlist, so that each group of parallel fingers is one instance with m, runs the deck on the reduced copy with one ngspice thread and runs the post script (Reduced netlists). The LO comes from 100 ohm differential through the cell's own coupling network, X is held at 0.5 V through a 0 V source, IBIAS is fed 20 uA, and the controller runs through d_cosim from reset, released at 30 ns with EN high. The search ends near 460 ns, and the record of 40 whole LO periods starts at 540 ns. Two further runs force the code to 0 and to 63 (B-sources between the controller and the cell's TAIL pins, switched by alterparam and reset) and record 40 periods after 60 ns. The post script reads the three records and the log, prints ratio_pct, ratio_code0_pct and ratio_code63_pct, and fails when the search ended at code 0 or 63, raised its flag or did not finish, or when a record is not a whole number of LO periods. The command fails on any ngspice error, a failed measure, a d_cosim library that did not load (as on a checkout whose controller was not built), or a record that was not written.
 
-.. list-table:: signoff in ``.ci/run`` on commit d410294 (unreduced extracted netlist)
+.. list-table:: signoff in ``.ci/run`` on commit 1e687be (reduced extracted netlist), the same figures as on the unreduced netlist at commit d410294
    :header-rows: 1
 
    * - Corner

@@ -55,7 +55,7 @@ cp s_probe.sp $(@D)/
 sed '/^\.subckt harmonic_gen /s/$$/ S/' $(word 2,$^) > $(@D)/harmonic_gen.spice
 grep -q '^\.subckt harmonic_gen .* VSS S$$' $(@D)/harmonic_gen.spice
 set -- $(S_PROBE_$*); \
-for part in MOSlv:$$1 MOShv:mos_tt RES:$$2 CAP:$$3 HBT:hbt_typ DIO:$$4; do \
+for part in MOSlv:$$1 MOShv:$$1 RES:$$2 CAP:$$3 HBT:hbt_typ DIO:$$4; do \
 	echo ".lib $(S_PROBE_MODELS)/corner$${part%%:*}.lib $${part#*:}"; \
 done > $(@D)/corner.inc; \
 printf '.temp %s\n.param vdd=%s\n' $$6 $$5 >> $(@D)/corner.inc; \
