@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import records  # noqa: E402
 import reduce  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,10 +41,7 @@ def setting(value, variable):
 
 def write_deck(deck, header, netlist, folder):
     """The bench's own deck with the header and the netlist included after its title line."""
-    try:
-        lines = Path(deck).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"{deck}: not readable ({getattr(error, 'strerror', None) or error})") from None
+    lines = records.read_text(deck, BenchError).splitlines()
     if not lines or not lines[0].strip():
         raise BenchError(f"{deck}: no title line")
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))

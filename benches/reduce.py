@@ -3,6 +3,9 @@ import os
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import records  # noqa: E402
+
 KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 # the areas and perimeters of each diffusion side, which travel with its net when drain and source are exchanged
 DRAIN = ("ad", "pd")
@@ -160,13 +163,7 @@ def write(source, target):
     source, target = Path(source), Path(target)
     if target.exists() and source.exists() and target.samefile(source):
         raise ReduceError(f"{target}: the reduced copy would overwrite its netlist")
-    try:
-        text = source.read_text()
-    except FileNotFoundError:
-        raise ReduceError(f"{source}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ReduceError(f"{source}: not readable ({getattr(error, 'strerror', None) or error})") from None
-    reduced, counts = reduce(source, text)
+    reduced, counts = reduce(source, records.read_text(source, ReduceError))
     partial = target.with_name(target.name + ".partial")
     partial.write_text(reduced)
     os.replace(partial, target)
