@@ -4,6 +4,9 @@ NETLIST := $(ROOT)/build/harmonic_gen.spice
 CORNERS := tt slow_hot slow_cold fast_cold
 CODES := 0 8 16 24 32 40 48 56 63
 
+# the TAIL pins held at the code in shell variable $(1), written into the target's folder
+code_inc = for bit in 0 1 2 3 4 5; do echo "vt$$bit tail$$bit 0 {vdd * $$(( ($(1) >> bit) & 1 ))}"; done > $(@D)/code.inc
+
 CODE_RUNS := $(foreach corner,$(CORNERS),$(foreach code,$(CODES),$(RUNS)/codes/$(corner)_$(code)/run.log))
 
 .PHONY: codes clean
@@ -22,9 +25,7 @@ $(RUNS)/codes/%/run.log: codes.sp $(NETLIST)
 	cp codes.sp $(NETLIST) $(@D)/
 	corner=$$(echo $* | sed 's/_[0-9]*$$//'); code=$$(echo $* | sed 's/.*_//'); \
 	cp corner_$$corner.inc $(@D)/corner.inc; \
-	for bit in 0 1 2 3 4 5; do \
-		echo "vt$$bit tail$$bit 0 {vdd * $$(( (code >> bit) & 1 ))}"; \
-	done > $(@D)/code.inc
+	$(call code_inc,$$code)
 	$(call ngspice,codes.sp,run.log)
 
 clean:
@@ -34,10 +35,9 @@ clean:
 # applied (make s_probe PATCHED=<the copy's build/extracted/harmonic_gen.spice>)
 S_PROBE_RUNS := $(RUNS)/s_probe
 UNPATCHED := $(ROOT)/build/extracted/harmonic_gen.spice
-S_PROBE_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-# models, vdd, temperature and the code at which the harmonic bench's search ended
-S_PROBE_tt := mos_tt res_typ cap_typ dio_tt 1.2 27 29
-S_PROBE_slow_hot := mos_ss res_bcs cap_bcs dio_ss 1.08 85 27
+# the code at which the harmonic bench's search ended
+S_PROBE_tt := 29
+S_PROBE_slow_hot := 27
 S_PROBE_LOGS := $(foreach corner,tt slow_hot,$(foreach cell,bypass removed,$(S_PROBE_RUNS)/$(corner)_$(cell)/run.log))
 
 .PHONY: s_probe
@@ -54,14 +54,8 @@ $(run_folder)
 cp s_probe.sp $(@D)/
 sed '/^\.subckt harmonic_gen /s/$$/ S/' $(word 2,$^) > $(@D)/harmonic_gen.spice
 grep -q '^\.subckt harmonic_gen .* VSS S$$' $(@D)/harmonic_gen.spice
-set -- $(S_PROBE_$*); \
-for part in MOSlv:$$1 MOShv:$$1 RES:$$2 CAP:$$3 HBT:hbt_typ DIO:$$4; do \
-	echo ".lib $(S_PROBE_MODELS)/corner$${part%%:*}.lib $${part#*:}"; \
-done > $(@D)/corner.inc; \
-printf '.temp %s\n.param vdd=%s\n' $$6 $$5 >> $(@D)/corner.inc; \
-for bit in 0 1 2 3 4 5; do \
-	echo "vt$$bit tail$$bit 0 {vdd * $$(( ($$7 >> bit) & 1 ))}"; \
-done > $(@D)/code.inc
+cp corner_$*.inc $(@D)/corner.inc
+code=$(S_PROBE_$*); $(call code_inc,$$code)
 awk 'BEGIN { printf ".control\nset pair = (" } \
 	$$1 ~ /^X/ && $$6 == "sg13_lv_nmos" && ($$3 == "gp" || $$3 == "gn") { printf " n.xdut.%s.nsg13_lv_nmos", tolower($$1) } \
 	END { printf " )\n.endc\n" }' $(@D)/harmonic_gen.spice > $(@D)/pair.inc
@@ -69,9 +63,9 @@ test $$(grep -o 'nsg13_lv_nmos' $(@D)/pair.inc | wc -l) -eq 40
 $(call ngspice,s_probe.sp,run.log)
 endef
 
-$(S_PROBE_RUNS)/%_bypass/run.log: s_probe.sp $(UNPATCHED)
+$(S_PROBE_RUNS)/%_bypass/run.log: s_probe.sp $(UNPATCHED) corner_%.inc
 	$(s_probe_run)
 
-$(S_PROBE_RUNS)/%_removed/run.log: s_probe.sp $(PATCHED)
+$(S_PROBE_RUNS)/%_removed/run.log: s_probe.sp $(PATCHED) corner_%.inc
 	@test -n "$(PATCHED)" || { echo 'PATCHED must name the extracted harmonic_gen of a copy with bypass_removed.patch'; exit 1; }
 	$(s_probe_run)
