@@ -3,7 +3,8 @@ import sys
 from pathlib import Path
 
 from . import pcells
-from .blocks import capacitors, comparators, harmonic_gen, pairs, resistors, sources, switches, tail_switches
+from .blocks import (bias, capacitors, cm_amp, comparators, harmonic_gen, injection, mixing_stage, pairs, resistors,
+                     sources, switches, tail_switches)
 from .primitives import comparator, mirror, pair, switch, unit_array
 from .primitives.comparator import requirements as comparator_requirements
 from .primitives.pair import requirements as unit_requirements
@@ -43,6 +44,10 @@ BUILDERS = {
     "tail_switches": lambda: tail_switches.build_cell("tail_switches"),
     "cmp_tail": lambda: comparators.build_cell("cmp_tail"),
     "harmonic_gen": harmonic_gen.build_cell,
+    "injection": injection.build_cell,
+    "bias": bias.build_cell,
+    "cm_amp": cm_amp.build_cell,
+    "mixing_stage": mixing_stage.build_cell,
     "example_pair": example_pair,
     "example_mirror": example_mirror,
     "example_switch": example_switch,
@@ -62,6 +67,10 @@ REQUIREMENTS = {
     "tail_switches": lambda: tail_switches.requirements("tail_switches"),
     "cmp_tail": lambda: comparators.requirements("cmp_tail"),
     "harmonic_gen": harmonic_gen.requirements,
+    "injection": injection.requirements,
+    "bias": bias.requirements,
+    "cm_amp": cm_amp.requirements,
+    "mixing_stage": mixing_stage.requirements,
     "example_pair": lambda: unit_requirements("sg13_lv_nmos", "4u", "0.13u"),
     "example_mirror": lambda: unit_requirements("sg13_lv_pmos", UNIT_W, UNIT_L),
     "example_switch": switch_requirements,

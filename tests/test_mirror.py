@@ -133,11 +133,12 @@ def test_no_guard_leaves_the_body_to_the_block(built):
     assert (active - well).is_empty()
 
 
-def test_inj_mirror_gives_three_quarters_of_the_tail_from_a_thirty_second(built):
+def test_inj_mirror_takes_the_spec_ratio(built):
     cell, gds, spice = built(lambda: sources.build_cell("inj_mirror"))
     assert cell.ports == ["IINJ", "X", "VDD"]
+    reference, output = sources.parameters("inj_mirror")["ratio"]
     devices = {d["name"]: d for d in netlist.read_devices(spice.read_text())}
-    assert devices["XM1"]["w_nm"] / devices["XM0"]["w_nm"] == 0.75 * 32
+    assert devices["XM1"]["w_nm"] * reference == devices["XM0"]["w_nm"] * output
     assert compare(gds, spice) == []
 
 

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 import gisqr
-from gisqr import netlist
+from gisqr import netlist, tech
 from gisqr.blocks import pairs
 from gisqr.build import example_pair
 
@@ -157,3 +157,37 @@ def test_just_inside_the_limits_is_accepted(built, arguments):
 def test_width_too_narrow_for_the_rails():
     with pytest.raises(gisqr.PairError, match="^w: 0.5u leaves no room for 3 Metal2 rails"):
         gisqr.pair("sg13_lv_nmos", w="0.5u", l="0.13u", fingers=2)
+
+
+def test_gates_sources_joins_both_gates_on_one_bar(built):
+    cell, gds, spice = built(lambda: gisqr.pair("sg13_lv_pmos", w="2u", l="1u", fingers=8, join="gates_sources",
+                                                name="sources"))
+    assert cell.ports == ["D1", "D2", "G", "S", "B"]
+    assert compare(gds, spice) == []
+    devices = {d["name"]: d["nodes"] for d in netlist.read_devices(spice.read_text())}
+    assert devices["XM1"] == ["D1", "G", "S", "B"] and devices["XM2"] == ["D2", "G", "S", "B"]
+    assert [metal for metal, _ in cell.pins["G"]] == ["Metal1"]
+    found = labels(gds)
+    assert set(found) == set(cell.ports) and all(all(on_metal) for on_metal in found.values())
+
+
+def test_gates_sources_ties_a_shared_source_and_body_to_the_ring(built):
+    cell, gds, _ = built(lambda: gisqr.pair("sg13_lv_pmos", w="2u", l="1u", fingers=8, join="gates_sources",
+                                            ports={"D1": "OUTP", "D2": "OUTN", "G": "PG", "S": "VDD", "B": "VDD"}))
+    assert cell.ports == ["OUTP", "OUTN", "PG", "VDD"]
+    rail = next(box for metal, box in cell.pins["VDD"] if metal == "Metal2")
+    ring = next(box for metal, box in cell.pins["VDD"] if metal == "Metal1")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    shapes = lambda name: db.Region(top.shapes(layout.layer(*tech.layer(name))))  # noqa: E731
+    band = db.DBox(ring.left, rail.bottom, ring.right, rail.top).to_itype(layout.dbu)
+    assert (db.Region(band) - shapes("Metal2.drawing")).is_empty()
+    for x in (ring.left, ring.right - 0.36):
+        side = db.DBox(x, rail.bottom, x + 0.36, rail.top).to_itype(layout.dbu)
+        assert not shapes("Via1.drawing").interacting(db.Region(side)).is_empty()
+
+
+def test_only_gates_sources_lets_source_and_body_share_a_name():
+    with pytest.raises(gisqr.PairError, match="ports: B and S share the name VDD"):
+        gisqr.pair("sg13_lv_pmos", w="2u", l="1u", fingers=8, ports={"S": "VDD", "B": "VDD"})

@@ -13,15 +13,18 @@ def parameters(name, path=None):
     return specs.cell_parameters(name, CELLS, REQUIRED.get(name, ()), "current source", path)
 
 
-def requirements(name):
-    values = parameters(name)
+def requirements(name, path=None):
+    values = parameters(name, path)
     return unit_requirements(values["device"], values["w"], values["l"])
 
 
-def build_cell(name):
-    values = parameters(name)
+def build_cell(name, path=None, ports=None, cell_name=None):
+    """The cell of the spec's table `name`; `ports` and `cell_name`, where given, take the place of the
+    table's ports and of its name, for a part inside a larger cell."""
+    values = parameters(name, path)
     common = dict(w=values["w"], l=values["l"], fingers=values["fingers"], style=values["style"],
-                  dummies=values.get("dummies", True), name=name, ports=values.get("ports"))
+                  dummies=values.get("dummies", True), name=cell_name or name,
+                  ports=values.get("ports") if ports is None else ports)
     if name == "inj_mirror":
         return mirror(values["device"], ratio=tuple(values["ratio"]), guard=values["guard"], rows=values.get("rows"), **common)
     return unit_array(values["device"], bits=values["bits"], **common)

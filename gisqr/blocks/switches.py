@@ -10,12 +10,14 @@ def parameters(name, path=None):
     return specs.cell_parameters(name, CELLS, REQUIRED, "switch", path)
 
 
-def requirements(name):
-    values = parameters(name)
+def requirements(name, path=None):
+    values = parameters(name, path)
     return switch_requirements(values["w_n"], values["w_p"], values["l"])
 
 
-def build_cell(name):
-    values = parameters(name)
+def build_cell(name, path=None, ports=None, cell_name=None):
+    """The cell of the spec's table `name`; `ports` and `cell_name`, where given, take the place of the
+    table's ports and of its name, for a part inside a larger cell."""
+    values = parameters(name, path)
     return switch(w_n=values["w_n"], w_p=values["w_p"], l=values["l"], fingers=values["fingers"],
-                  name=name, ports=values.get("ports"))
+                  name=cell_name or name, ports=values.get("ports") if ports is None else ports)

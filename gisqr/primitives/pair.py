@@ -7,7 +7,7 @@ from .guard_ring import guard_ring, ring_kind
 from .sizes import check_device, check_sizes, check_whole, rename
 
 STYLES = ("common_centroid", "interdigitated")
-JOINS = ("sources", "drains_sources")
+JOINS = ("sources", "drains_sources", "gates_sources")
 
 
 class PairError(ValueError):
@@ -26,7 +26,7 @@ def check(device, w, l, fingers, style, join):
         raise PairError(f"fingers: common_centroid needs an even finger count, not {fingers}")
 
     w_nm, l_nm = check_sizes(device, w, l, PairError)
-    rails = 3 if join == "sources" else 2
+    rails = 2 if join == "drains_sources" else 3
     if rail_band(w_nm / 1000.0, rails) < tech.rule("V1_a") + 2 * tech.rule("V1_c1") - 1e-9:
         raise PairError(f"w: {w} leaves no room for {rails} Metal2 rails across the fingers")
     return w_nm, l_nm
@@ -58,7 +58,7 @@ def arrangement(fingers, style):
 
 def strip_nets(owners, drain_first, join):
     """The net of each strip between and beside the fingers."""
-    drain = {"A": "D1", "B": "D2"} if join == "sources" else {"A": "D", "B": "D"}
+    drain = {"A": "D", "B": "D"} if join == "drains_sources" else {"A": "D1", "B": "D2"}
     nets = []
     for index in range(len(owners) + 1):
         is_drain = (index % 2 == 0) == drain_first
@@ -85,16 +85,21 @@ def pair(device, w, l, fingers, style="common_centroid", dummies=True, join="sou
     """Two matched devices of `fingers` fingers of width `w` each, in one row with a guard ring.
 
     join="sources" gives a differential pair (D1 D2 G1 G2 S B);
-    join="drains_sources" gives the squaring pair (D G1 G2 S B).
+    join="drains_sources" gives the squaring pair (D G1 G2 S B);
+    join="gates_sources" gives a pair of current sources (D1 D2 G S B), whose
+    S and B may share a name, which ties the sources to the ring.
     `ports` renames the ports, such as {"G1": "LOP"}.
     """
     w_nm, l_nm = check(device, w, l, fingers, style, join)
     w_text, l_text = length(w_nm), length(l_nm)
 
-    generic = ["D1", "D2", "G1", "G2", "S", "B"] if join == "sources" else ["D", "G1", "G2", "S", "B"]
-    net = rename(generic, ports, PairError)
+    generic = {"sources": ["D1", "D2", "G1", "G2", "S", "B"], "drains_sources": ["D", "G1", "G2", "S", "B"],
+               "gates_sources": ["D1", "D2", "G", "S", "B"]}[join]
+    net = rename(generic, ports, PairError, joinable=("S", "B") if join == "gates_sources" else ())
+    if join == "gates_sources":
+        net["G1"] = net["G2"] = net["G"]
     name = name or f"pair_{device}_{fingers}x{w_text}_{l_text}".replace(".", "p")
-    cell = Cell(name, [net[p] for p in generic])
+    cell = Cell(name, list(dict.fromkeys(net[p] for p in generic)))
 
     owners, drain_first = arrangement(fingers, style)
     nets = strip_nets(owners, drain_first, join)
@@ -113,8 +118,10 @@ def pair(device, w, l, fingers, style="common_centroid", dummies=True, join="sou
 
     unit = pcells.load(cell.layout, *unit_device(device, w_nm, l_nm))
     geometry = finger_geometry(cell.layout, unit)
-    dummy_heads = draw_row(cell, unit, geometry, owners, nets, net, w_nm / 1000.0)
+    dummy_heads = draw_row(cell, unit, geometry, owners, nets, net, w_nm / 1000.0, join)
     ring = guard_ring(cell, ring_kind(device), net["B"])
+    if net["S"] == net["B"]:
+        tie_sources(cell, ring, net["S"])
     for head in dummy_heads:
         route.rect(cell.top, "Metal1.drawing", head.left, ring.inner.bottom, head.right, head.top)
     if dummies:
@@ -140,7 +147,7 @@ def finger_geometry(layout, unit):
             "strip_width": strips[0][1] - strips[0][0]}
 
 
-def draw_row(cell, unit, geometry, owners, nets, net, w):
+def draw_row(cell, unit, geometry, owners, nets, net, w, join="sources"):
     pitch = geometry["pitch"]
     gate = geometry["gate"]
     cut = tech.rule("Cnt_a")
@@ -162,14 +169,15 @@ def draw_row(cell, unit, geometry, owners, nets, net, w):
         device = {"A": "M1", "B": "M2"}.get(owner) or next(dummy_names)
         cell.place(unit, trans, device)
         x = index * pitch + pitch / 2
-        y = top_y if owner == "A" else bottom_y
-        extend = (gate.top, y) if owner == "A" else (y, gate.bottom)
+        above = owner == "A" or (owner == "B" and join == "gates_sources")
+        y = top_y if above else bottom_y
+        extend = (gate.top, y) if above else (y, gate.bottom)
         route.rect(cell.top, "GatPoly.drawing", x - gate.width() / 2, extend[0], x + gate.width() / 2, extend[1])
         heads[owner].append(route.poly_contact(cell.top, x, y))
 
-    # gate bars
-    for owner, port in (("A", "G1"), ("B", "G2")):
-        boxes = heads[owner]
+    # gate bars, one for both devices where the gates are joined
+    bars = [(heads["A"] + heads["B"], "G")] if join == "gates_sources" else [(heads["A"], "G1"), (heads["B"], "G2")]
+    for boxes, port in bars:
         cell.pin(net[port], "Metal1", min(b.left for b in boxes), boxes[0].bottom, max(b.right for b in boxes), boxes[0].top)
 
     # source and drain rails in Metal2 across the row, one band each
@@ -188,3 +196,13 @@ def draw_row(cell, unit, geometry, owners, nets, net, w):
 
     # dummy gates are left for the ring's Metal1 below
     return heads["dummy"]
+
+
+def tie_sources(cell, ring, source):
+    """Carries the source rail out to both sides of the ring, through Via1 there."""
+    rail = next(box for metal, box in cell.pins[source] if metal == "Metal2")
+    half = route.via1_half()
+    for x1, x2 in ((ring.outer.left, rail.left), (rail.right, ring.outer.right)):
+        route.rect(cell.top, "Metal2.drawing", x1, rail.bottom, x2, rail.top)
+    for x in (ring.outer.left + ring.width / 2, ring.outer.right - ring.width / 2):
+        route.via1(cell.top, x - half, rail.bottom, x + half, rail.top)

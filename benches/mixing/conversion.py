@@ -1,0 +1,418 @@
+import argparse
+import math
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import records  # noqa: E402
+
+COLUMNS = ("time", "vif", "vrf")
+BENCH = "conversion"
+# a window 1e-6 of a cycle off leaks about 1e-6 of each tone into the other bins, 120 dB down, far below any
+# IM3 product that the backoff leaves measurable
+CYCLE_TOLERANCE = 1e-6
+# far below the steps of an axis that was not linearized, far above the rounding of the written times
+STEP_TOLERANCE = 1e-3
+LEAST_SAMPLES = 8
+LOAD_OHM = 100.0
+MILLIWATT = 1e-3
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+WHAT = {"rf": "RF tone", "if": "IF tone", "im3": "IM3 product"}
+
+
+class ConversionError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        # argument errors exit with 1 like every other failure, not with argparse's 2
+        self.print_usage(sys.stderr)
+        self.exit(1, f"{self.prog}: error: {message}\n")
+
+
+def locate(path):
+    """A relative path is taken in $SIGNOFF_DIR when signoff runs this script as a bench's post."""
+    path = Path(path)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder and not path.is_absolute():
+        return Path(folder) / path
+    return path
+
+
+def megahertz(frequency):
+    return f"{frequency / 1e6:.9g} MHz"
+
+
+def read_record(path):
+    """Times, IF and RF differential voltages of a record written by wrdata, with the file's line of each sample."""
+    path = Path(path)
+    lines = records.read_lines(path, ConversionError)
+
+    number, header = lines[0]
+    if tuple(header.split()) != COLUMNS:
+        raise ConversionError(f"{path} line {number}: {header.strip()!r} is not the header '{' '.join(COLUMNS)}'")
+    if len(lines) == 1:
+        raise ConversionError(f"{path}: a header and no samples")
+
+    rows = []
+    for number, line in lines[1:]:
+        words = line.split()
+        if len(words) != len(COLUMNS):
+            raise ConversionError(f"{path} line {number}: {len(words)} columns, not {len(COLUMNS)}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise ConversionError(f"{path} line {number}: {line.strip()!r} is not a time and two voltages") from None
+        if not all(map(math.isfinite, row)):
+            raise ConversionError(f"{path} line {number}: {line.strip()!r} is not finite")
+        rows.append(row + [number])
+    if len(rows) < 2:
+        raise ConversionError(f"{path}: one sample is no record")
+    values = np.array(rows)
+    return values[:, 0], values[:, 1], values[:, 2], values[:, 3].astype(int)
+
+
+def time_step(path, times, numbers):
+    """The step of an increasing, uniform time axis, fitted over every sample."""
+    steps = np.diff(times)
+    backwards = np.flatnonzero(steps <= 0)
+    if backwards.size:
+        index = backwards[0] + 1
+        raise ConversionError(f"{path} line {numbers[index]}: time {times[index]:.9e} s does not increase")
+
+    mean_step = (times[-1] - times[0]) / (len(times) - 1)
+    uneven = np.flatnonzero(np.abs(steps - mean_step) > STEP_TOLERANCE * mean_step)
+    if uneven.size:
+        index = uneven[0]
+        raise ConversionError(
+            f"{path} line {numbers[index + 1]}: a step of {steps[index]:.6e} s against the record's "
+            f"{mean_step:.6e} s; the time axis is not uniform (the bench must linearize)")
+
+    # fitted, so that the rounding of the two end times does not count
+    counts = np.arange(len(times))
+    centred = counts - counts.mean()
+    return float(np.sum(centred * (times - times[0])) / np.sum(centred ** 2))
+
+
+def tone_plan(f_lo, tones):
+    """RF tones, IF tones and IM3 products in Hz, each a pair."""
+    if_tones = [abs(tone - 2 * f_lo) for tone in tones]
+    for tone, if_tone in zip(tones, if_tones):
+        if if_tone == 0:
+            raise ConversionError(f"the RF tone at {megahertz(tone)} sits at 2 f_LO and gives no IF tone")
+    if if_tones[0] == if_tones[1]:
+        raise ConversionError(f"both RF tones give the IF tone at {megahertz(if_tones[0])}")
+    low, high = if_tones
+    products = [abs(2 * low - high), abs(2 * high - low)]
+    if 0 in products:
+        raise ConversionError(f"an IM3 product of the IF tones at {megahertz(low)} and {megahertz(high)} falls at DC")
+    return {"rf": list(tones), "if": if_tones, "im3": products}
+
+
+def window(path, name, times, step, start, length):
+    """Index of the first sample of a window and its number of samples; both ends must fall on samples."""
+    end = start + length
+    first = round((start - times[0]) / step)
+    last = round((end - times[0]) / step)
+    if first < 0 or last > len(times) - 1:
+        raise ConversionError(
+            f"{path}: window {name} from {start:.9e} s to {end:.9e} s is outside the record "
+            f"({times[0]:.9e} s to {times[-1]:.9e} s)")
+    for index, edge in ((first, start), (last, end)):
+        if abs(times[index] - edge) > STEP_TOLERANCE * step:
+            raise ConversionError(
+                f"{path}: window {name} has no sample at {edge:.9e} s (the nearest is {times[index]:.9e} s, "
+                f"steps of {step:.6e} s)")
+    return first, last - first
+
+
+def cycles_of(path, name, plan, span):
+    """Whole cycles of every frequency of the plan in a window of `span` seconds."""
+    cycles = {}
+    for key, frequencies in plan.items():
+        cycles[key] = []
+        for frequency in frequencies:
+            count = frequency * span
+            whole = round(count)
+            if whole < 1 or abs(count - whole) > CYCLE_TOLERANCE:
+                raise ConversionError(
+                    f"{path}: window {name} holds {count:.7f} cycles of the {WHAT[key]} at {megahertz(frequency)} "
+                    f"in {span:.9e} s, not a whole number (a non-coherent record)")
+            cycles[key].append(whole)
+
+    # the IF plan 2 and 6 MHz puts an IM3 product on an IF tone
+    for keys in (("rf",), ("if", "im3")):
+        seen = {}
+        for key in keys:
+            for frequency, whole in zip(plan[key], cycles[key]):
+                if whole in seen:
+                    raise ConversionError(
+                        f"{path}: window {name} has the {seen[whole]} and the {WHAT[key]} at {megahertz(frequency)} "
+                        f"in one DFT bin")
+                seen[whole] = f"{WHAT[key]} at {megahertz(frequency)}"
+    return cycles
+
+
+def amplitude(samples, cycles):
+    """Peak amplitude of the component that makes `cycles` whole cycles over the samples, a single DFT bin."""
+    count = len(samples)
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    return 2 * abs(np.sum(samples * np.exp(-1j * phase))) / count
+
+
+def measure(path, f_lo, tones, length, windows):
+    """(frequency, peak amplitude) of every RF tone, IF tone and IM3 product, in each window of a record."""
+    plan = tone_plan(f_lo, tones)
+    times, vif, vrf, numbers = read_record(path)
+    step = time_step(path, times, numbers)
+
+    levels = {}
+    for name, start in windows.items():
+        first, count = window(path, name, times, step, start, length)
+        cycles = cycles_of(path, name, plan, count * step)
+        per_period = count / max(cycles["rf"])
+        if per_period < LEAST_SAMPLES:
+            raise ConversionError(
+                f"{path}: window {name} has {per_period:.2f} samples per period of the RF tone at "
+                f"{megahertz(max(tones))}, at least {LEAST_SAMPLES} are needed")
+
+        # the sample at START + T repeats the first one's phase and is left out
+        columns = {"rf": vrf[first:first + count], "if": vif[first:first + count]}
+        columns["im3"] = columns["if"]
+        levels[name] = {key: [(frequency, amplitude(columns[key], whole))
+                              for frequency, whole in zip(plan[key], cycles[key])] for key in plan}
+    return levels
+
+
+def decibels(path, name, key, frequency, value):
+    if value <= 0:
+        raise ConversionError(f"{path}: window {name}: the {WHAT[key]} at {megahertz(frequency)} has an amplitude of "
+                              f"{value:.3e} V, so it has no level in dB")
+    return 20 * math.log10(value)
+
+
+def figures(path, name, level, least_backoff):
+    """Gain in dB, input power per tone in dBm and IIP3 in dBm of one window's amplitudes."""
+    rf_db = [decibels(path, name, "rf", frequency, value) for frequency, value in level["rf"]]
+    if_db = [decibels(path, name, "if", frequency, value) for frequency, value in level["if"]]
+    gain = (if_db[0] - rf_db[0] + if_db[1] - rf_db[1]) / 2
+
+    rf_mean = sum(value for _, value in level["rf"]) / 2
+    if_mean = sum(value for _, value in level["if"]) / 2
+    pin = 10 * math.log10(rf_mean ** 2 / (2 * LOAD_OHM) / MILLIWATT)
+    product = max(level["im3"], key=lambda pair: pair[1])
+    iip3 = pin + (20 * math.log10(if_mean) - decibels(path, name, "im3", *product)) / 2
+    if iip3 - pin < least_backoff:
+        raise ConversionError(
+            f"{path}: window {name}: the input of {pin:.2f} dBm per tone is {iip3 - pin:.2f} dB below the IIP3 of "
+            f"{iip3:.2f} dBm it gives, at least {least_backoff:g} dB are needed")
+    return gain, pin, iip3
+
+
+def read_limits(path):
+    """(figure, min, max) of every row of the conversion bench in a limits file, None for a missing bound."""
+    text = records.read_text(path, ConversionError)
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise ConversionError(f"{path}: not TOML ({error})") from None
+    specs = table.get("spec", [])
+    if not isinstance(specs, list) or not all(isinstance(spec, dict) for spec in specs):
+        raise ConversionError(f"{path}: spec is not a list of [[spec]] tables")
+
+    rows = []
+    for index, spec in enumerate(specs, start=1):
+        figure = spec.get("figure")
+        if not isinstance(figure, str) or "." not in figure:
+            raise ConversionError(f"{path}: [[spec]] {index} has no figure = \"BENCH.NAME\"")
+        bench, _, name = figure.partition(".")
+        if bench != BENCH:
+            continue
+        if not NAME.fullmatch(name):
+            raise ConversionError(f"{path}: figure {figure!r} is not {BENCH}.NAME")
+        if any(row[0] == name for row in rows):
+            raise ConversionError(f"{path}: two rows of {figure}")
+        bounds = {}
+        for key in ("min", "max"):
+            if key in spec:
+                value = spec[key]
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise ConversionError(f"{path}: {key} = {value!r} of {figure} is not a number")
+                bounds[key] = float(value)
+        if not bounds:
+            raise ConversionError(f"{path}: the row of {figure} has neither min nor max")
+        if len(bounds) == 2 and bounds["min"] > bounds["max"]:
+            raise ConversionError(f"{path}: the row of {figure} has min {bounds['min']:g} above max {bounds['max']:g}")
+        rows.append((name, bounds.get("min"), bounds.get("max")))
+    if not rows:
+        raise ConversionError(f"{path}: no row of the {BENCH} bench")
+    return rows
+
+
+def read_figure(path, text, name):
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if len(values) != 1:
+        raise ConversionError(f"{path}: {len(values)} lines of {name}, not one")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise ConversionError(f"{path}: {name} = {values[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ConversionError(f"{path}: {name} = {values[0]} is not finite")
+    return value
+
+
+def summary(limits, corners):
+    """Margin lines of every corner and the worst corner's line, for every conversion row of the limits."""
+    rows = read_limits(limits)
+    texts = {corner: records.read_text(path, ConversionError) for corner, path in corners.items()}
+    lines = []
+    for name, low, high in rows:
+        margins = {}
+        for corner, path in corners.items():
+            value = read_figure(path, texts[corner], name)
+            sides = ([value - low] if low is not None else []) + ([high - value] if high is not None else [])
+            margins[corner] = (value, min(sides))
+            lines.append(f"margin_{name}_{corner} = {margins[corner][1]:.2f}")
+        worst = min(margins, key=lambda corner: margins[corner][1])
+        value, margin = margins[worst]
+        lines.append(f"worst_{name} = {worst} {value:.2f} {margin:.2f}")
+    return lines
+
+
+def conversion(args):
+    windows = {}
+    for argument in args.window:
+        name, separator, text = argument.partition("=")
+        if not separator or not NAME.fullmatch(name):
+            raise ConversionError(f"--window {argument!r} is not MODE=START")
+        try:
+            start = float(text)
+        except ValueError:
+            raise ConversionError(f"--window {argument!r}: {text!r} is not a time in s") from None
+        if not math.isfinite(start):
+            raise ConversionError(f"--window {argument!r}: {text!r} is not a time in s")
+        if name in windows:
+            raise ConversionError(f"window {name} given twice")
+        windows[name] = start
+
+    path = locate(args.record)
+    levels = measure(path, args.f_lo, args.tones, args.length, windows)
+    results = {name: figures(path, name, level, args.least_backoff) for name, level in levels.items()}
+
+    lines = [f"gain_{name}_db = {gain:.2f}" for name, (gain, _, _) in results.items()]
+    if "high" in results and "low" in results:
+        lines.append(f"gain_step_db = {results['high'][0] - results['low'][0]:.2f}")
+    lines += [f"iip3_{name}_dbm = {iip3:.2f}" for name, (_, _, iip3) in results.items()]
+    lines += [f"pin_{name}_dbm = {pin:.2f}" for name, (_, pin, _) in results.items()]
+    return lines
+
+
+def corner_files(arguments):
+    corners = {}
+    for argument in arguments:
+        name, separator, path = argument.partition("=")
+        if not separator or not path or not NAME.fullmatch(name):
+            raise ConversionError(f"--corner {argument!r} is not NAME=FILE")
+        if name in corners:
+            raise ConversionError(f"corner {name} given twice")
+        corners[name] = Path(path)
+    return corners
+
+
+def frequency(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a frequency in Hz") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive frequency in Hz")
+    return value
+
+
+def tone_pair(text):
+    words = text.split(",")
+    if len(words) != 2:
+        raise argparse.ArgumentTypeError(f"{text!r} is not two RF tones F1,F2 in Hz")
+    tones = tuple(frequency(word.strip()) for word in words)
+    if tones[0] == tones[1]:
+        raise argparse.ArgumentTypeError(f"{text!r} gives one tone twice")
+    return tones
+
+
+def duration(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a length in s") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive length in s")
+    return value
+
+
+def backoff(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a level in dB") from None
+    if not (math.isfinite(value) and value >= 0):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a level of 0 dB or more")
+    return value
+
+
+def main(argv=None):
+    parser = Parser(
+        prog="conversion.py",
+        description="Conversion gain, gain step and IIP3 from the conversion bench's record, "
+                    "or the worst corner of each conversion row of the limits")
+    parser.add_argument("--f-lo", type=frequency, help="LO frequency in Hz")
+    parser.add_argument("--tones", type=tone_pair, metavar="F1,F2", help="the two RF tones in Hz")
+    parser.add_argument("--length", type=duration, help="length of every window in s")
+    parser.add_argument("--window", action="append", default=[], metavar="MODE=START",
+                        help="a gain mode's window and its start in s (high and low give the gain step)")
+    parser.add_argument("--least-backoff", type=backoff, default=10.0,
+                        help="least distance in dB of the input level below the IIP3 (default 10)")
+    parser.add_argument("--limits", metavar="TOML", help="limits file, for the summary of corners")
+    parser.add_argument("--corner", action="append", default=[], metavar="NAME=FILE",
+                        help="a corner and the file that holds its figures as NAME = VALUE lines")
+    parser.add_argument("record", nargs="?", metavar="RECORD", help="the bench's wrdata record of time, vif and vrf")
+    args = parser.parse_args(argv)
+
+    if args.limits is None:
+        if args.corner:
+            parser.error("--corner needs --limits")
+        missing = [option for option, value in (("--f-lo", args.f_lo), ("--tones", args.tones),
+                                                ("--length", args.length)) if value is None]
+        if missing:
+            parser.error(f"the record's figures need {', '.join(missing)}")
+        if not args.window:
+            parser.error("at least one --window MODE=START is needed")
+        if args.record is None:
+            parser.error("no RECORD given")
+    else:
+        if args.record is not None or args.window or args.f_lo or args.tones or args.length:
+            parser.error("--limits takes --corner files, not a record, its windows or its tone plan")
+        if not args.corner:
+            parser.error("--limits needs at least one --corner NAME=FILE")
+
+    try:
+        if args.limits is None:
+            lines = conversion(args)
+        else:
+            lines = summary(Path(args.limits), corner_files(args.corner))
+    except ConversionError as error:
+        print(f"conversion: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
