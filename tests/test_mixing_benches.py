@@ -52,10 +52,10 @@ def test_break_refuses_a_card_outside_a_subckt_and_a_missing_file(tmp_path):
 
 def test_show_blocks_give_each_device_its_margin_for_either_polarity():
     values = margin.parse(CASES / "margin_show.log", NAMES)
-    assert values["n.xa.xm1.nsg13_lv_nmos"]["vdss"] == pytest.approx(0.145454)
+    assert values["n.xa.xm1.nsg13_lv_nmos"]["vdss"] == pytest.approx(0.297762)
     found = margin.margins(values)
-    assert found["n.xa.xm1.nsg13_lv_nmos"] == pytest.approx(0.5 - 0.145454)
-    assert found["n.xa.xm2.nsg13_lv_pmos"] == pytest.approx(0.2 - 0.124365)
+    assert found["n.xa.xm1.nsg13_lv_nmos"] == pytest.approx(0.5 - 0.297762)
+    assert found["n.xa.xm2.nsg13_lv_pmos"] == pytest.approx(0.2 - 0.23199)
 
 
 def test_show_log_that_does_not_fit_fails(tmp_path):
@@ -64,11 +64,11 @@ def test_show_log_that_does_not_fit_fails(tmp_path):
     with pytest.raises(margin.MarginError, match="where n.xa.xm2.nsg13_lv_pmos was shown"):
         margin.parse(CASES / "margin_show.log", list(reversed(NAMES)))
     garbled = tmp_path / "garbled.log"
-    garbled.write_text((CASES / "margin_show.log").read_text().replace("0.145454", "?????????"))
+    garbled.write_text((CASES / "margin_show.log").read_text().replace("0.297762", "?????????"))
     with pytest.raises(margin.MarginError, match="vdss of n.xa.xm1.nsg13_lv_nmos is '\\?"):
         margin.parse(garbled, NAMES)
     missing = tmp_path / "missing.log"
-    missing.write_text((CASES / "margin_show.log").read_text().replace("       vdss             -0.124365\n", ""))
+    missing.write_text((CASES / "margin_show.log").read_text().replace("       vdss               0.23199\n", ""))
     with pytest.raises(margin.MarginError, match="no vdss of n.xa.xm2.nsg13_lv_pmos"):
         margin.parse(missing, NAMES)
     with pytest.raises(margin.MarginError, match="no such file"):
@@ -90,6 +90,19 @@ def test_peak_time_refuses_a_garbled_or_short_record(tmp_path):
     record.write_text("time vif\n0 0.9\n1e-9 0.1\n")
     with pytest.raises(margin.MarginError, match="nothing after"):
         margin.peak_time(record, 1)
+
+
+def test_roles_leave_dummies_and_switches_out_of_the_least_margin():
+    dummy = ["XMD1", "VSS", "VSS", "VSS", "VSS", "sg13_lv_nmos"]
+    biased = ["XM1", "D", "G", "S", "VSS", "sg13_lv_nmos"]
+    assert margin.role("n.xa.xmd1.nsg13_lv_nmos", dummy, "") == "dummy"
+    assert margin.role("n.xa.xgain_switch_mn.nsg13_lv_nmos", biased, "gain_switch") == "switch"
+    assert margin.role("n.xa.xm1.nsg13_lv_nmos", biased, "gain_switch") == "bias"
+    roles = {"a": "bias", "b": "bias", "c": "switch", "d": "dummy"}
+    assert margin.least({"a": 0.05, "b": 0.04, "c": -0.4, "d": -0.1}, roles) == ("b", 0.04)
+    assert margin.least({"a": 0.04, "b": 0.05, "c": -0.4, "d": -0.1}, roles) == ("a", 0.04)
+    with pytest.raises(margin.MarginError, match="no biased device"):
+        margin.least({"c": 0.1, "d": 0.1}, roles)
 
 
 def test_devices_are_named_as_ngspice_flattens_them(tmp_path):

@@ -71,37 +71,37 @@ dowhile j < 2
   let ratio_j = ratio_nominal[j]
   destroy $run
 
-  alter n.xdut.xm0.nsg13_lv_pmos l = 1.01e-6
+  alter n.xdut.xm0.nsg13_lv_pmos l = 0.2525e-6
   op
   set run = $curplot
   setplot $table
   let s_l_ref[j] = ({$run}.vx#branch / (24 * i_j) / ratio_j - 1) / 0.01
   destroy $run
-  alter n.xdut.xm0.nsg13_lv_pmos l = 1e-6
+  alter n.xdut.xm0.nsg13_lv_pmos l = 0.25e-6
 
-  alter n.xdut.xm1.nsg13_lv_pmos l = 1.01e-6
+  alter n.xdut.xm1.nsg13_lv_pmos l = 0.2525e-6
   op
   set run = $curplot
   setplot $table
   let s_l_out[j] = ({$run}.vx#branch / (24 * i_j) / ratio_j - 1) / 0.01
   destroy $run
-  alter n.xdut.xm1.nsg13_lv_pmos l = 1e-6
+  alter n.xdut.xm1.nsg13_lv_pmos l = 0.25e-6
 
-  alter n.xdut.xm0.nsg13_lv_pmos w = 16.16e-6
+  alter n.xdut.xm0.nsg13_lv_pmos w = 2.02e-6
   op
   set run = $curplot
   setplot $table
   let s_w_ref[j] = ({$run}.vx#branch / (24 * i_j) / ratio_j - 1) / 0.01
   destroy $run
-  alter n.xdut.xm0.nsg13_lv_pmos w = 16e-6
+  alter n.xdut.xm0.nsg13_lv_pmos w = 2e-6
 
-  alter n.xdut.xm1.nsg13_lv_pmos w = 387.84e-6
+  alter n.xdut.xm1.nsg13_lv_pmos w = 48.48e-6
   op
   set run = $curplot
   setplot $table
   let s_w_out[j] = ({$run}.vx#branch / (24 * i_j) / ratio_j - 1) / 0.01
   destroy $run
-  alter n.xdut.xm1.nsg13_lv_pmos w = 384e-6
+  alter n.xdut.xm1.nsg13_lv_pmos w = 48e-6
 
   let j = j + 1
 end
@@ -181,12 +181,13 @@ let sigma_delvto_ref = stddev(delvto_ref)
 let sigma_delvto_out = stddev(delvto_out)
 let sigma_of_sigma = 1 / sqrt(2 * (samples - 1))
 
-* hand values, w l in um^2, index 0 at 59 uA and 1 at 28 uA
-let kit_delvto_ref = avt_kit / sqrt(16)
-let kit_delvto_out = avt_kit / sqrt(384)
-let beta_pair = sqrt(abeta_kit^2 / 16 + abeta_kit^2 / 384)
+* hand values, w l in um^2 of inj_mirror's cards (xm0 2 um x 0.25 um, xm1 48 um x 0.25 um),
+* index 0 at 59 uA and 1 at 28 uA
+let kit_delvto_ref = avt_kit / sqrt(0.5)
+let kit_delvto_out = avt_kit / sqrt(12)
+let beta_pair = sqrt(abeta_kit^2 / 0.5 + abeta_kit^2 / 12)
 let hand = sqrt(gm_id^2 * (kit_delvto_ref^2 + kit_delvto_out^2) + beta_pair^2)
-let sizes = sqrt((s_l_ref^2 + s_l_out^2) * (sigma_l_kit / 1e-6)^2 + (s_w_ref * sigma_w_kit / 16e-6)^2 + (s_w_out * sigma_w_kit / 384e-6)^2)
+let sizes = sqrt((s_l_ref^2 + s_l_out^2) * (sigma_l_kit / 0.25e-6)^2 + (s_w_ref * sigma_w_kit / 2e-6)^2 + (s_w_out * sigma_w_kit / 48e-6)^2)
 let hand_full = sqrt(hand^2 + sizes^2)
 
 * scalars for the log

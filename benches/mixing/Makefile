@@ -10,6 +10,8 @@ WINDOWS := --window high=5.8e-7 --window low=1.18e-6
 TONES := --f-lo 1.225e9 --tones 2.454e9,2.456e9 --length 5e-7
 
 STUDY_RUNS := $(foreach corner,$(CORNERS),$(RUNS)/study/$(corner)/figures.txt)
+# the trim controller's ngspice library, which study.sp loads through d_cosim
+TRIM_LIB := $(BUILT)/trim/trim_ctrl.so
 # the TAIL pins held at the code in shell variable $(1), written into the target's folder
 code_inc = for bit in 0 1 2 3 4 5; do echo "vt$$bit tail$$bit 0 {vdd * $$(( ($(1) >> bit) & 1 ))}"; done > $(@D)/code.inc
 
@@ -21,7 +23,10 @@ LOOP_RUNS := $(foreach corner,$(CORNERS),$(foreach mode,$(MODES),$(RUNS)/loop/$(
 study: $(STUDY_RUNS)
 	$(PY) conversion.py --limits $(LIMITS) $(foreach corner,$(CORNERS),--corner $(corner)=$(RUNS)/study/$(corner)/figures.txt)
 
-$(RUNS)/study/%/figures.txt: study.sp $(NETLISTS)
+$(TRIM_LIB): $(ROOT)/trim/trim_ctrl.v
+	$(MAKE) -C $(ROOT)/trim so
+
+$(RUNS)/study/%/figures.txt: study.sp $(NETLISTS) $(TRIM_LIB)
 	$(run_folder)
 	cp study.sp $(NETLISTS) $(@D)/
 	cp corner_$*.inc $(@D)/corner.inc
@@ -51,6 +56,9 @@ $(RUNS)/loop/%/run.log: loop.sp $(NETLISTS) break_loop.py $(STUDY_RUNS)
 clean:
 	rm -rf $(RUNS)
 
+# the switches and the clocked comparator, which work in triode or off and are left out of the least margin
+SWITCHES := switch|inverter|comparator
+
 # vds less vdsat of every MOS at slow_cold, the largest code and the largest IF swing within a 0.5 us window
 margin: $(RUNS)/margin/margin.txt
 
@@ -60,7 +68,7 @@ $(RUNS)/margin/margin.txt: margin.sp margin.py $(NETLISTS)
 	cp corner_slow_cold.inc $(@D)/corner.inc
 	cd $(@D) && $(PY) $(CURDIR)/margin.py --deck margin.sp --netlist harmonic_gen.spice --netlist injection.spice \
 		--netlist mixing_stage.spice --instance xhg=harmonic_gen --instance xinj=injection --instance xms=mixing_stage \
-		--start 1e-7 --stop 6e-7 --step 25.510204081632654e-12 > margin.partial
+		--switches '$(SWITCHES)' --start 1e-7 --stop 6e-7 --step 25.510204081632654e-12 > margin.partial
 	mv $(@D)/margin.partial $@
 	cat $@
 
@@ -79,7 +87,7 @@ $(RUNS)/op/%/op.txt: margin.sp margin.py $(NETLISTS) $(RUNS)/study/%/figures.txt
 	sed -i '/^vt[0-5] tail[0-5] 0 0$$/d' $(@D)/margin.sp
 	cd $(@D) && $(PY) $(CURDIR)/margin.py --op --deck margin.sp --netlist harmonic_gen.spice --netlist injection.spice \
 		--netlist mixing_stage.spice --instance xhg=harmonic_gen --instance xinj=injection --instance xms=mixing_stage \
-		--start 0 --stop 0 --step 0 > op.partial
+		--switches '$(SWITCHES)' --start 0 --stop 0 --step 0 > op.partial
 	mv $(@D)/op.partial $@
 
 # conversion gain at tt of the RF core (lo_pair, rf_pair, load_res) extracted with wire resistance ("rc", as

@@ -81,6 +81,25 @@ def margins(values):
     return {name: abs(entry["vds"]) - abs(entry["vdss"]) for name, entry in values.items()}
 
 
+def role(name, words, switches):
+    """'dummy' for a card whose drain and source are one net, 'switch' for a card whose ngspice name
+    matches the pattern `switches` (devices that work in triode or are clocked), else 'bias'."""
+    if words[1] == words[3]:
+        return "dummy"
+    if switches and re.search(switches, name):
+        return "switch"
+    return "bias"
+
+
+def least(found, roles):
+    """The biased device with the least margin, from margins and roles of the same names."""
+    biased = {name: value for name, value in found.items() if roles[name] == "bias"}
+    if not biased:
+        raise MarginError("no biased device: every device is a dummy or a switch")
+    name = min(biased, key=biased.get)
+    return name, biased[name]
+
+
 def peak_time(record, start):
     """The time after `start` at which |vif| is largest, from a wrdata record of time and vif."""
     lines = records.read_lines(record, MarginError)
@@ -105,10 +124,13 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, required=True, help="end of the first run, s")
     parser.add_argument("--step", type=float, required=True)
     parser.add_argument("--op", action="store_true", help="the operating point without the LO and RF, in place of the swing")
+    parser.add_argument("--switches", default="", help="regular expression of the ngspice names of switches and clocked "
+                        "devices, which are printed but left out of the least margin")
     args = parser.parse_args(argv)
     try:
         instances = dict(item.split("=", 1) for item in args.instance)
         names = devices(args.netlist, instances)
+        roles = {name: role(name, words, args.switches) for name, words in names}
         deck = records.read_text(args.deck, MarginError)
         if "* show\n" not in deck:
             raise MarginError(f"{args.deck}: no '* show' line")
@@ -117,10 +139,12 @@ def main(argv=None):
             Path("op.sp").write_text(deck.replace("* show\n", f"op\n{shows}"))
             run("op.sp", "op.log")
             values = parse("op.log", names)
-            print(f"{'device':48s} " + " ".join(f"{key:>11s}" for key in SHOW) + "  margin")
+            print(f"{'device':48s} " + " ".join(f"{key:>11s}" for key in SHOW) + "  margin  role")
             for name, entry in values.items():
                 print(f"{name:48s} " + " ".join(f"{entry[key]:11.4g}" for key in SHOW)
-                      + f"  {abs(entry['vds']) - abs(entry['vdss']):.4f}")
+                      + f"  {abs(entry['vds']) - abs(entry['vdss']):.4f}  {roles[name]}")
+            name, value = least(margins(values), roles)
+            print(f"least_margin = {name} {value:.4f}")
             return 0
         first = deck.replace("* show\n", f"tran {args.step} {args.stop}\nlinearize\nlet vif = v(ifp) - v(ifn)\nwrdata swing.txt vif\n")
         Path("swing.sp").write_text(first)
@@ -130,14 +154,14 @@ def main(argv=None):
         Path("margin.sp").write_text(deck.replace("* show\n", f"tran {args.step} {peak}\n{shows}"))
         run("margin.sp", "margin.log")
         found = margins(parse("margin.log", names))
+        lowest = least(found, roles)
     except MarginError as error:
         print(f"margin: {error}", file=sys.stderr)
         return 1
     print(f"peak_time_s = {peak:.6e}")
     for name, value in found.items():
-        print(f"margin_v {name} = {value:.4f}")
-    least = min(found, key=found.get)
-    print(f"least_margin = {least} {found[least]:.4f}")
+        print(f"margin_v {name} = {value:.4f} {roles[name]}")
+    print(f"least_margin = {lowest[0]} {lowest[1]:.4f}")
     return 0
 
 

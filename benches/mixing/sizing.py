@@ -21,9 +21,9 @@ WINDOW = 0.5e-6
 # the design as chosen; each variant of sizing.toml changes some of these
 DESIGN = dict(
     code=None, source_w="384u", source_l="1u", source_fingers=48,
-    mirror_w="1u", mirror_l="0.25u", mirror_in=2, mirror_out=44, ideal_share=None,
+    mirror_w="1u", mirror_l="0.25u", mirror_in=2, mirror_out=48, ideal_share=None,
     bias="replica", vbrf=0.95, vref=None, x_res="97u", ref_res="145.7u",
-    load_l="90.4u", shunt_l="2.45u", rf_l=None, gain=1, prf=-25,
+    load_l="120.6u", shunt_l="2.45u", rf_l=None, gain=1, prf=-25,
     amp_w="4u", amp_l="1u", amp_fingers=2, amp_load_w="2u", amp_load_l="1u", miller="0.3p")
 # reference branch: name, TAIL bit (None for the base), size
 REFERENCE = [("base", None, "w=20u l=1u ng=4"), ("b5", 5, "w=20u l=1u ng=4"), ("b4", 4, "w=10u l=1u ng=2"),
