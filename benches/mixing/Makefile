@@ -17,7 +17,7 @@ code_inc = for bit in 0 1 2 3 4 5; do echo "vt$$bit tail$$bit 0 {vdd * $$(( ($(1
 
 LOOP_RUNS := $(foreach corner,$(CORNERS),$(foreach mode,$(MODES),$(RUNS)/loop/$(corner)_$(mode)/run.log))
 
-.PHONY: study loop margin op core share gaincheck clean
+.PHONY: study loop margin op op_table core share gaincheck clean
 
 # conversion gain, step and IIP3 of harmonic_gen, injection and mixing_stage on their schematics
 study: $(STUDY_RUNS)
@@ -90,6 +90,12 @@ $(RUNS)/op/%/op.txt: margin.sp margin.py $(NETLISTS) $(RUNS)/study/%/figures.txt
 		--switches '$(SWITCHES)' --start 0 --stop 0 --step 0 > op.partial
 	mv $(@D)/op.partial $@
 
+# the operating-point table of doc/mixing.rst, written from the op runs
+op_table: $(ROOT)/doc/mixing_op.inc
+
+$(ROOT)/doc/mixing_op.inc: op_table.py $(OP_RUNS)
+	$(PY) op_table.py $(foreach corner,$(CORNERS),--corner $(corner)=$(RUNS)/op/$(corner)/op.txt) --out $@
+
 # conversion gain at tt of the RF core (lo_pair, rf_pair, load_res) extracted with wire resistance ("rc", as
 # signoff/mixer.toml extracts them) against capacitance only ("c", core_c.toml), the rest ideal
 CORE_RUNS := $(RUNS)/core/rc/figures.txt $(RUNS)/core/c/figures.txt
@@ -139,6 +145,6 @@ $(RUNS)/gaincheck/check.txt: gaincheck.sp gaincheck.py $(NETLISTS) $(RUNS)/study
 	$(call ngspice,gaincheck.sp,run.log)
 	$(PY) conversion.py $(TONES) --window high=2e-7 $(@D)/if.txt > $(@D)/figures.txt
 	cd $(@D) && $(PY) $(CURDIR)/gaincheck.py --log run.log --source source.txt \
-		--gain-db $$(sed -n 's/^gain_high_db = //p' $(@D)/figures.txt) > check.partial
+		--gain-db $$(sed -n 's/^gain_high_db = //p' figures.txt) > check.partial
 	mv $(@D)/check.partial $@
 	cat $@

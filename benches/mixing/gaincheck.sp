@@ -56,9 +56,12 @@ echo op_rfg_v = $&v(xms.rgp)
 echo op_rf_pair_ma = $&i(vrfx)
 ac lin 3 4meg 6meg
 let load = mag(v(ifp) - v(ifn)) / 2
-echo load_4mhz_ohm = $&load[0]
-echo load_5mhz_ohm = $&load[1]
-echo load_6mhz_ohm = $&load[2]
+let load_4 = load[0]
+let load_5 = load[1]
+let load_6 = load[2]
+echo load_4mhz_ohm = $&load_4
+echo load_5mhz_ohm = $&load_5
+echo load_6mhz_ohm = $&load_6
 * 200 ns to settle, then 0.5 us
 tran 25.510204081632654p 0.7u 0.2u 25.510204081632654p
 linearize

@@ -143,8 +143,7 @@ def main(argv=None):
             for name, entry in values.items():
                 print(f"{name:48s} " + " ".join(f"{entry[key]:11.4g}" for key in SHOW)
                       + f"  {abs(entry['vds']) - abs(entry['vdss']):.4f}  {roles[name]}")
-            name, value = least(margins(values), roles)
-            print(f"least_margin = {name} {value:.4f}")
+            # no least margin here: at the study's code the bits that are off leave their devices without current
             return 0
         first = deck.replace("* show\n", f"tran {args.step} {args.stop}\nlinearize\nlet vif = v(ifp) - v(ifn)\nwrdata swing.txt vif\n")
         Path("swing.sp").write_text(first)
