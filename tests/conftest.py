@@ -145,3 +145,22 @@ def printed(output, name):
     match = re.search(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", output, re.M)
     assert match, f"{name} not printed:\n{output[-2000:]}"
     return float(match.group(1))
+
+
+def spec_copy(tmp_path, table, drop=None, change=None):
+    """A copy of the spec whose [table] lacks the key `drop` or has `change` (key, TOML value) in place."""
+    from gisqr.blocks import specs
+    lines = specs.SPECS.read_text().splitlines()
+    start = lines.index(f"[{table}]")
+    end = next((k for k in range(start + 1, len(lines)) if lines[k].startswith("[")), len(lines))
+    kept = []
+    for k, line in enumerate(lines):
+        key = line.split("=")[0].strip()
+        if start < k < end and key == drop:
+            continue
+        if start < k < end and change and key == change[0]:
+            line = f"{key} = {change[1]}"
+        kept.append(line)
+    path = tmp_path / "specs.toml"
+    path.write_text("\n".join(kept) + "\n")
+    return path

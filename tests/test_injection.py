@@ -1,29 +1,16 @@
 import pytest
 
 from gisqr import netlist, pcells, tech
-from gisqr.blocks import injection, sources, specs
+from gisqr.blocks import injection, sources
 from gisqr.blocks.injection import InjectionError
 
-from conftest import census, labels, refused_before_drawing
+from conftest import census, labels, refused_before_drawing, spec_copy
 from test_harmonic_gen import mos_cards
 
 
 def spec_file(tmp_path, drop=None, change=None):
     """A copy of the spec whose [injection] table lacks `drop` or has `change` (key, TOML value) in place."""
-    lines = specs.SPECS.read_text().splitlines()
-    start = lines.index("[injection]")
-    end = next((k for k in range(start + 1, len(lines)) if lines[k].startswith("[")), len(lines))
-    kept = []
-    for k, line in enumerate(lines):
-        key = line.split("=")[0].strip()
-        if start < k < end and key == drop:
-            continue
-        if start < k < end and change and key == change[0]:
-            line = f"{key} = {change[1]}"
-        kept.append(line)
-    path = tmp_path / "specs.toml"
-    path.write_text("\n".join(kept) + "\n")
-    return path
+    return spec_copy(tmp_path, "injection", drop, change)
 
 
 @pytest.fixture(scope="module")

@@ -9,7 +9,7 @@ from ..primitives.resistor import check as resistor_check
 from ..primitives.resistor import requirements as resistor_requirements
 from ..primitives.sizes import check_length, check_unit_width, check_whole
 from ..primitives.units import draw_units
-from . import pairs, specs
+from . import pairs, row, specs
 
 NAME = "bias"
 PORTS = ["IBIAS", "VBRF", "VREF", "VDD", "VSS"]
@@ -106,14 +106,7 @@ def build_cell(path=None):
     cell = Cell(NAME, PORTS)
 
     # the row, every part's bottom on y = 0
-    places = {}
-    x = 0.0
-    for key, part in found.items():
-        box = part.bbox()
-        dx, dy = x - box.left, -box.bottom
-        places[key] = (dx, dy)
-        cell.absorb(part, dx, dy, prefix=f"{key}_")
-        x += box.width() + GAP
+    places = row.place(cell, found, GAP)
 
     channel = route.Channel(cell, -GAP)
 

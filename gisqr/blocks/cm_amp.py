@@ -11,7 +11,7 @@ from ..primitives.pair import check as check_pair
 from ..primitives.pair import finger_geometry, unit_device
 from ..primitives.pair import requirements as pair_requirements
 from ..primitives.sizes import check_sizes
-from . import specs
+from . import row, specs
 
 NAME = "cm_amp"
 PORTS = ["CM", "VREF", "PG", "IFP", "IFN", "IBIAS", "VDD", "VSS"]
@@ -139,14 +139,7 @@ def build_cell(path=None):
     cell = Cell(NAME, PORTS)
 
     # the row, every part's bottom on y = 0
-    places = {}
-    x = 0.0
-    for key, part in found.items():
-        box = part.bbox()
-        dx, dy = x - box.left, -box.bottom
-        places[key] = (dx, dy)
-        cell.absorb(part, dx, dy, prefix=f"{key}_")
-        x += box.width() + GAP
+    places = row.place(cell, found, GAP)
 
     def pin(key, net):
         metal, box = found[key].pins[net][0]

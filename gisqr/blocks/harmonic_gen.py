@@ -7,7 +7,7 @@ from ..primitives.comparator import comparator
 from ..primitives.comparator import requirements as comparator_requirements
 from ..primitives.pair import requirements as pair_requirements
 from ..primitives.units import draw_units
-from . import capacitors, pairs, resistors, sources, specs, tail_switches
+from . import capacitors, pairs, resistors, row, sources, specs, tail_switches
 
 NAME = "harmonic_gen"
 TAILS = [f"TAIL{k}" for k in range(6)]
@@ -104,14 +104,7 @@ def build_cell(path=None):
     cell = Cell(NAME, PORTS)
 
     # the row, every part's bottom on y = 0
-    places = {}
-    x = 0.0
-    for key, part in found.items():
-        box = part.bbox()
-        dx, dy = x - box.left, -box.bottom
-        places[key] = (dx, dy)
-        cell.absorb(part, dx, dy, prefix=f"{key}_")
-        x += box.width() + (STRAP_GAP if key == "tail_switches" else GAP)
+    places = row.place(cell, found, GAP, gaps={"tail_switches": STRAP_GAP})
 
     def pin(key, net, index=0):
         metal, box = found[key].pins[net][index]

@@ -9,7 +9,7 @@ from ..primitives.pair import rail_band, rail_gap
 from ..primitives.pair import requirements as pair_requirements
 from ..primitives.sizes import NARROWEST_UNIT, check_length, check_unit_width, check_whole
 from ..primitives.units import TRACK, Geometry, draw_row
-from . import sources, specs
+from . import row, sources, specs
 
 NAME = "injection"
 BITS = 6
@@ -231,14 +231,7 @@ def build_cell(path=None):
     cell = Cell(NAME, PORTS)
 
     # the row, every part's bottom on y = 0
-    places = {}
-    x = 0.0
-    for key, part in found.items():
-        box = part.bbox()
-        dx, dy = x - box.left, -box.bottom
-        places[key] = (dx, dy)
-        cell.absorb(part, dx, dy, prefix=f"{key}_")
-        x += box.width() + GAP
+    places = row.place(cell, found, GAP)
 
     channel = route.Channel(cell, -GAP)
 

@@ -6,7 +6,7 @@ from ..primitives.compose import array, box_of, line, moved, strap, tie
 from ..primitives.guard_ring import guard_ring
 from ..primitives.pair import requirements as pair_requirements
 from ..primitives.switch import INVERTER_FINGERS, INVERTER_L, INVERTER_W_N, INVERTER_W_P, NMOS, PMOS, RING_GAP
-from . import bias, capacitors, cm_amp, pairs, resistors, switches
+from . import bias, capacitors, cm_amp, pairs, resistors, row, switches
 
 NAME = "mixing_stage"
 PORTS = ["X", "RFP", "RFN", "IFP", "IFN", "IBIAS", "GAIN", "VDD", "VSS"]
@@ -105,14 +105,7 @@ def build_cell(path=None):
     cell = Cell(NAME, PORTS)
 
     # the row, every part's bottom on y = 0, and the parts above it
-    places = {}
-    x = 0.0
-    for key, part in found.items():
-        if key in ABOVE:
-            continue
-        box = part.bbox()
-        places[key] = (x - box.left, -box.bottom)
-        x += box.width() + GAP
+    places = row.places(found, GAP, skip=ABOVE)
     for key, below in ABOVE.items():
         base = found[below].bbox().moved(db.DVector(*places[below]))
         box = found[key].bbox()
