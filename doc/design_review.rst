@@ -19,12 +19,12 @@ First review
      - The gain was computed with the differential load and without the bench's 10 kohm loads. The first sizes (RF pair 2 x 16 um / 0.26 um near gm/ID 9, 1.5 kohm loads) gave -3.5 to -11.5 dB against the 8 dB row, and gain times intercept amplitude is bounded by I2 RL.
      - high
      - PMOS current-source loads with a common-mode loop, the RF pair at 2 x 128 um / 0.13 um near gm/ID 20, injection at 0.75 of the tail, the LO pair at 2 x 80 um, loads of 16 kohm per side.
-     - Not built yet (gisqr:bench:conversion, gisqr:cell:mixing_stage). The pair sizes of the fix are built: lo_pair and rf_pair pass drc, lvs and pex in ``signoff run``, and ``test_cell_ports_as_the_mixer_names_them`` and ``test_netlist_matches_layout_devices`` hold their sizes.
+     - The mixing stage is built (injection, bias, cm_amp and mixing_stage pass drc, lvs and pex in ``signoff run``) with PMOS load sources, the common-mode loop, injection at a share of 0.80 to 0.94 of the tail where the search ends, and loads of 32 kohm per side (chosen by the sizing runs, doc/mixing.rst). Its schematic study with harmonic_gen and the controller's search (``make -C benches/mixing study``) gives 9.24 to 12.68 dB in high gain, 9.24 dB at slow_hot, and ``make -C benches/mixing gaincheck`` compares the gain at tt with I2 RL (dgm/dID) / 4. The conversion bench on the extracted block is not built (gisqr:bench:conversion, gisqr:cell:harmonic_mixer).
    * - 2
      - At 1.08 V with resistive loads the IF sat at 0.50 to 0.60 V, the RF pair had 0 to 0.1 V, and a fixed RF gate bias put the LO pair into triode (ratio 20 % instead of 35 %).
      - high
      - Outputs held at 0.75 V by the common-mode loop, S, X and the outputs set from replicas, and slow_cold added to the signed-off corners.
-     - slow_cold is a corner of the locked limits. The drain-source margin print is not built yet (gisqr:bench:drain_margin).
+     - slow_cold is a corner of the locked limits. The drain-source margin print at slow_cold, code 63 and the largest IF swing of the IIP3 run (``make -C benches/mixing margin``, doc/mixing.rst) finds every signal device at or above its vdsat except the LO pair's conducting side at the peak of its drive (-0.002 V); the PMOS that feeds the RF bias replica is in triode (-0.079 V), so X follows the supply and sits at 0.44 to 0.71 V over the corners rather than near 0.5 V (gisqr:case:x_level), and the outputs sit at 0.73 to 1.04 V rather than 0.75 V (gisqr:case:if_common_mode).
    * - 3
      - The replica sat above S at every code, so the tail search always returned code 0 and lost 2 dB of gain. The ratio falls monotonically with tail current and has no plateau.
      - high
@@ -39,7 +39,7 @@ First review
      - With the 10 kohm loads the gain step was 8.1 dB, and a PMOS switch with 0.5 to 0.6 V of drive reaches the 6.9 dB bound near 450 ohm.
      - medium
      - A shunt of 2.5 kohm per side including a transmission gate, sized at slow_hot, and the step computed with the bench load.
-     - The parts of the fix are built: shunt_res (2.49 kohm per side) and gain_switch pass drc, lvs and pex in ``signoff run``, and the switch's worst on-resistance over 0.6 to 0.9 V is 77 ohm at slow_hot and 244 ohm at slow_cold (``make -C benches/switch``, doc/passives.rst). The step itself is not measured yet (gisqr:bench:conversion, gisqr:bench:second_methods).
+     - gain_switch passes drc, lvs and pex in ``signoff run``, and its worst on-resistance over 0.6 to 0.9 V is 77 ohm at slow_hot and 244 ohm at slow_cold (``make -C benches/switch``, doc/passives.rst). With the 32 kohm loads the shunt is 1.4 kohm per side (sizing runs, doc/mixing.rst), and the mixing stage's schematic study gives a step of 8.50 to 9.58 dB over the corners (``make -C benches/mixing study``). The step on the extracted block and its check against the resistor ratio are not built (gisqr:bench:conversion, gisqr:bench:second_methods).
    * - 6
      - A noise figure to +/-1 dB needs about 10 us of transient noise at each corner, which took CI to about 75 minutes on 2 cores.
      - high
@@ -49,7 +49,7 @@ First review
      - A 1 pF LO coupling capacitor into 80 to 160 fF of gate loses 14 % of the LO swing and about 2 dB of gain.
      - medium
      - LO coupling of 2 pF and RF coupling of 4 pF, at least ten times the gate capacitance.
-     - The capacitors of the fix are built: lo_coupling (2.0 pF) and rf_coupling (4.0 pF) pass drc, lvs and pex in ``signoff run``, and their values agree with an AC run of their netlists (tests/test_capacitor.py). The harmonic bench drives the LO from 100 ohm through the two 2 pF couplings inside harmonic_gen at every corner of ``signoff run``. No conversion bench drives the RF through rf_coupling yet (gisqr:bench:conversion).
+     - The capacitors of the fix are built: lo_coupling (2.0 pF) and rf_coupling (4.0 pF) pass drc, lvs and pex in ``signoff run``, and their values agree with an AC run of their netlists (tests/test_capacitor.py). The harmonic bench drives the LO from 100 ohm through the two 2 pF couplings inside harmonic_gen at every corner of ``signoff run``. The mixing stage's schematic study drives the RF from 100 ohm through term_res and the two 4 pF couplings inside mixing_stage at the four corners (``make -C benches/mixing study``). The conversion bench on the extracted block is not built (gisqr:bench:conversion).
 
 Second review
 -------------

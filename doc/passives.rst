@@ -29,16 +29,16 @@ with rsh 260 ohm per square in the typical section of the kit's corner library (
      - Size (um)
      - Ports (A1 B1 A2 B2 SUB)
    * - load_res
-     - 16 kohm per side
-     - 2 x 8 x 1 um x 7.51 um
+     - 32 kohm per side
+     - 2 x 8 x 1 um x 15.295 um
      - common centroid, dummies
-     - 26.64 x 11.89
+     - 26.64 x 19.68
      - IFP CM IFN CM VSS
    * - shunt_res
-     - 2.49 kohm per side
-     - 2 x 2 x 1 um x 4.575 um
+     - 1.40 kohm per side
+     - 2 x 2 x 1 um x 2.45 um
      - common centroid, dummies
-     - 10.32 x 8.44
+     - 10.32 x 6.31
      - IFP SHP IFN SHN VSS
    * - bias_res
      - 10 kohm per gate
@@ -64,7 +64,7 @@ with rsh 260 ohm per square in the typical section of the kit's corner library (
 
 The pictures above are shunt_res, bias_res and term_res. Each cell's value was compared with a DC operating point of its own netlist at tt (``test_value_against_simulation`` in tests/test_resistor.py). The simulated value lies within 0.1 % of the cell's ``resistance`` and within 1 % of the value asked. At res_bcs and res_wcs the value of bias_res moves to 0.9 and 1.1 of typical within 1 %, because the ends are small against the body. The 50 ohm termination is 14 % end resistance, so its value leans on the kit's rzspec, and Magic's extraction with wire resistance (``postsim=1`` on the extracted card) moves part of the end into the extracted metal.
 
-The load pair's matching follows the IF offset budget. The centre tap carries no DC current, because the common-mode amplifier senses it with a gate, so the loads carry only the offset current itself, and a load mismatch scales the raw offset by half its own size. A 0.3 % mismatch moves a 9 mV raw offset by under 0.02 mV, far inside the 1.25 mV of margin, so the width of 1 um (twice the kit's minimum), the dummies and the ABBA order are chosen for gain match and for the line edge at the row ends rather than for the offset. The kit's mismatch model draws each segment's sheet resistance (1.5 % um / sqrt(w l)), width (0.01 um^1.5 / sqrt(l)) and length (0.01 um^1.5 / sqrt(w)). For a 1 um by 7.51 um segment these give 0.64 % for the segment and 0.227 % for eight segments in series by hand, and 0.321 % between the two sides. A 200-sample Monte Carlo of load_res at tt (``make -C benches/mismatch load_mc``, seed 20252, one thread) gave 0.220 % for one side and 0.292 % between the sides. Note that the kit's mismatch draws have a mean of one standard deviation rather than zero, so every segment in a mismatch run is 0.30 % high (the run's mean side was 16045 ohm against 15996 ohm).
+The load pair's matching follows the IF offset budget. The centre tap carries no DC current, because the common-mode amplifier senses it with a gate, so the loads carry only the offset current itself, and a load mismatch scales the raw offset by half its own size. A 0.3 % mismatch moves a 9 mV raw offset by under 0.02 mV, far inside the 1.25 mV of margin, so the width of 1 um (twice the kit's minimum), the dummies and the ABBA order are chosen for gain match and for the line edge at the row ends rather than for the offset. The kit's mismatch model draws each segment's sheet resistance (1.5 % um / sqrt(w l)), width (0.01 um^1.5 / sqrt(l)) and length (0.01 um^1.5 / sqrt(w)). For a 1 um by 15.295 um segment these give 0.456 % for the segment (with the body's share of its value, 98 %) and 0.161 % for eight segments in series by hand, and 0.228 % between the two sides. A 200-sample Monte Carlo of load_res at tt (``make -C benches/mismatch load_mc``, seed 20252, one thread) gave 0.154 % for one side and 0.206 % between the sides. Note that the kit's mismatch draws have a mean of one standard deviation rather than zero, so every segment in a mismatch run reads high (the run's mean side was 32057 ohm against 31996 ohm, 0.19 % high). The figures of the 16 kohm loads that the cell had before (1 um by 7.51 um: 0.227 % and 0.321 % by hand, 0.220 % and 0.292 % in the same run) were replaced when the mixing stage's study chose 32 kohm (Mixing stage, Choices).
 
 MIM capacitors
 --------------
@@ -173,9 +173,9 @@ Gain switch
 .. image:: ../build/gain_switch.png
    :width: 600
 
-The low-gain mode switches a shunt across the IF outputs, IFP to SHP through shunt_res, SHP to SHN through gain_switch, and SHN to IFN through shunt_res, 2.5 kohm a side with half the switch. gain_switch is a transmission gate of an sg13_lv_nmos and an sg13_lv_pmos in parallel, on when GAIN_LOW is at VDD, with a small inverter in the cell that drives the PMOS gate. Each device is a row of two-finger units, 32 fingers in two rows of 16, with the NMOS devices in a substrate ring and the PMOS devices above them in a well ring.
+The low-gain mode switches a shunt across the IF outputs, IFP to SHP through shunt_res, SHP to SHN through gain_switch, and SHN to IFN through shunt_res, 1.4 kohm a side with half the switch. gain_switch is a transmission gate of an sg13_lv_nmos and an sg13_lv_pmos in parallel, on when GAIN_LOW is at VDD, with a small inverter in the cell that drives the PMOS gate. Each device is a row of two-finger units, 32 fingers in two rows of 16, with the NMOS devices in a substrate ring and the PMOS devices above them in a well ring.
 
-The IF outputs sit at 0.75 V and swing from 0.6 to 0.9 V, and the supply is 1.08 V at the slow corners. The NMOS then has 0.48 V of gate drive at 0.6 V and less above it, against a threshold that its source-to-bulk voltage raises, so the PMOS carries the switch at slow_hot and slow_cold. The PMOS width sets the worst on-resistance, which lies at 0.6 V and slow_cold for every size tried, and was chosen to reach about 5 % of the 5 kohm shunt. A wider switch loads SHP and SHN with more capacitance and injects more charge at each gain change.
+The IF outputs sit at 0.75 V and swing from 0.6 to 0.9 V, and the supply is 1.08 V at the slow corners. The NMOS then has 0.48 V of gate drive at 0.6 V and less above it, against a threshold that its source-to-bulk voltage raises, so the PMOS carries the switch at slow_hot and slow_cold. The PMOS width sets the worst on-resistance, which lies at 0.6 V and slow_cold for every size tried, and was chosen to reach about 5 % of the 5 kohm shunt. A wider switch loads SHP and SHN with more capacitance and injects more charge at each gain change. The switch was sized against the 5 kohm shunt of the first plan. The mixing stage's shunt is 2.8 kohm (1.4 kohm a side), against which the switch's worst 244 ohm is 9 %, and its IF common mode lies at 0.73 to 1.04 V rather than 0.75 V (Mixing stage, RF bias and common-mode reference); the step that results is measured in the mixing stage's study.
 
 .. list-table:: Worst on-resistance over 0.6 to 0.9 V (ohm), ``make -C benches/switch sizes``
    :header-rows: 1

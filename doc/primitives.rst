@@ -36,7 +36,7 @@ Slots that mirror each other through the array's centre are paired, and the pair
 .. image:: ../build/inj_mirror.png
    :width: 600
 
-inj_mirror feeds the injection current into node X. Its reference branch will carry 1/32 of the tail current (28 to 59 uA over the plan's 0.9 to 1.9 mA), and 24 output units give 0.75 of the tail current. The unit is 2 fingers of 8 um by 1 um (sg13_lv_pmos), one row of 25 units with the reference at the centre and a dummy unit at each end, in an nwell_ring whose net is VDD, with the sources tied to the ring.
+inj_mirror feeds the injection current into node X. Its reference branch carries 1/32 of the tail current (18 to 58 uA over the tail's 0.57 to 1.86 mA), and 24 output units give 0.75 of the tail current, nominally. The unit is 2 fingers of 1 um by 0.25 um (sg13_lv_pmos), one row of 25 units with the reference at the centre and a dummy unit at each end, in an nwell_ring whose net is VDD, with the sources tied to the ring. The unit was 2 fingers of 8 um by 1 um until the mixing stage's study showed that its drain capacitance at X costs gain (Mixing stage, Choices).
 
 Unit array
 ----------
@@ -99,23 +99,23 @@ inj_mirror with X held at 0.5 V (mirror_op), the output current over 24 times th
      - vdss of the output (V)
      - Ratio at 28 / 59 uA
    * - tt
-     - 0.553 / 0.652
-     - 0.202 / 0.264
-     - 1.010 / 1.003
+     - 0.673 / 0.807
+     - 0.265 / 0.354
+     - 1.004 / 0.986
    * - slow_hot
-     - 0.585 / 0.695
-     - 0.229 / 0.296
-     - 1.000 / 0.993
+     - 0.712 / 0.859
+     - 0.292 / 0.389
+     - 0.979 / 0.959
    * - slow_cold
-     - 0.609 / 0.695
-     - 0.172 / 0.228
-     - 0.998 / 0.992
+     - 0.728 / 0.850
+     - 0.232 / 0.314
+     - 0.973 / 0.959
    * - fast_cold
-     - 0.513 / 0.599
-     - 0.171 / 0.226
-     - 1.023 / 1.013
+     - 0.628 / 0.746
+     - 0.233 / 0.313
+     - 1.032 / 1.010
 
-The ratio follows the output's source-drain voltage (VDD - 0.5 V) against the diode's Vsg, so it moves by up to 2.3 % over the corners, several times its random spread.
+The ratio follows the output's source-drain voltage (VDD - 0.5 V) against the diode's Vsg, and with 0.25 um devices it lies between 0.959 and 1.032 over the corners and currents, several times its random spread. In the injection cell X is not held at 0.5 V, and the share that results is given in Mixing stage, Injection source.
 
 Mismatch against a Monte Carlo
 ------------------------------
@@ -138,13 +138,16 @@ The hand values from the kit's A_VT were compared with a Monte Carlo of the sche
      - 0.137 LSB
      - 0.132 LSB
    * - inj_mirror ratio at 59 uA, A_VT and current factor
-     - 0.364 %
-     - 0.370 % with the width and length draws off, 0.426 % with them
+     - 1.52 %
+     - 1.50 % with the width and length draws off, 1.66 % with them
    * - inj_mirror ratio at 59 uA, with the width and length draws
-     - 0.446 %
-     - 0.426 %
+     - 1.74 %
+     - 1.66 %
+   * - inj_mirror ratio at 28 uA, with the width and length draws
+     - 2.25 %
+     - 2.20 %
 
-The carry step's hand value is sqrt(63) times the unit's spread, with the length draw of each card added. For the mirror the length draw matters, because the PMOS current at 1 um goes nearly as 1/l (d ln I / d ln l = -0.90) and the kit draws the same 2 nm on the 48-finger output as on the 2-finger reference. It makes up a third of the ratio's variance at 59 uA and shrinks only with a longer channel.
+The carry step's hand value is sqrt(63) times the unit's spread, with the length draw of each card added. For the mirror the threshold term of the 0.5 um2 reference dominates (3.1 mV sigma by the kit's A_VT, 3.14 mV in the samples), and the length draw adds to it, because the PMOS current at 0.25 um goes as l^-0.73 (d ln I / d ln l from the run's sensitivity passes) and the kit draws the same deviation on the 48-finger output as on the 2-finger reference. It makes up about a fifth of the ratio's variance at 59 uA. The 8 um by 1 um units that the mirror had before gave 0.43 % at 59 uA on the same deck at commit 766a2e2.
 
 The Monte Carlo ran at tt only. At the cold corners gm/ID is 25 % higher, which would put the carry sigma near 0.17 LSB; that is arithmetic on the tt result, not a run. The bit switches, the wiring and the extracted netlists are in none of these runs.
 

@@ -207,3 +207,30 @@ def test_op_table_refuses_a_garbled_short_or_missing_file(tmp_path):
     assert op_table.main(["--corner", f"tt={good}", "--corner", f"slow_hot={other}", "--out", str(tmp_path / "o")]) == 1
     assert op_table.main(["--corner", f"tt={tmp_path / 'none.txt'}", "--out", str(tmp_path / "o")]) == 1
     assert not (tmp_path / "o").exists()
+
+
+def channel_record(tmp_path, gates_over_pins=0.9, columns=7):
+    times = np.linspace(0, 0.5e-6, 19601)
+    w2, wrf = 2 * np.pi * 2.45e9 * times, 2 * np.pi * 2.454e9 * times
+    ids = 80e-6 + 30e-6 * np.cos(w2)
+    gm = 2e-3 + 0.5e-3 * np.cos(w2 + 0.2)
+    pins = 0.02 * np.cos(wrf)
+    rows = np.column_stack([times, ids, ids, gm, gm, gates_over_pins * pins, pins])[:, :columns]
+    path = tmp_path / "channel.txt"
+    path.write_text("time ids1 ids2 gm1 gm2 vgate vrf\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows))
+    return path
+
+
+@pytest.mark.parametrize("ratio", [0.9, 1.1])
+def test_channel_figures_read_the_2lo_current_gm_and_the_gates_swing(tmp_path, ratio):
+    i2, g2, gates = gaincheck.channel_figures(channel_record(tmp_path, ratio))
+    assert i2 == pytest.approx(60e-6, rel=1e-6)
+    assert g2 == pytest.approx(0.5e-3, rel=1e-6)
+    assert gates == pytest.approx(ratio, rel=1e-6)
+
+
+def test_channel_figures_refuse_a_short_record_or_no_rf(tmp_path):
+    with pytest.raises(gaincheck.CheckError, match="not a table of 7 columns"):
+        gaincheck.channel_figures(channel_record(tmp_path, columns=6))
+    with pytest.raises(gaincheck.CheckError, match="no such file"):
+        gaincheck.channel_figures(tmp_path / "none.txt")

@@ -144,7 +144,7 @@ $(RUNS)/gaincheck/check.txt: gaincheck.sp gaincheck.py $(NETLISTS) $(RUNS)/study
 	code=$$(sed -n 's/^tail_code = //p' $(RUNS)/study/tt/figures.txt); $(call code_inc,$$code)
 	$(call ngspice,gaincheck.sp,run.log)
 	$(PY) conversion.py $(TONES) --window high=2e-7 $(@D)/if.txt > $(@D)/figures.txt
-	cd $(@D) && $(PY) $(CURDIR)/gaincheck.py --log run.log --source source.txt \
+	cd $(@D) && $(PY) $(CURDIR)/gaincheck.py --log run.log --source source.txt --channel channel.txt \
 		--gain-db $$(sed -n 's/^gain_high_db = //p' figures.txt) > check.partial
 	mv $(@D)/check.partial $@
 	cat $@

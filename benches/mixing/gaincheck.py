@@ -11,6 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import records  # noqa: E402
 
 F_2LO = 2.45e9
+# the lower RF tone, at which the gates' swing is compared with the pins'
+F_RF = 2.454e9
 FIGURES = ("op_ifp_v", "op_ifn_v", "op_x_v", "op_rfg_v", "op_rf_pair_ma", "load_4mhz_ohm", "load_5mhz_ohm", "load_6mhz_ohm")
 DEVICE = """rf pair device swept at the stage's drain and source voltages
 .include corner.inc
@@ -78,10 +80,25 @@ def slope(gates, currents, current):
     return float(np.interp(current, currents, dgm / gm)), float(np.interp(current, currents, gm))
 
 
+def channel_figures(record):
+    """From a record of time, ids1, ids2, gm1, gm2, the gates' and the pins' differential RF voltage: the
+    2LO amplitude of the channel current of both devices, that of their mean gm, and the gates' RF swing over
+    the pins'."""
+    data = table(record, 7)
+    times = data[:, 0]
+    i2 = amplitude(times, data[:, 1] + data[:, 2], F_2LO)
+    g2 = amplitude(times, (data[:, 3] + data[:, 4]) / 2, F_2LO)
+    pins = amplitude(times, data[:, 6], F_RF)
+    if pins == 0:
+        raise CheckError(f"{record}: no RF at the pins")
+    return i2, g2, amplitude(times, data[:, 5], F_RF) / pins
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gaincheck.py", description="the stage's gain against I2 RL (dgm/dID) / 4")
     parser.add_argument("--log", required=True, help="gaincheck.sp's log")
     parser.add_argument("--source", required=True, help="the record of the RF pair's source current")
+    parser.add_argument("--channel", required=True, help="the record of the RF devices' ids and gm and the RF voltages")
     parser.add_argument("--gain-db", type=float, required=True, help="the measured conversion gain")
     args = parser.parse_args(argv)
     try:
@@ -99,6 +116,9 @@ def main(argv=None):
         ratio, gm = slope(sweep[:, 0], sweep[:, 1], per_device)
         load = op["load_5mhz_ohm"]
         predicted = 20 * math.log10(i2 * load * ratio / 4)
+        i2_channel, g2, gates = channel_figures(args.channel)
+        channel = 20 * math.log10(i2_channel * load * ratio / 4 * gates)
+        wave = 20 * math.log10(load * g2 / 2 * gates)
     except CheckError as error:
         print(f"gaincheck: {error}", file=sys.stderr)
         return 1
@@ -108,8 +128,15 @@ def main(argv=None):
     print(f"dgm_did = {ratio:.2f}")
     print(f"load_ohm = {load:.0f}")
     print(f"predicted_gain_db = {predicted:.2f}")
+    print(f"i2_channel_ma = {i2_channel * 1e3:.4f}")
+    print(f"gate_over_pin = {gates:.4f}")
+    print(f"predicted_channel_gain_db = {channel:.2f}")
+    print(f"gm_2lo_ms = {g2 * 1e3:.4f}")
+    print(f"predicted_wave_gain_db = {wave:.2f}")
     print(f"measured_gain_db = {args.gain_db:.2f}")
     print(f"difference_db = {args.gain_db - predicted:.2f}")
+    print(f"difference_channel_db = {args.gain_db - channel:.2f}")
+    print(f"difference_wave_db = {args.gain_db - wave:.2f}")
     return 0
 
 

@@ -1,4 +1,5 @@
-conversion gain against I2 RL (dgm/dID) / 4: the stage at a fixed code, the RF pair's source current through vrfx
+conversion gain against I2 RL (dgm/dID) / 4: the stage at a fixed code, the RF pair's source current through vrfx,
+* and the channel current and gm of both RF devices over the window
 
 .include corner.inc
 .include harmonic_gen.spice
@@ -53,7 +54,9 @@ echo op_ifp_v = $&v(ifp)
 echo op_ifn_v = $&v(ifn)
 echo op_x_v = $&v(x)
 echo op_rfg_v = $&v(xms.rgp)
-echo op_rf_pair_ma = $&i(vrfx)
+* vrfx carries the RF pair's current out of the stage's X port, so i(vrfx) is negative
+let rf_pair_ma = -i(vrfx) * 1000
+echo op_rf_pair_ma = $&rf_pair_ma
 ac lin 3 4meg 6meg
 let load = mag(v(ifp) - v(ifn)) / 2
 let load_4 = load[0]
@@ -63,6 +66,7 @@ echo load_4mhz_ohm = $&load_4
 echo load_5mhz_ohm = $&load_5
 echo load_6mhz_ohm = $&load_6
 * 200 ns to settle, then 0.5 us
+save all @n.xms.xrf_pair_m1.nsg13_lv_nmos[ids] @n.xms.xrf_pair_m2.nsg13_lv_nmos[ids] @n.xms.xrf_pair_m1.nsg13_lv_nmos[gm] @n.xms.xrf_pair_m2.nsg13_lv_nmos[gm]
 tran 25.510204081632654p 0.7u 0.2u 25.510204081632654p
 linearize
 let vif = v(ifp) - v(ifn)
@@ -70,5 +74,11 @@ let vrf = v(rfp) - v(rfn)
 let isource = i(vrfx)
 wrdata if.txt vif vrf
 wrdata source.txt isource
+let ids1 = @n.xms.xrf_pair_m1.nsg13_lv_nmos[ids]
+let ids2 = @n.xms.xrf_pair_m2.nsg13_lv_nmos[ids]
+let gm1 = @n.xms.xrf_pair_m1.nsg13_lv_nmos[gm]
+let gm2 = @n.xms.xrf_pair_m2.nsg13_lv_nmos[gm]
+let vgate = v(xms.rgp) - v(xms.rgn)
+wrdata channel.txt ids1 ids2 gm1 gm2 vgate vrf
 .endc
 .end

@@ -1,6 +1,6 @@
 # gisqr
 
-gisqr is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Every primitive returns a cell that holds its layout, its SPICE subcircuit and its labelled pins together. Devices are drawn by the kit's SG13_dev PCells and composed with klayout.db. The first block is a trimmed sub-harmonic (LO/2) direct-conversion mixer for a 2.45 GHz receiver. This release holds the library core, the pair, mirror, unit array, resistor, capacitor, switch and comparator primitives with their guard rings, two own layout checks (guard rings and dummies, antenna rules), the trim controller's tail search, and the mixer's cells `lo_pair`, `rf_pair`, `inj_mirror`, `tail_units`, the passive cells, `gain_switch`, `tail_switches`, `cmp_tail` and the harmonic generation cell `harmonic_gen`, whose second-harmonic ratio is the first row of the specification that a bench judges.
+gisqr is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Every primitive returns a cell that holds its layout, its SPICE subcircuit and its labelled pins together. Devices are drawn by the kit's SG13_dev PCells and composed with klayout.db. The first block is a trimmed sub-harmonic (LO/2) direct-conversion mixer for a 2.45 GHz receiver. This release holds the library core, the pair, mirror, unit array, resistor, capacitor, switch and comparator primitives with their guard rings, two own layout checks (guard rings and dummies, antenna rules), the trim controller's tail search, and the mixer's cells `lo_pair`, `rf_pair`, `inj_mirror`, `tail_units`, the passive cells, `gain_switch`, `tail_switches`, `cmp_tail`, the harmonic generation cell `harmonic_gen`, whose second-harmonic ratio is the first row of the specification that a bench judges, and the mixing stage's cells `injection`, `bias`, `cm_amp` and `mixing_stage` with the schematic study that sized them.
 
 ## Set-up
 
@@ -193,6 +193,15 @@ A comparator decides at the rising edge of `STROBE` whether `INP` is above `INN`
 
 harmonic_gen is the LO pair with everything that sets its operating point, built by gisqr/blocks/harmonic_gen.py from the parts above and signed off whole. doc/harmonic.rst describes its parts, its layout, the choice of its replica and tail range, and the harmonic bench. The trim controller's tail search is Verilog in trim/trim_ctrl.v. `make trim` lints it with Verilator, runs its Icarus testbench and builds build/trim/trim_ctrl.so with vlnggen, which the harmonic bench loads through d_cosim. `make test` makes it first.
 
+## The mixing stage
+
+injection, bias, cm_amp and mixing_stage are built by gisqr/blocks from the parts above and signed off whole; their sizes are the tables [injection], [bias], [cm_amp] and [load_sources] of specs/mixer_2g45.toml. doc/mixing.rst describes them and the schematic study of harmonic_gen, injection and mixing_stage together, with the trim controller's tail search in the loop, that chose their sizes. The study's commands run outside CI, each corner's runs with one ngspice thread:
+
+    make -C benches/mixing study share loop margin op gaincheck core
+    python benches/mixing/sizing.py --jobs 2          # every sizing run of benches/mixing/sizing.toml
+
+The conversion bench on the extracted block, which signoff will run, comes with the block's layout (signoff/pending).
+
 ## Benches on reduced netlists
 
 Every bench of the specification is a command bench of signoff. `benches/command.py` reduces signoff's extracted netlist with `benches/reduce.py`, which writes each group of parallel kit MOS fingers as one instance with m and drops every MOS whose four terminals share one net, and runs the bench deck on the reduced copy with one ngspice thread, then its post script. The reduction makes no approximation, and the harmonic bench at tt gives the same figures to 6e-6 on the reduced and the unreduced extraction in 31 s against 410 s. In mismatch runs a merged group draws its length once, as the schematic's card does, so offsets read high against Magic's finger cards (2.09 times for rf_pair). doc/reduction.rst gives the rules, the refused inputs, the checks of the command and both comparisons. The same command runs a bench by hand:
@@ -218,10 +227,10 @@ Every ring and every dummy that a primitive draws is declared, and `Cell.gds(pat
 |---|---|---|---|
 | lo_pair | sg13_lv_nmos, 2 x 20 fingers x 4 um / 0.13 um | pair, drains and sources joined | X LOP LON S VSS |
 | rf_pair | sg13_lv_nmos, 2 x 32 fingers x 4 um / 0.13 um | pair, sources joined | IFN IFP RFP RFN X VSS |
-| inj_mirror | sg13_lv_pmos, units of 2 fingers x 8 um / 1 um, 1 : 24 | mirror, one row, nwell_ring | IINJ X VDD |
+| inj_mirror | sg13_lv_pmos, units of 2 fingers x 1 um / 0.25 um, 1 : 24 | mirror, one row, nwell_ring | IINJ X VDD |
 | tail_units | sg13_lv_nmos, units of 4 fingers x 5 um / 1 um, 6 bits | unit array, 7 x 9, dummy ring | TBIAS VSS D0 ... D5 |
-| load_res | rppd, 2 x 16 kohm, 8 segments each of 1 um x 7.51 um | resistor pair, ABBA, dummies, substrate ring | IFP CM IFN VSS |
-| shunt_res | rppd, 2 x 2.49 kohm, 2 segments each of 1 um x 4.575 um | resistor pair, ABBA, dummies, substrate ring | IFP SHP IFN SHN VSS |
+| load_res | rppd, 2 x 32 kohm, 8 segments each of 1 um x 15.295 um | resistor pair, ABBA, dummies, substrate ring | IFP CM IFN VSS |
+| shunt_res | rppd, 2 x 1.40 kohm, 2 segments each of 1 um x 2.45 um | resistor pair, ABBA, dummies, substrate ring | IFP SHP IFN SHN VSS |
 | bias_res | rppd, 2 x 10 kohm, 4 segments each of 1 um x 9.46 um | resistor pair, ABBA, dummies, substrate ring | GP VB GN VSS |
 | term_res | rppd, 2 x 50 ohm, 1 segment each of 10 um x 1.655 um | resistor pair, AB, substrate ring, B ends on the ring | RFP RFN VSS |
 | bypass_cap | cap_cmim, 12 units of 24.895 um, 11.2 pF | capacitor, 3 x 4 | S VSS |
@@ -231,9 +240,13 @@ Every ring and every dummy that a primitive draws is declared, and `Cell.gds(pat
 | tail_switches | sg13_lv_nmos, switch k of 2^k units of 2 fingers x 2 um / 0.13 um | one switch per bit of tail_units, substrate ring | D0 ... D5 S TAIL0 ... TAIL5 VSS |
 | cmp_tail | sg13_lv_pmos input pair 4 x 4 um / 1 um, NMOS loads, NMOS StrongARM latch, 25 devices | comparator, substrate ring, well ring, pair ring | SF REP STROBE CMP VDD VSS |
 | harmonic_gen | lo_pair, tail_units, tail_switches, the base and reference mirror, the replica finger and its bias, bypass, LO coupling, RC filter, cmp_tail | one row of parts over a routing channel | X LOP LON IBIAS TAIL0 ... TAIL5 STROBE CMP_TAIL VDD VSS |
+| injection | inj_mirror, a reference DAC of sg13_lv_nmos at 1 um (base and bits 5 to 3 of 5 um fingers, bits 2 to 0 of 3, 1.7 and 0.9 um) with a 2 x 1 um / 0.13 um switch a bit | one row of parts over a routing channel | IBIAS TAIL0 ... TAIL5 X VDD VSS |
+| bias | sg13_lv_nmos unit 4 x 5 um / 1 um on IBIAS, sg13_lv_pmos mirror 1 : 1 : 1 of 2 x 4 um / 1 um, replica of 8 RF fingers on VBRF over 25 kohm, 37.5 kohm for VREF | one row of parts over a routing channel | IBIAS VBRF VREF VDD VSS |
+| cm_amp | sg13_lv_nmos pair 2 x 2 um / 1 um a side, sg13_lv_pmos mirror load, 5 um / 1 um tail on IBIAS, two 0.3 pF cap_cmim from PG to the outputs | one row of parts over a routing channel | CM VREF PG IFP IFN IBIAS VDD VSS |
+| mixing_stage | rf_pair, two rf_coupling, bias_res, PMOS load sources 2 x 48 fingers x 8 um / 1 um, load_res, shunt_res, gain_switch, an inverter, cm_amp, bias | one row of parts over a routing channel | X RFP RFN IFP IFN IBIAS GAIN VDD VSS |
 | example_mirror | sg13_lv_pmos, units of 2 fingers x 2 um / 1 um, 1 : 4 | the mirror call above | IN OUT S B |
 
-All are signed off in `signoff run` (drc, lvs, pex) and pass both own checks. Their parameters are in specs/mixer_2g45.toml, doc/primitives.rst gives the matching choices and the sizes of the matched primitives, and doc/passives.rst those of the resistors, capacitors and the gain switch. inj_mirror gives the injection current, 0.75 of the tail current, from a reference branch of 1/32 of it. tail_units holds the switched part of the tail DAC, 63 units of 15.87 uA for the plan's 1.0 mA between the lowest and highest code. `make` writes build/CELL.gds, build/CELL.spice, build/CELL.guards.json and build/CELL.png for these cells and for example_pair, example_switch, example_unit_array, example_unit_array_4 and example_unit_array_8, which are built but not signed off. The shunt_res value is 2.5 kohm less half the on-resistance of gain_switch at tt and 0.75 V (19.8 ohm), so that each side of the low-gain shunt is 2.5 kohm with the switch.
+All are signed off in `signoff run` (drc, lvs, pex) and pass both own checks. Their parameters are in specs/mixer_2g45.toml, doc/primitives.rst gives the matching choices and the sizes of the matched primitives, and doc/passives.rst those of the resistors, capacitors and the gain switch. inj_mirror gives the injection current, nominally 0.75 of the tail current, from the injection cell's reference branch of 1/32 of it; doc/mixing.rst gives the share that results (0.76 to 0.98 over the codes and corners). tail_units holds the switched part of the tail DAC, 63 units of 15.87 uA for the plan's 1.0 mA between the lowest and highest code. `make` writes build/CELL.gds, build/CELL.spice, build/CELL.guards.json and build/CELL.png for these cells and for example_pair, example_switch, example_unit_array, example_unit_array_4 and example_unit_array_8, which are built but not signed off. The shunt_res value of 1.4 kohm a side and the load_res value of 32 kohm a side were chosen in the mixing stage's study (doc/mixing.rst).
 
 ## Folders
 
@@ -243,6 +256,6 @@ All are signed off in `signoff run` (drc, lvs, pex) and pass both own checks. Th
 | specs/ | block parameters |
 | signoff/ | configuration, the locked limits copy, the pending list |
 | tests/ | pytest tests, tests/cases for inputs written here, tests/faults for the planted faults, tests/misses.md for listed misses |
-| benches/ | ngspice decks and their post scripts; command.py and reduce.py run a bench on a reduced netlist, and common.mk holds what the bench folders' Makefiles share; benches/harmonic holds the harmonic bench that signoff runs, the fixed-code study, the convergence study and the probe of S; benches/mismatch, switch, passives, tail_switches, comparator and squarelaw hold studies run outside CI |
+| benches/ | ngspice decks and their post scripts; command.py and reduce.py run a bench on a reduced netlist, and common.mk holds what the bench folders' Makefiles share; benches/harmonic holds the harmonic bench that signoff runs, the fixed-code study, the convergence study and the probe of S; benches/mixing holds the mixing stage's study, its sizing runs and its loop, share, margin, operating-point, gain-check and wire-resistance runs; benches/mismatch, switch, passives, tail_switches, comparator and squarelaw hold studies run outside CI |
 | trim/ | the trim controller, its Icarus testbench and its d_cosim build |
-| doc/ | references of the matched primitives, of the passives and gain switch, of the harmonic generation cell and of the reduced netlists, design review table, build and sign-off times |
+| doc/ | references of the matched primitives, of the passives and gain switch, of the harmonic generation cell, of the mixing stage and of the reduced netlists, design review table, build and sign-off times |

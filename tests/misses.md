@@ -9,10 +9,14 @@ Test cases that fail and weaknesses found by probes or by reasoning stay listed 
 | the kit's antenna deck and sg13g2_tech_mod.json | the deck merges the two rule files so that sg13g2_tech_default.json wins, while the runner's log names the mod file; a value changed in the mod file is silently ignored (both hold Ant_b = 200 in this kit); a find in the kit, which the project cannot mend | open, kit |
 | a cell name with a quote | the kit's run_drc.py builds its klayout command for a shell, so such a name breaks the antenna run; make check-antenna then reports a failed run, never a pass | open, kit |
 | a mirror or unit array with fingers of 0.15 to 0.29 um | the unit rows of units.draw_units fail the kit's M1.b and M1.d rules and split devices in LVS at those widths (found by drawing six widths from 0.15 to 0.28 um in a scratch sign-off run), so `mirror`, `unit_array` and `switch` refuse fingers under 0.3 um although the kit allows 0.15 um (`test_bad_input_refused_before_drawing[w-0.29u]` holds the message) | open, because the strips' Metal1 is not yet drawn for narrow fingers |
-| the kit's rppd mismatch draws | resistors_mod_mismatch.lib draws each segment's sheet, width and length deviations as gauss(1, 1) standard deviations, whose mean is one standard deviation, not zero, so every rppd in a mismatch run is high by its own sigma (0.30 % for the segments of load_res: a 200-sample mean of 16045 ohm against 15996 ohm in `make -C benches/mismatch load_mc`); the spread between two resistors is not affected; a find in the kit, which the project cannot mend | open, kit |
+| the kit's rppd mismatch draws | resistors_mod_mismatch.lib draws each segment's sheet, width and length deviations as gauss(1, 1) standard deviations, whose mean is one standard deviation, not zero, so every rppd in a mismatch run reads high (0.19 % for the 32 kohm load_res: a 200-sample mean of 32057 ohm against 31996 ohm in `make -C benches/mismatch load_mc`; 0.30 % for the 16 kohm loads before); the spread between two resistors is not affected; a find in the kit, which the project cannot mend | open, kit |
 | the bypass_removed fault | with the bypass capacitor dropped from harmonic_gen every corner still ends its search inside the range, with ratios of 36.2 to 43.0 % in signoff's fault run on the extracted cell (44.4 to 54.8 % with it) and 31.7 % on the schematic at slow_hot, so spec:harmonic_ratio does not catch the fault; S keeps 1.69 pF to VSS at 2.45 GHz at tt and 1.72 pF at slow_hot without the bypass (12.96 and 11.88 pF with it, `make -C benches/harmonic s_probe`), 70 % of it from the tail DAC and the base mirror, and a small-signal estimate puts the row's catch below about 1.0 pF; the design is not weakened for it | open (signoff/pending mixer:faults:bypass_removed) |
 | the comparator after a large input | at slow_hot cmp_tail decides 2 mV wrong 10 ns after +50 mV of the other sign (5 mV is decided right), because its amplifier's time constant is 3.3 ns there; the first trials of the tail search step S by tens of mV (found by the comparator's recovery deck, benches/comparator) | open |
 | the controller's hold on CMP_TAIL | CMP falls 0.05 to 0.21 ns after STROBE falls, on the same edge at which the controller samples it, while the testbench's plant model holds it 0.5 ns; no timing analysis was run | open |
 | an unknown comparator output in ngspice | the Verilator shim of d_cosim keeps an input's last value for an unknown level, so the controller's rule that a non-1 counts as 0 is held only in the Icarus testbench | open |
 | dummy cards of Magic's extraction | Magic writes the whole area of a shared diffusion onto one dummy card (as=122.67 pm2 and ps=1549 um on an LO pair dummy with both diffusions on S in harmonic_gen, 893 pm2 on a dummy tied to VSS) and as=0 ps=0 on some other dummies, for which the kit's MOS card computes default areas for both sides, ad included; whether S's junction area is counted twice was not checked (found by the S probe's capacitance sum, where the pair's two end dummies carry 160 fF); a find in signoff's extraction and the kit's card, which the project cannot mend | open, extraction |
 | mismatch on the reduced netlist | a merged group draws one length deviation for all its fingers, so the reduced extraction reads rf_pair's input offset sigma 2.09 times as high as Magic's finger cards (2.81 mV against 1.34 mV, 200 samples, `make -C benches/mismatch rf_offset`); the offset row's raw offset will then read about 16 mV sigma at the IF against the offset DAC's +/-46 mV span, so a calibration bench on the reduced netlist can fail samples that the layout would pass | open, until the calibration bench shows it (signoff/pending gisqr:bench:calibration) |
+| the injection share at the lowest codes | the injection source gives 0.76 to 0.98 of the tail over codes 0 to 63 and the corners (`make -C benches/mixing share`); at fast_cold and code 0 the RF pair keeps 1.5 % of the tail (about 10 uA), while inj_mirror's ratio spreads by 2.2 % (1 sigma, 200 samples at 28 uA, `make -C benches/mismatch mirror_mc`), so a mismatch sample can starve the RF pair at the lowest codes; found by reasoning on the two runs, no mismatch run of the stage was made | open (signoff/pending gisqr:case:injection_share) |
+| the RF bias replica's PMOS source | the PMOS of bias that feeds the replica on VBRF has 0.12 to 0.21 V across it against a vdss of 0.20 to 0.26 V, in triode at all four corners (`make -C benches/mixing op` and `margin`), so the replica's current falls to 16.3 uA at slow_cold and X follows the supply: 0.44 to 0.71 V over the corners against the plan's near 0.5 V | open (signoff/pending gisqr:case:x_level) |
+| the IF common mode | VREF is a copy of IBIAS into 37.5 kohm, so the IF common mode follows the bias unit's drain voltage and the resistor corner: 0.73 to 1.04 V over the corners in the mixing stage's study against the plan's 0.75 V; at slow_cold it leaves a load source 39 mV of drain margin at the largest swing | open (signoff/pending gisqr:case:if_common_mode) |
+| the RF core with wire resistance | extracted with wire resistance the RF core (lo_pair, rf_pair, load_res) gave 10.25 dB at tt against 10.12 dB with capacitance only (`make -C benches/mixing core`); a wire resistance that raises the gain was not explained, so the run bounds the cost of wire resistance only at this level | open |
