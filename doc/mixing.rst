@@ -180,7 +180,9 @@ The levels that the study reads (means over its whole run) are not these, and th
 
 The unit's drain sits at the PMOS diode's gate, 0.43 to 0.74 V, while the IBIAS reference that it copies is a diode at 0.29 to 0.37 V, so it carries 20.9 to 26.6 uA rather than 20 uA, and ref_res follows the resistor corner (res_wcs at the cold corners, res_bcs at slow_hot). VREF is therefore 0.73 to 1.04 V. The RF gates sit about one RF gate-source voltage above X, near 1 V, which leaves the PMOS that feeds the replica 0.12 to 0.21 V, under its vdss of 0.20 to 0.26 V at every corner: it works in triode (margin -0.007 V at fast_cold to -0.079 V at slow_cold in the op table below), and at slow_cold it gives the replica only 16.3 uA. X then lies near x_res times that current, which puts it at 0.44 V at the slow corners. At fast_cold the RF pair runs at a lower current density than the replica (0.43 against 0.77 uA per um), so X sits above the replica's source, at 0.71 V.
 
-At slow_hot, where the gain row is closest, a lower X gives more gain (Choices), and the IF common mode of 0.73 V costs 0.1 to 0.3 dB against the best ideal references tried (0.76 and 0.81 V). At slow_cold the IF common mode of 0.81 V leaves a load source 39 mV of drain margin at the largest swing (Drain-source margin). The design is kept for this stage, and both levels stay open in signoff/pending (gisqr:case:x_level, gisqr:case:if_common_mode) and in tests/misses.md: a VBRF source with headroom needs either a lower X, which the LO pair's drain margin at slow_cold does not allow, or a PMOS source with a vdss near 0.1 V.
+At slow_hot, where the gain row is closest, a lower X gives more gain (Choices), and the IF common mode of 0.73 V costs 0.1 to 0.3 dB against the best ideal references tried (0.76 and 0.81 V). At slow_cold the IF common mode of 0.81 V leaves a load source 39 mV of drain margin at the largest swing (Drain-source margin). One attempt at the replica's source was run in the sizing runs (``bias_pmos_4x``, ``bias_pmos_4x_22k``, ``bias_pmos_4x_20k``): the bias cell's three PMOS four times as wide (8 fingers of 4 um by 1 um), for a lower vdss, with x_res at 25, 22 and 20 kohm. With 20 kohm X lies at 0.41 to 0.63 V over the corners (0.511 V at tt) and the gain at slow_hot rises to 9.58 dB, but VREF, which the same mirror feeds, rises with it to IF levels of 0.80 to 1.11 V, and the IIP3 at slow_cold falls to -7.42 dBm (-2.73 dBm in the design), 2.6 dB from its row. The wider mirror was not taken, because it needs a VREF of its own first; whether the replica's PMOS is in saturation in those runs was not printed by them.
+
+The design is kept for this stage, and both levels stay open in signoff/pending (gisqr:case:x_level, gisqr:case:if_common_mode) and in tests/misses.md: a VBRF source with headroom needs either a lower X, which the LO pair's drain margin at slow_cold does not allow, or a PMOS source with a vdss near 0.1 V.
 
 Common-mode amplifier
 ---------------------

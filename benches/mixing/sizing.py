@@ -22,7 +22,7 @@ WINDOW = 0.5e-6
 DESIGN = dict(
     code=None, source_w="384u", source_l="1u", source_fingers=48,
     mirror_w="1u", mirror_l="0.25u", mirror_in=2, mirror_out=48, ideal_share=None,
-    bias="replica", vbrf=0.95, vref=None, x_res="97u", ref_res="145.7u",
+    bias="replica", bias_pmos="w=8u l=1u ng=2", vbrf=0.95, vref=None, x_res="97u", ref_res="145.7u",
     load_l="120.6u", shunt_l="2.45u", rf_l=None, gain=1, prf=-25,
     amp_w="4u", amp_l="1u", amp_fingers=2, amp_load_w="2u", amp_load_l="1u", miller="0.3p")
 # reference branch: name, TAIL bit (None for the base), size
@@ -86,15 +86,15 @@ def deck(corner, p):
 
     # rf gate bias and common-mode reference
     if p["bias"] == "replica":
-        lines += ["xbn pbr ibias 0 0 sg13_lv_nmos w=20u l=1u ng=4", "xbp pbr pbr vdd vdd sg13_lv_pmos w=8u l=1u ng=2",
-                  "xbx vbrf pbr vdd vdd sg13_lv_pmos w=8u l=1u ng=2", "xrep vbrf vbrf xr 0 sg13_lv_nmos w=32u l=0.13u ng=8",
+        lines += ["xbn pbr ibias 0 0 sg13_lv_nmos w=20u l=1u ng=4", f"xbp pbr pbr vdd vdd sg13_lv_pmos {p['bias_pmos']}",
+                  f"xbx vbrf pbr vdd vdd sg13_lv_pmos {p['bias_pmos']}", "xrep vbrf vbrf xr 0 sg13_lv_nmos w=32u l=0.13u ng=8",
                   f"xrx xr 0 0 rppd w=1u l={p['x_res']}"]
     else:
         lines.append(f"vbias vbrf 0 {p['vbrf']}")
     if p["vref"] is None:
-        lines += ["xbr2 vref pbr vdd vdd sg13_lv_pmos w=8u l=1u ng=2", f"xrr vref 0 0 rppd w=1u l={p['ref_res']}"]
+        lines += [f"xbr2 vref pbr vdd vdd sg13_lv_pmos {p['bias_pmos']}", f"xrr vref 0 0 rppd w=1u l={p['ref_res']}"]
         if p["bias"] != "replica":
-            lines += ["xbn pbr ibias 0 0 sg13_lv_nmos w=20u l=1u ng=4", "xbp pbr pbr vdd vdd sg13_lv_pmos w=8u l=1u ng=2"]
+            lines += ["xbn pbr ibias 0 0 sg13_lv_nmos w=20u l=1u ng=4", f"xbp pbr pbr vdd vdd sg13_lv_pmos {p['bias_pmos']}"]
     else:
         lines.append(f"vref vref 0 {p['vref']}")
 
