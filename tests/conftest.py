@@ -164,3 +164,30 @@ def spec_copy(tmp_path, table, drop=None, change=None):
     path = tmp_path / "specs.toml"
     path.write_text("\n".join(kept) + "\n")
     return path
+
+
+def mos_cards(spice):
+    """MOS cards of the flat netlist by name without the X, with (nodes, w_nm, l_nm, ng)."""
+    found = {}
+    for line in spice.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        if positional[-1] not in tech.MOS_DEVICES:
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        found[words[0][1:]] = (positional[:-1], tech.to_nm(params["w"]), tech.to_nm(params["l"]), int(params["ng"]))
+    return found
+
+
+def drawn_as_listed(gds, spice):
+    """Every MOS card of the netlist is drawn with its finger count, finger width and length, and no card has m."""
+    cards = mos_cards(spice)
+    drawn = census(gds)
+    assert sorted(drawn) == sorted(cards)
+    for name, (_, w_nm, l_nm, ng) in cards.items():
+        gates = drawn[name]
+        assert len(gates) == ng, name
+        assert {gate[2] for gate in gates} == {round(w_nm / ng)} and {gate[3] for gate in gates} == {round(l_nm)}, name
+    assert " m=" not in spice.read_text()

@@ -6,7 +6,7 @@ from gisqr import netlist, pcells, tech
 from gisqr.blocks import cm_amp, specs
 from gisqr.primitives.capacitor import farads
 
-from conftest import census, device_boxes, labels, printed, refused_before_drawing, run_ngspice
+from conftest import device_boxes, drawn_as_listed, labels, printed, refused_before_drawing, run_ngspice
 
 
 def cards(spice, model):
@@ -47,16 +47,7 @@ def test_ports_and_pins(cell_files):
 
 def test_every_mos_card_is_drawn_and_no_card_has_m(cell_files):
     _, gds, spice = cell_files
-    found = cards(spice, "sg13_lv_nmos") | cards(spice, "sg13_lv_pmos")
-    drawn = census(gds)
-    assert sorted(drawn) == sorted(found)
-    for name, (_, params) in found.items():
-        gates = drawn[name]
-        ng = int(params["ng"])
-        assert len(gates) == ng, name
-        assert {gate[2] for gate in gates} == {round(tech.to_nm(params["w"]) / ng)}, name
-        assert {gate[3] for gate in gates} == {round(tech.to_nm(params["l"]))}, name
-    assert " m=" not in spice.read_text()
+    drawn_as_listed(gds, spice)
 
 
 def test_the_devices_take_their_sizes_and_nets(cell_files):

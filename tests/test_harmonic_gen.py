@@ -12,22 +12,7 @@ from gisqr import netlist, pcells, tech
 from gisqr.blocks import capacitors, harmonic_gen, pairs, resistors
 from gisqr.cell import straps_path
 
-from conftest import census, labels
-
-
-def mos_cards(spice):
-    """MOS cards of the flat netlist by name without the X, with (nodes, w_nm, l_nm, ng)."""
-    found = {}
-    for line in spice.read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].startswith("X"):
-            continue
-        positional = [word for word in words[1:] if "=" not in word]
-        if positional[-1] not in tech.MOS_DEVICES:
-            continue
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        found[words[0][1:]] = (positional[:-1], tech.to_nm(params["w"]), tech.to_nm(params["l"]), int(params["ng"]))
-    return found
+from conftest import drawn_as_listed, labels, mos_cards
 
 
 @pytest.fixture(scope="module")
@@ -48,14 +33,7 @@ def test_ports_and_pins(cell_files):
 
 def test_every_mos_card_is_drawn_and_no_card_has_m(cell_files):
     _, gds, spice = cell_files
-    cards = mos_cards(spice)
-    drawn = census(gds)
-    assert sorted(drawn) == sorted(cards)
-    for name, (_, w_nm, l_nm, ng) in cards.items():
-        gates = drawn[name]
-        assert len(gates) == ng, name
-        assert {gate[2] for gate in gates} == {round(w_nm / ng)} and {gate[3] for gate in gates} == {round(l_nm)}, name
-    assert " m=" not in spice.read_text()
+    drawn_as_listed(gds, spice)
 
 
 def test_every_part_is_in_the_netlist_once(cell_files):

@@ -4,8 +4,7 @@ from gisqr import netlist, pcells, tech
 from gisqr.blocks import injection, sources
 from gisqr.blocks.injection import InjectionError
 
-from conftest import census, labels, refused_before_drawing, spec_copy
-from test_harmonic_gen import mos_cards
+from conftest import drawn_as_listed, labels, mos_cards, refused_before_drawing, spec_copy
 
 
 def spec_file(tmp_path, drop=None, change=None):
@@ -31,14 +30,7 @@ def test_ports_and_pins(cell_files):
 
 def test_every_mos_card_is_drawn_and_no_card_has_m(cell_files):
     _, gds, spice = cell_files
-    cards = mos_cards(spice)
-    drawn = census(gds)
-    assert sorted(drawn) == sorted(cards)
-    for name, (_, w_nm, l_nm, ng) in cards.items():
-        gates = drawn[name]
-        assert len(gates) == ng, name
-        assert {gate[2] for gate in gates} == {round(w_nm / ng)} and {gate[3] for gate in gates} == {round(l_nm)}, name
-    assert " m=" not in spice.read_text()
+    drawn_as_listed(gds, spice)
 
 
 def test_the_reference_takes_the_spec_sizes(cell_files):
