@@ -1,3 +1,5 @@
+import argparse
+import math
 from pathlib import Path
 
 
@@ -18,3 +20,20 @@ def read_lines(path, error):
     if not lines:
         raise error(f"{Path(path)}: empty")
     return lines
+
+
+def number(what, bound, low=0.0, strict=True):
+    """An argparse type for a finite number above `low` (at least `low` where not strict); a word that is no
+    number is refused as not `what`, a number out of range as not `bound`."""
+    def parse(text):
+        try:
+            value = float(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not {what}") from None
+        if not (math.isfinite(value) and (value > low if strict else value >= low)):
+            raise argparse.ArgumentTypeError(f"{text!r} is not {bound}")
+        return value
+    return parse
+
+
+frequency = number("a frequency in Hz", "a positive frequency in Hz")

@@ -43,3 +43,18 @@ def test_text_may_be_empty(tmp_path):
     assert records.read_text(path, RecordError) == ""
     with pytest.raises(RecordError, match="missing.log: no such file"):
         records.read_text(tmp_path / "missing.log", RecordError)
+
+
+def test_number_takes_a_value_just_inside_and_refuses_one_just_outside_or_garbled():
+    import argparse
+    positive = records.number("a length in s", "a positive length in s")
+    at_least = records.number("a level in dB", "a level of 0 dB or more", strict=False)
+    assert positive("1e-12") == 1e-12
+    assert at_least("0") == 0.0
+    for parse, text, message in ((positive, "0", "not a positive length in s"),
+                                 (at_least, "-1e-9", "not a level of 0 dB or more"),
+                                 (positive, "nan", "not a positive length in s"),
+                                 (positive, "inf", "not a positive length in s"),
+                                 (positive, "5 ns", "not a length in s")):
+        with pytest.raises(argparse.ArgumentTypeError, match=message):
+            parse(text)

@@ -141,20 +141,10 @@ def search(path, last):
     return code
 
 
-def frequency(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a frequency in Hz") from None
-    if not (math.isfinite(value) and value > 0):
-        raise argparse.ArgumentTypeError(f"{text!r} is not a positive frequency in Hz")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="ratio.py", description="2LO-to-DC ratio of the LO pair's drain current from the harmonic bench's records")
-    parser.add_argument("--f-lo", type=frequency, required=True, help="LO frequency in Hz")
+    parser.add_argument("--f-lo", type=records.frequency, required=True, help="LO frequency in Hz")
     parser.add_argument("--search", metavar="LOG", help="the bench's log, whose tail search must end inside the code range")
     parser.add_argument("--last-code", type=int, default=63, help="the highest tail code (default 63)")
     parser.add_argument("--dc", action="store_true", help="print each record's DC as NAME_dc_ma too")

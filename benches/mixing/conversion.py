@@ -326,14 +326,7 @@ def corner_files(arguments):
     return corners
 
 
-def frequency(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a frequency in Hz") from None
-    if not (math.isfinite(value) and value > 0):
-        raise argparse.ArgumentTypeError(f"{text!r} is not a positive frequency in Hz")
-    return value
+frequency = records.frequency
 
 
 def tone_pair(text):
@@ -346,24 +339,8 @@ def tone_pair(text):
     return tones
 
 
-def duration(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a length in s") from None
-    if not (math.isfinite(value) and value > 0):
-        raise argparse.ArgumentTypeError(f"{text!r} is not a positive length in s")
-    return value
-
-
-def backoff(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a level in dB") from None
-    if not (math.isfinite(value) and value >= 0):
-        raise argparse.ArgumentTypeError(f"{text!r} is not a level of 0 dB or more")
-    return value
+duration = records.number("a length in s", "a positive length in s")
+backoff = records.number("a level in dB", "a level of 0 dB or more", strict=False)
 
 
 def main(argv=None):
