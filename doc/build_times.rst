@@ -75,3 +75,28 @@ Each run reported 648 tests passed, in 242 to 252 s. In signoff's own report the
      - 34.3 s
 
 The four corners take 2.4 CPU minutes against the budget's 3, and the bypass_removed fault, which runs them one after another with one job, took 135 s of wall time in the fault run of a fresh clone of commit c6fc5e6 on two cores, against about 3 of the 7 minutes that the budget gives the faults. The unreduced bench at tt took 410 s of CPU time against 31 s for the reduced one in the comparison of the harmonic generation page. The whole CI run now takes a fifth of the 45 min 19 s that it took before.
+
+Mixing stage
+------------
+
+This release adds four signed-off cells (injection, bias, cm_amp, mixing_stage; 20 in all) and their tests. Three runs of ``.ci/run``, each on a fresh clone placed beside a copy of shared/, pinned to cores 0 and 1 with HOME pointing at an empty folder, were timed by a harness that reports each whole process. The first two runs cloned commit d40f66b and the third commit 67ea824, which added only the mixing stage's page, the gain check's channel figures and their three tests. The other six cores ran the mixing stage's studies and pytest runs during parts of all three runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of ``.ci/run`` (3 runs)
+     - Minimum
+     - Median
+     - Maximum
+   * - wall time
+     - 906.2 s
+     - 921.1 s (15 min 21 s)
+     - 1045.8 s
+   * - CPU time (user and system)
+     - 1188.6 s
+     - 1195.4 s (19.9 min)
+     - 1340.9 s
+
+pytest reported 817, 817 and 820 tests passed in 357, 398 and 431 s. In signoff's own report the drc, lvs and pex of 20 cells took 58 to 94, 152 to 162 and 159 to 170 s, the spec check (the harmonic bench at four corners) 158 to 209 s and the faults 260 to 307 s. Against the 589 s median of the harmonic release the wall time grew by 5.5 minutes: pytest took 1.8 to 3.0 minutes more than its 242 to 252 s there, with the tests of the four cells and of the studies' post scripts, and the rest of the run, mostly signoff with four more cells in drc, lvs and pex, about 3.5 minutes more. It stays inside the 60 minutes of the gate with 45 minutes to spare; the block's conversion and supply benches are still to come.
+
+The mixing stage's studies run outside CI (doc/mixing.rst). ``make -C benches/mixing study`` took 6 min 51 s of wall time and 25.6 CPU minutes for the four corners, four at a time, unpinned beside other runs; the 47 sizing runs of benches/mixing/sizing.toml took 40 min 48 s with two at a time (``python benches/mixing/sizing.py --jobs 2``), about 1.7 CPU minutes a run.
