@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 from pathlib import Path
 
 
@@ -37,3 +38,12 @@ def number(what, bound, low=0.0, strict=True):
 
 
 frequency = number("a frequency in Hz", "a positive frequency in Hz")
+
+
+def locate(path):
+    """A relative path is taken in $SIGNOFF_DIR when signoff runs a post script of a bench."""
+    path = Path(path)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder and not path.is_absolute():
+        return Path(folder) / path
+    return path

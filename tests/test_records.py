@@ -58,3 +58,11 @@ def test_number_takes_a_value_just_inside_and_refuses_one_just_outside_or_garble
                                  (positive, "5 ns", "not a length in s")):
         with pytest.raises(argparse.ArgumentTypeError, match=message):
             parse(text)
+
+
+def test_locate_takes_a_relative_path_in_signoff_dir_only(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert records.locate("run/if.txt") == Path("run/if.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert records.locate("run/if.txt") == tmp_path / "run" / "if.txt"
+    assert records.locate("/abs/if.txt") == Path("/abs/if.txt")

@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -22,15 +21,6 @@ NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 class RatioError(Exception):
     pass
-
-
-def locate(path):
-    """A relative path is taken in $SIGNOFF_DIR when signoff runs this script as a bench's post."""
-    path = Path(path)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder and not path.is_absolute():
-        return Path(folder) / path
-    return path
 
 
 def read_record(path):
@@ -154,14 +144,14 @@ def main(argv=None):
     try:
         figures = {}
         if args.search is not None:
-            search(locate(args.search), args.last_code)
+            search(records.locate(args.search), args.last_code)
         for argument in args.records:
             name, separator, path = argument.partition("=")
             if not separator or not path or not NAME.fullmatch(name):
                 raise RatioError(f"{argument!r} is not NAME=FILE")
             if name in figures:
                 raise RatioError(f"{name} given twice")
-            figures[name] = figures_of(locate(path), args.f_lo)
+            figures[name] = figures_of(records.locate(path), args.f_lo)
     except RatioError as error:
         print(f"ratio: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import sys
 import tomllib
@@ -34,15 +33,6 @@ class Parser(argparse.ArgumentParser):
         # argument errors exit with 1 like every other failure, not with argparse's 2
         self.print_usage(sys.stderr)
         self.exit(1, f"{self.prog}: error: {message}\n")
-
-
-def locate(path):
-    """A relative path is taken in $SIGNOFF_DIR when signoff runs this script as a bench's post."""
-    path = Path(path)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder and not path.is_absolute():
-        return Path(folder) / path
-    return path
 
 
 def megahertz(frequency):
@@ -302,7 +292,7 @@ def conversion(args):
             raise ConversionError(f"window {name} given twice")
         windows[name] = start
 
-    path = locate(args.record)
+    path = records.locate(args.record)
     levels = measure(path, args.f_lo, args.tones, args.length, windows)
     results = {name: figures(path, name, level, args.least_backoff) for name, level in levels.items()}
 
