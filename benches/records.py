@@ -3,6 +3,8 @@ import math
 import os
 from pathlib import Path
 
+import numpy as np
+
 
 def read_text(path, error):
     """The text of one file; a missing or unreadable file raises `error` with a message that names it."""
@@ -47,3 +49,26 @@ def locate(path):
     if folder and not path.is_absolute():
         return Path(folder) / path
     return path
+
+
+def time_step(path, times, numbers, error, tolerance):
+    """The step of an increasing, uniform time axis, fitted over every sample; a time that does not increase,
+    or a step off the mean by more than `tolerance` of it, raises `error` naming the record's line."""
+    steps = np.diff(times)
+    backwards = np.flatnonzero(steps <= 0)
+    if backwards.size:
+        index = backwards[0] + 1
+        raise error(f"{path} line {numbers[index]}: time {times[index]:.9e} s does not increase")
+
+    mean_step = (times[-1] - times[0]) / (len(times) - 1)
+    uneven = np.flatnonzero(np.abs(steps - mean_step) > tolerance * mean_step)
+    if uneven.size:
+        index = uneven[0]
+        raise error(
+            f"{path} line {numbers[index + 1]}: a step of {steps[index]:.6e} s against the record's "
+            f"{mean_step:.6e} s; the time axis is not uniform (the bench must linearize)")
+
+    # fitted, so that the rounding of the two end times does not count
+    counts = np.arange(len(times))
+    centred = counts - counts.mean()
+    return float(np.sum(centred * (times - times[0])) / np.sum(centred ** 2))

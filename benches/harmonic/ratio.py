@@ -55,25 +55,9 @@ def read_record(path):
 
 def second_harmonic(path, times, currents, numbers, f_lo):
     """DC and the complex peak amplitude at 2 f_LO of a record over whole LO periods."""
-    steps = np.diff(times)
-    backwards = np.flatnonzero(steps <= 0)
-    if backwards.size:
-        index = backwards[0] + 1
-        raise RatioError(f"{path} line {numbers[index]}: time {times[index]:.9e} s does not increase")
-
+    step = records.time_step(path, times, numbers, RatioError, STEP_TOLERANCE)
     intervals = len(times) - 1
-    mean_step = (times[-1] - times[0]) / intervals
-    uneven = np.flatnonzero(np.abs(steps - mean_step) > STEP_TOLERANCE * mean_step)
-    if uneven.size:
-        index = uneven[0]
-        raise RatioError(
-            f"{path} line {numbers[index + 1]}: a step of {steps[index]:.6e} s against the record's "
-            f"{mean_step:.6e} s; the time axis is not uniform (the bench must linearize)")
-
-    # the step fitted over every sample, so that the rounding of the two end times does not count
     counts = np.arange(len(times))
-    centred = counts - counts.mean()
-    step = float(np.sum(centred * (times - times[0])) / np.sum(centred ** 2))
     periods = intervals * step * f_lo
     whole = round(periods)
     if whole < 1 or abs(periods - whole) > PERIOD_TOLERANCE:

@@ -68,28 +68,6 @@ def read_record(path):
     return values[:, 0], values[:, 1], values[:, 2], values[:, 3].astype(int)
 
 
-def time_step(path, times, numbers):
-    """The step of an increasing, uniform time axis, fitted over every sample."""
-    steps = np.diff(times)
-    backwards = np.flatnonzero(steps <= 0)
-    if backwards.size:
-        index = backwards[0] + 1
-        raise ConversionError(f"{path} line {numbers[index]}: time {times[index]:.9e} s does not increase")
-
-    mean_step = (times[-1] - times[0]) / (len(times) - 1)
-    uneven = np.flatnonzero(np.abs(steps - mean_step) > STEP_TOLERANCE * mean_step)
-    if uneven.size:
-        index = uneven[0]
-        raise ConversionError(
-            f"{path} line {numbers[index + 1]}: a step of {steps[index]:.6e} s against the record's "
-            f"{mean_step:.6e} s; the time axis is not uniform (the bench must linearize)")
-
-    # fitted, so that the rounding of the two end times does not count
-    counts = np.arange(len(times))
-    centred = counts - counts.mean()
-    return float(np.sum(centred * (times - times[0])) / np.sum(centred ** 2))
-
-
 def tone_plan(f_lo, tones):
     """RF tones, IF tones and IM3 products in Hz, each a pair."""
     if_tones = [abs(tone - 2 * f_lo) for tone in tones]
@@ -160,7 +138,7 @@ def measure(path, f_lo, tones, length, windows):
     """(frequency, peak amplitude) of every RF tone, IF tone and IM3 product, in each window of a record."""
     plan = tone_plan(f_lo, tones)
     times, vif, vrf, numbers = read_record(path)
-    step = time_step(path, times, numbers)
+    step = records.time_step(path, times, numbers, ConversionError, STEP_TOLERANCE)
 
     levels = {}
     for name, start in windows.items():
