@@ -57,13 +57,14 @@ class Cell:
         self.pins.setdefault(name, []).append((metal, box))
         return box
 
-    def absorb(self, other, dx=0.0, dy=0.0, prefix=""):
+    def absorb(self, other, dx=0.0, dy=0.0, prefix="", trans=None):
         """Copies another Cell's drawing, devices, netlist cards and declarations into
-        this one, moved by (dx, dy), with `prefix` before every device name. Its pins and
-        labels are left out, so the nets that are ports here get their pins from this cell."""
+        this one, moved by (dx, dy) or placed by `trans` (a DCplxTrans), with `prefix` before
+        every device name. Its pins and labels are left out, so the nets that are ports here
+        get their pins from this cell."""
         labels = {self.layout.layer(*number) for name, number in tech.layers().items()
                   if name.endswith((".pin", ".text"))}
-        move = db.DTrans(db.DVector(dx, dy))
+        move = db.DCplxTrans(db.DVector(dx, dy)) if trans is None else trans
         for index in other.layout.layer_indexes():
             info = other.layout.get_info(index)
             target = self.layout.layer(info)
@@ -78,8 +79,7 @@ class Cell:
             if own is None:
                 own = self.layout.create_cell(child.name)
                 own.copy_tree(child)
-            trans = db.DCplxTrans(move) * instance.dcplx_trans
-            placed = self.top.insert(db.DCellInstArray(own.cell_index(), trans))
+            placed = self.top.insert(db.DCellInstArray(own.cell_index(), move * instance.dcplx_trans))
             device = instance.property(DEVICE_PROPERTY)
             if device is not None:
                 placed.set_property(DEVICE_PROPERTY, prefix + str(device))
@@ -141,6 +141,9 @@ class Cell:
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(self.subckt.text())
         return Path(path)
+
+    def lef(self, path=None):
+        raise NotImplementedError(f"cell {self.name}: lef() comes with the LEF step, which is not built yet")
 
     def png(self, path, width=1200, height=800):
         """A picture of the layout through KLayout's LayoutView, in the kit's layer colours."""

@@ -108,7 +108,7 @@ def test_a_bad_size_names_its_spec_keys(monkeypatch, tmp_path, key, value, start
     path = spec_without(tmp_path, key)
     path.write_text(path.read_text() + f"{key} = {value}\n")
     message = refused_before_drawing(monkeypatch, tmp_path, lambda: cm_amp.build_cell(path), cm_amp.CmAmpError)
-    assert message.startswith(start), message
+    assert message.startswith(f"{path} {start}"), message
 
 
 SIGN_DECK = """common-mode amplifier sign at tt, VREF 0.75 V, CM 5 mV above and below

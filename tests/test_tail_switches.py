@@ -200,7 +200,7 @@ def test_bits_other_than_the_unit_array_are_refused_before_drawing(monkeypatch, 
     path = spec_file(tmp_path, switch_bits, unit_bits)
     text = refused_before_drawing(monkeypatch, tmp_path, lambda: tail_switches.build_cell("tail_switches", path),
                                   TailSwitchError)
-    assert text.startswith(f"bits: {switch_bits} differs from the {unit_bits} bits of [tail_units]")
+    assert text.startswith(f"{path} [tail_switches]: bits: {switch_bits} differs from the {unit_bits} bits of [tail_units]")
 
 
 BAD = [

@@ -43,9 +43,10 @@ def parts(path=None):
     found["lo_pair"] = pairs.build_cell("lo_pair", path, ports={"G1": "GP", "G2": "GN", "D": "X", "S": "S", "B": "VSS"})
     found["bypass"] = capacitors.build_cell("bypass_cap", path, ports={"A": "S", "B": "VSS"}, cell_name="bypass")
     found["tail_switches"] = tail_switches.build_cell("tail_switches", path)
-    found["tail_units"] = unit_array(tail["device"], bits=tail["bits"], w=tail["w"], l=tail["l"], fingers=tail["fingers"],
-                                     style=tail["style"], name="tail_units",
-                                     ports={"G": "IBIAS", "S": "VSS", "B": "VSS"})
+    with specs.reading("tail_units", path):
+        found["tail_units"] = unit_array(tail["device"], bits=tail["bits"], w=tail["w"], l=tail["l"],
+                                         fingers=tail["fingers"], style=tail["style"], name="tail_units",
+                                         ports={"G": "IBIAS", "S": "VSS", "B": "VSS"})
     found["bias_mirror"] = mirror(tail["device"], ratio=(1, values["base_units"], values["replica_units"]),
                                   w=tail["w"], l=tail["l"], fingers=tail["fingers"], rows=values.get("bias_rows"),
                                   name="bias_mirror", ports={"IN": "IBIAS", "OUT1": "S", "OUT2": "PB", "S": "VSS", "B": "VSS"})
@@ -56,13 +57,15 @@ def parts(path=None):
                                     ports={"A": "REP", "B": "VSS", "SUB": "VSS"})
     found["filter_res"] = resistor("rppd", value=values["filter_res"], w="1u", name="filter_res",
                                    ports={"A": "S", "B": "SF", "SUB": "VSS"})
-    found["comparator"] = comparator(**comparator_arguments(path), name="comparator",
-                                     ports={"INP": "SF", "INN": "REP", "CMP": "CMP_TAIL"})
+    with specs.reading("cmp_tail", path):
+        found["comparator"] = comparator(**comparator_arguments(path), name="comparator",
+                                         ports={"INP": "SF", "INN": "REP", "CMP": "CMP_TAIL"})
     found["filter_cap"] = capacitor(value=values["filter_cap"], unit=FILTER_UNIT, name="filter_cap",
                                     ports={"A": "SF", "B": "VSS"})
     return found
 
 
+@specs.naming("cmp_tail")
 def comparator_arguments(path=None):
     values = specs.parameters("cmp_tail", ("w", "l", "fingers"), path)
     return {key: values[key] for key in ("w", "l", "fingers")}
@@ -76,6 +79,7 @@ def replica(device, w, l, fingers):
     return cell
 
 
+@specs.naming(NAME)
 def requirements(path=None):
     """The kit PCells of every part, for the build's PCell batch."""
     from ..primitives.capacitor import requirements as capacitor_requirements
@@ -86,7 +90,7 @@ def requirements(path=None):
     found = pairs.requirements("lo_pair", path)
     found += pair_requirements(lo["device"], values["replica_w"], lo["l"])
     found += pair_requirements("sg13_lv_pmos", values["pmos_w"], values["pmos_l"])
-    found += sources.requirements("tail_units")
+    found += sources.requirements("tail_units", path)
     found += tail_switches.requirements("tail_switches", path)
     for name in ("lo_coupling", "bypass_cap"):
         found += capacitors.requirements(name, path)
@@ -95,10 +99,12 @@ def requirements(path=None):
     for value in (values["replica_res"], values["filter_res"]):
         found += resistor_requirements("rppd", value=value, w="1u")
     arguments = comparator_arguments(path)
-    found += comparator_requirements(arguments["w"], arguments["l"])
+    with specs.reading("cmp_tail", path):
+        found += comparator_requirements(arguments["w"], arguments["l"])
     return found
 
 
+@specs.naming(NAME)
 def build_cell(path=None):
     found = parts(path)
     cell = Cell(NAME, PORTS)

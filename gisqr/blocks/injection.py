@@ -215,6 +215,7 @@ def parts(path=None):
     return found
 
 
+@specs.naming(NAME)
 def requirements(path=None):
     """The kit PCells of every part, for the build's PCell batch."""
     values = parameters(path)
@@ -226,6 +227,7 @@ def requirements(path=None):
     return found
 
 
+@specs.naming(NAME)
 def build_cell(path=None):
     found = parts(path)
     cell = Cell(NAME, PORTS)

@@ -16,10 +16,12 @@ def arguments(name, path=None):
                 style=values["style"], dummies=values.get("dummies", True))
 
 
+@specs.naming()
 def requirements(name, path=None):
     return resistor_requirements(parameters(name, path)["device"], **arguments(name, path))
 
 
+@specs.naming()
 def build_cell(name, path=None, ports=None, cell_name=None):
     """The cell of the spec's table `name`; `ports` and `cell_name`, where given, take the place of the
     table's ports and of its name, for a part inside a larger cell."""

@@ -13,11 +13,13 @@ def parameters(name, path=None):
     return specs.cell_parameters(name, CELLS, REQUIRED.get(name, ()), "current source", path)
 
 
+@specs.naming()
 def requirements(name, path=None):
     values = parameters(name, path)
     return unit_requirements(values["device"], values["w"], values["l"])
 
 
+@specs.naming()
 def build_cell(name, path=None, ports=None, cell_name=None):
     """The cell of the spec's table `name`; `ports` and `cell_name`, where given, take the place of the
     table's ports and of its name, for a part inside a larger cell."""

@@ -1,7 +1,22 @@
+import contextlib
+import functools
+import inspect
 import tomllib
 from pathlib import Path
 
 SPECS = Path(__file__).resolve().parents[2] / "specs" / "mixer_2g45.toml"
+
+
+class SpecError(KeyError, ValueError):
+    """A block parameter file, or a table or size in it, that the builders refuse."""
+
+    def __str__(self):
+        return str(self.args[0]) if self.args else ""
+
+
+def named(error):
+    error.named = True
+    return error
 
 
 def parameters(name, required, specs=None):
@@ -9,10 +24,10 @@ def parameters(name, required, specs=None):
     specs = Path(specs or SPECS)
     table = tomllib.loads(specs.read_text())
     if name not in table:
-        raise KeyError(f"{specs} has no [{name}] table")
+        raise named(SpecError(f"{specs} has no [{name}] table"))
     missing = [key for key in required if key not in table[name]]
     if missing:
-        raise KeyError(f"{specs} [{name}] lacks {', '.join(missing)}")
+        raise named(SpecError(f"{specs} [{name}] lacks {', '.join(missing)}"))
     return dict(table[name])
 
 
@@ -21,3 +36,38 @@ def cell_parameters(name, cells, required, kind, specs=None):
     if name not in cells:
         raise KeyError(f"{name} is not one of the {kind} cells {', '.join(cells)}")
     return parameters(name, required, specs)
+
+
+@contextlib.contextmanager
+def reading(name, path=None):
+    """An error that a size or key of table `name` raises inside is raised again, of the same kind, with the
+    parameter file and the table before its message; an error named by an inner table passes unchanged."""
+    try:
+        yield
+    except (ValueError, KeyError) as error:
+        if getattr(error, "named", False):
+            raise
+        path = Path(path or SPECS)
+        reason = error.args[0] if error.args else type(error).__name__
+        # a builder that names its table and keys already gets the file alone
+        message = f"{path} {reason}" if str(reason).startswith(f"[{name}]") else f"{path} [{name}]: {reason}"
+        try:
+            named = type(error)(message)
+        except TypeError:
+            named = SpecError(message)
+        named.named = True
+        raise named from error
+
+
+def naming(table=None):
+    """A builder of one table (`table`, or its `name` argument), run inside reading()."""
+    def wrap(function):
+        signature = inspect.signature(function)
+
+        @functools.wraps(function)
+        def run(*args, **kwargs):
+            bound = signature.bind(*args, **kwargs).arguments
+            with reading(table or bound.get("name"), bound.get("path")):
+                return function(*args, **kwargs)
+        return run
+    return wrap

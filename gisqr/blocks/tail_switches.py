@@ -120,11 +120,13 @@ def parameters(name, path=None):
     return values
 
 
+@specs.naming()
 def requirements(name, path=None):
     values = parameters(name, path)
     return unit_requirements(DEVICE, values["w"], values["l"])
 
 
+@specs.naming()
 def build_cell(name, path=None):
     values = parameters(name, path)
     return tail_switches(bits=values["bits"], w=values["w"], l=values["l"], name=name)
