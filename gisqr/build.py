@@ -3,8 +3,8 @@ import sys
 from pathlib import Path
 
 from . import pcells
-from .blocks import (bias, capacitors, cm_amp, comparators, harmonic_gen, injection, mixing_stage, pairs, resistors,
-                     sources, switches, tail_switches)
+from .blocks import (bias, capacitors, cm_amp, comparators, enable, harmonic_gen, injection, mixer, mixing_stage, pairs,
+                     resistors, sources, switches, tail_switches)
 from .primitives import comparator, mirror, pair, switch, unit_array
 from .primitives.comparator import requirements as comparator_requirements
 from .primitives.pair import requirements as unit_requirements
@@ -48,6 +48,8 @@ BUILDERS = {
     "bias": bias.build_cell,
     "cm_amp": cm_amp.build_cell,
     "mixing_stage": mixing_stage.build_cell,
+    "enable": enable.build_cell,
+    "harmonic_mixer": mixer.build_cell,
     "example_pair": example_pair,
     "example_mirror": example_mirror,
     "example_switch": example_switch,
@@ -71,6 +73,8 @@ REQUIREMENTS = {
     "bias": bias.requirements,
     "cm_amp": cm_amp.requirements,
     "mixing_stage": mixing_stage.requirements,
+    "enable": enable.requirements,
+    "harmonic_mixer": mixer.requirements,
     "example_pair": lambda: unit_requirements("sg13_lv_nmos", "4u", "0.13u"),
     "example_mirror": lambda: unit_requirements("sg13_lv_pmos", UNIT_W, UNIT_L),
     "example_switch": switch_requirements,

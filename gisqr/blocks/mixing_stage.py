@@ -25,9 +25,9 @@ PAD = 2.0
 RISE = {"bias_res": PAD_RISE + PAD + 3.0, "bias": GAP}
 
 
-def inverter(name="inverter"):
-    """GAIN_LOW from GAIN, sized as the gain switch's own inverter, NMOS and PMOS side by side, each in its ring."""
-    given, out, vdd, vss = "GAIN", "GAIN_LOW", "VDD", "VSS"
+def inverter(name="inverter", given="GAIN", out="GAIN_LOW"):
+    """`out` from `given`, sized as the gain switch's own inverter, NMOS and PMOS side by side, each in its ring."""
+    vdd, vss = "VDD", "VSS"
     cell = Cell(name, [given, out, vdd, vss])
 
     l_nm = tech.to_nm(INVERTER_L)
