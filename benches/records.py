@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -72,3 +73,42 @@ def time_step(path, times, numbers, error, tolerance):
     counts = np.arange(len(times))
     centred = counts - counts.mean()
     return float(np.sum(centred * (times - times[0])) / np.sum(centred ** 2))
+
+
+def figure(path, text, name, error):
+    """The value of the one line NAME = VALUE of a log's text; none, two or a value that is no finite number
+    raises `error`."""
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if len(values) != 1:
+        raise error(f"{path}: {len(values)} lines of {name}, not one")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise error(f"{path}: {name} = {values[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{path}: {name} = {values[0]} is not finite")
+    return value
+
+
+def search(path, last, error):
+    """The tail code that the controller chose, from a bench's log; refused with `error` where the search
+    ended at an end code (0 or `last`), raised its flag, or left no code."""
+    text = read_text(path, error)
+    found = {}
+    for name in ("tail_code", "tail_fail"):
+        values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(values) != 1:
+            raise error(f"{path}: {len(values)} lines of {name}, not one")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise error(f"{path}: {name} = {values[0]!r} is not a number") from None
+        if not math.isfinite(value) or value != int(value):
+            raise error(f"{path}: {name} = {values[0]} is not a whole number")
+        found[name] = int(value)
+    code, flag = found["tail_code"], found["tail_fail"]
+    if not 0 <= code <= last:
+        raise error(f"{path}: tail_code = {code} is outside 0 to {last}")
+    if flag or code in (0, last):
+        raise error(f"{path}: the tail search ended at code {code} (flag {flag}), an end of the range")
+    return code

@@ -19,12 +19,12 @@ First review
      - The gain was computed with the differential load and without the bench's 10 kohm loads. The first sizes (RF pair 2 x 16 um / 0.26 um near gm/ID 9, 1.5 kohm loads) gave -3.5 to -11.5 dB against the 8 dB row, and gain times intercept amplitude is bounded by I2 RL.
      - high
      - PMOS current-source loads with a common-mode loop, the RF pair at 2 x 128 um / 0.13 um near gm/ID 20, injection at 0.75 of the tail, the LO pair at 2 x 80 um, loads of 16 kohm per side.
-     - The mixing stage is built (injection, bias, cm_amp and mixing_stage pass drc, lvs and pex in ``signoff run``) with PMOS load sources, the common-mode loop, injection at a share of 0.80 to 0.94 of the tail where the search ends, and loads of 32 kohm per side (chosen by the sizing runs, doc/mixing.rst). Its schematic study with harmonic_gen and the controller's search (``make -C benches/mixing study``) gives 9.24 to 12.68 dB in high gain, 9.24 dB at slow_hot, and ``make -C benches/mixing gaincheck`` compares the gain at tt with I2 RL (dgm/dID) / 4. The conversion bench on the extracted block is not built (gisqr:bench:conversion, gisqr:cell:harmonic_mixer).
+     - The mixing stage is built (injection, bias, cm_amp and mixing_stage pass drc, lvs and pex in ``signoff run``) with PMOS load sources, the common-mode loop, injection at a share of 0.80 to 0.94 of the tail where the search ends, and loads of 32 kohm per side (chosen by the sizing runs, doc/mixing.rst). Its schematic study with harmonic_gen and the controller's search (``make -C benches/mixing study``) gives 9.24 to 12.68 dB in high gain, 9.24 dB at slow_hot, and ``make -C benches/mixing gaincheck`` compares the gain at tt with I2 RL (dgm/dID) / 4. The conversion bench on the block's reduced extracted netlist at every corner of ``signoff run`` (doc/block.rst) gives 7.45 to 11.46 dB in high gain, 7.45 dB at slow_hot against the 8 dB row, which stays open (mixer:spec:conversion_gain_high). Its IIP3 is -3.06 to -1.81 dBm.
    * - 2
      - At 1.08 V with resistive loads the IF sat at 0.50 to 0.60 V, the RF pair had 0 to 0.1 V, and a fixed RF gate bias put the LO pair into triode (ratio 20 % instead of 35 %).
      - high
      - Outputs held at 0.75 V by the common-mode loop, S, X and the outputs set from replicas, and slow_cold added to the signed-off corners.
-     - slow_cold is a corner of the locked limits. The drain-source margin print at slow_cold, code 63 and the largest IF swing of the IIP3 run (``make -C benches/mixing margin``, doc/mixing.rst) finds every signal device at or above its vdsat except the LO pair's conducting side at the peak of its drive (-0.002 V); the PMOS that feeds the RF bias replica is in triode (-0.079 V), so X follows the supply and sits at 0.44 to 0.71 V over the corners rather than near 0.5 V (gisqr:case:x_level), and the outputs sit at 0.73 to 1.04 V rather than 0.75 V (gisqr:case:if_common_mode).
+     - slow_cold is a corner of the locked limits. The drain-source margin print at slow_cold, code 63 and the largest IF swing of the IIP3 run (``make -C benches/mixing margin``, doc/mixing.rst) finds every signal device at or above its vdsat except the LO pair's conducting side at the peak of its drive (-0.002 V); the PMOS that feeds the RF bias replica is in triode (-0.079 V), so X follows the supply and sits at 0.44 to 0.71 V over the corners rather than near 0.5 V (gisqr:case:x_level), and the outputs sit at 0.73 to 1.04 V rather than 0.75 V (gisqr:case:if_common_mode). The conversion bench on the extracted block reads the same IF levels (0.726 to 1.040 V) at every corner of ``signoff run``, with every row but the slow_hot gain met (doc/block.rst).
    * - 3
      - The replica sat above S at every code, so the tail search always returned code 0 and lost 2 dB of gain. The ratio falls monotonically with tail current and has no plateau.
      - high
@@ -39,7 +39,7 @@ First review
      - With the 10 kohm loads the gain step was 8.1 dB, and a PMOS switch with 0.5 to 0.6 V of drive reaches the 6.9 dB bound near 450 ohm.
      - medium
      - A shunt of 2.5 kohm per side including a transmission gate, sized at slow_hot, and the step computed with the bench load.
-     - gain_switch passes drc, lvs and pex in ``signoff run``, and its worst on-resistance over 0.6 to 0.9 V is 77 ohm at slow_hot and 244 ohm at slow_cold (``make -C benches/switch``, doc/passives.rst). With the 32 kohm loads the shunt is 1.4 kohm per side (sizing runs, doc/mixing.rst), and the mixing stage's schematic study gives a step of 8.50 to 9.58 dB over the corners (``make -C benches/mixing study``). The step on the extracted block and its check against the resistor ratio are not built (gisqr:bench:conversion, gisqr:bench:second_methods).
+     - gain_switch passes drc, lvs and pex in ``signoff run``, and its worst on-resistance over 0.6 to 0.9 V is 77 ohm at slow_hot and 244 ohm at slow_cold (``make -C benches/switch``, doc/passives.rst). With the 32 kohm loads the shunt is 1.4 kohm per side (sizing runs, doc/mixing.rst), and the mixing stage's schematic study gives a step of 8.50 to 9.58 dB over the corners (``make -C benches/mixing study``). On the extracted block the conversion bench of ``signoff run`` gives a step of 8.31 to 9.39 dB (doc/block.rst). The step computed by hand from the resistors, the switch and the output resistances with the bench load is 9.66 dB at tt against 9.13 dB from the bench on the same schematic (``make -C benches/block step``).
    * - 6
      - A noise figure to +/-1 dB needs about 10 us of transient noise at each corner, which took CI to about 75 minutes on 2 cores.
      - high
@@ -49,7 +49,7 @@ First review
      - A 1 pF LO coupling capacitor into 80 to 160 fF of gate loses 14 % of the LO swing and about 2 dB of gain.
      - medium
      - LO coupling of 2 pF and RF coupling of 4 pF, at least ten times the gate capacitance.
-     - The capacitors of the fix are built: lo_coupling (2.0 pF) and rf_coupling (4.0 pF) pass drc, lvs and pex in ``signoff run``, and their values agree with an AC run of their netlists (tests/test_capacitor.py). The harmonic bench drives the LO from 100 ohm through the two 2 pF couplings inside harmonic_gen at every corner of ``signoff run``. The mixing stage's schematic study drives the RF from 100 ohm through term_res and the two 4 pF couplings inside mixing_stage at the four corners (``make -C benches/mixing study``). The conversion bench on the extracted block is not built (gisqr:bench:conversion).
+     - The capacitors of the fix are built: lo_coupling (2.0 pF) and rf_coupling (4.0 pF) pass drc, lvs and pex in ``signoff run``, and their values agree with an AC run of their netlists (tests/test_capacitor.py). The harmonic bench drives the LO from 100 ohm through the two 2 pF couplings inside harmonic_gen at every corner of ``signoff run``. The mixing stage's schematic study drives the RF from 100 ohm through term_res and the two 4 pF couplings inside mixing_stage at the four corners (``make -C benches/mixing study``). The conversion bench drives the LO and the RF the same way on the block's reduced extracted netlist at every corner of ``signoff run`` (doc/block.rst).
 
 Second review
 -------------
@@ -75,7 +75,7 @@ The five cases of the second review all hold for the plan as written. They were 
    * - 3
      - The conversion bench names no tail code. At slow_hot a bench that fixes TAIL at 63 measures about 1.8 dB more gain than the trimmed code gives, so a block short of 8 dB can pass the gain row.
      - The conversion, feedthrough, leakage and noise benches run at the TAIL and OFS codes that the controller's searches choose at the same corner, and fail when those codes are missing.
-     - gisqr:bench:conversion, gisqr:bench:feedthrough, gisqr:bench:leakage, gisqr:bench:noise
+     - The conversion bench on the block runs the controller's tail search in the loop at each corner and fails a log with no searched code, a raised flag or an end code (``--search`` of benches/mixing/conversion.py, tests/test_conversion_post.py); the OFS code joins with the offset search (gisqr:trim:controller). Not built: gisqr:bench:feedthrough, gisqr:bench:leakage, gisqr:bench:noise
    * - 4
      - The controller starts both searches after reset with no link to EN. With EN raised after reset the decisions are made with every branch off, the codes end at their limits, and the offset DAC alone adds about 46 mV. Nothing starts a new search.
      - The controller takes EN and starts the searches a fixed count of STROBE periods after reset is released with EN high. The calibration bench includes a late-EN sequence.
@@ -103,17 +103,17 @@ The plan changed after the harmonic generation release, so that benches simulate
      - A fault runs the corners of its row one after another with one job, so its whole time adds to the wall. The harmonic fault alone took 31 minutes of a 42-minute CI on eight cores, and the budget as first drawn came to 85 to 90 minutes on two cores.
      - high
      - The budget is counted with the faults serial. The supply bench runs at forced codes without a search, the feedthrough figures come from the leakage run, the conversion window is 0.5 us in each mode, the late-EN sequence runs at the corners only, the wait after reset is set from the start-up run, and there is no block-level bypass fault. The estimate is 54 minutes on two cores.
-     - The harmonic bench and its fault now run on the reduced extraction (Reduced netlists), and Build and sign-off times records this release's CI on two cores with each item's share. The benches of the later stages are not built (gisqr:bench:conversion, gisqr:bench:supply, gisqr:bench:calibration, gisqr:bench:leakage, gisqr:bench:noise), so the recount from the first block bench is still to come.
+     - The harmonic bench and its fault now run on the reduced extraction (Reduced netlists), and Build and sign-off times records this release's CI on two cores with each item's share. The conversion and supply benches on the block measured about 430 CPU seconds per simulated us on the reduced extraction against the plan's 100, and Build and sign-off times recounts the budget from them. The calibration, leakage and noise benches are not built (gisqr:bench:calibration, gisqr:bench:leakage, gisqr:bench:noise).
    * - 14
      - Moved to the block's gain row, the bypass fault would be caught only with a gain margin under about 1.8 dB at slow_hot, which the design aims to exceed, and it would add about 11 serial minutes to every CI run.
      - high
      - Not moved. The fault stays a listed miss on the ratio row, stated with the capacitance that S keeps without the bypass and with the block's gain with and without it. The proposed own check of at least 10 pF from S to VSS in the extracted netlist was not taken, because it would only confirm that the patched part is gone.
-     - The AC probe of S on the extracted cell without the bypass (``make -C benches/harmonic s_probe``): 1.69 pF at tt and 1.72 pF at slow_hot at 2.45 GHz, against 12.96 and 11.88 pF with it (Harmonic generation cell, Faults). The fault is listed in tests/misses.md and stays on the pending list (mixer:faults:bypass_removed). The study of the block's gain at slow_hot with and without the bypass needs the block (gisqr:cell:harmonic_mixer).
+     - The AC probe of S on the extracted cell without the bypass (``make -C benches/harmonic s_probe``): 1.69 pF at tt and 1.72 pF at slow_hot at 2.45 GHz, against 12.96 and 11.88 pF with it (Harmonic generation cell, Faults). The fault is listed in tests/misses.md and stays on the pending list (mixer:faults:bypass_removed). One study run of the conversion bench at slow_hot on the block's schematic without the bypass gives 6.93 dB against 9.24 dB with it, so the bypass is worth 2.31 dB there (``make -C benches/block bypass``, doc/block.rst).
    * - 15
      - Shortening a bench to fit the budget can move its figures with no check failing, for example a noise record under 10 us, settling cut before an offset read, or a step coarser than 1/16 of the RF period.
      - medium
      - Each bench states its smallest settling, window and step from a convergence run, and is never shortened below them.
-     - For the harmonic bench, ``benches/harmonic/convergence.py`` halves and doubles the step, the settling, the record and the end-code settling at tt (Harmonic generation cell, Convergence). The step is kept at 1/32 of the LO period, which moves the ratio by 0.67 points when halved against a tenth of the margin of 1.9 points. The other benches are not built, and each must bring its own convergence run (gisqr:bench:conversion, gisqr:bench:calibration, gisqr:bench:noise and the others).
+     - For the harmonic bench, ``benches/harmonic/convergence.py`` halves and doubles the step, the settling, the record and the end-code settling at tt (Harmonic generation cell, Convergence). The step is kept at 1/32 of the LO period, which moves the ratio by 0.67 points when halved against a tenth of the margin of 1.9 points. The conversion bench's convergence run at slow_hot halved and doubled the settling, halved the step and doubled the windows (``make -C benches/block convergence``, doc/block.rst); the bench now settles the halved 60 and 50 ns. The supply bench's settling comes from one 0.82 us probe. The calibration, leakage and noise benches must bring their own.
    * - 16
      - The plan still set the search target at 35 %. The drawn pair crosses 35 % above the tail range, so a target of 35 or 40 % ends the search at code 63 at tt.
      - medium

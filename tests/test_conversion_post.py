@@ -273,6 +273,70 @@ def test_a_relative_record_is_read_in_the_signoff_run_folder(tmp_path):
     assert f"{tmp_path / 'nokit.txt'}: no such file" in result.stderr
 
 
+# the tail search's code from the bench's log, which the block's conversion bench must run at
+
+def searched(tmp_path, text, record_path=None):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    record_path = record_path or record(tmp_path / "conversion.txt", known(LEVELS))
+    return plan("--search", log, record_path)
+
+
+@pytest.mark.parametrize("code,passes", [(1, True), (62, True), (0, False), (63, False)],
+                         ids=["1", "62", "0", "63"])
+def test_a_search_that_ended_at_an_end_code_fails(tmp_path, code, passes):
+    result = searched(tmp_path, f"Circuit: conversion\ntail_code = {code}\ntail_fail = 0\nx_v = 0.5\n")
+    if passes:
+        lines = result.stdout.splitlines()
+        assert result.returncode == 0, result.stderr
+        assert lines[0] == f"tail_code = {code}"
+        assert lines[1:] == plan(record(tmp_path / "plain.txt", known(LEVELS))).stdout.splitlines()
+    else:
+        assert result.returncode == 1
+        assert f"the tail search ended at code {code} (flag 0), an end of the range" in result.stderr
+        assert result.stdout == ""
+
+
+def test_a_bench_given_no_searched_code_fails(tmp_path):
+    result = searched(tmp_path, "Circuit: conversion\ntail_fail = 0\n")
+    assert result.returncode == 1
+    assert "run.log: 0 lines of tail_code, not one" in result.stderr and result.stdout == ""
+
+
+@pytest.mark.parametrize("text,complaint", [
+    ("tail_code = 31\ntail_fail = 1\n", "ended at code 31 (flag 1), an end of the range"),
+    ("tail_code = 31\ntail_fail = 0\ntail_code = 30\n", "2 lines of tail_code, not one"),
+    ("tail_code = 3l\ntail_fail = 0\n", "tail_code = '3l' is not a number"),
+    ("tail_code = 31\n", "0 lines of tail_fail, not one"),
+    ("", "0 lines of tail_code, not one"),
+], ids=["flag", "two-codes", "garbled", "no-flag", "empty"])
+def test_a_bad_search_log_fails(tmp_path, text, complaint):
+    result = searched(tmp_path, text)
+    assert result.returncode == 1
+    assert complaint in result.stderr and result.stdout == ""
+
+
+def test_a_missing_search_log_fails(tmp_path):
+    result = plan("--search", tmp_path / "nothing.log", record(tmp_path / "conversion.txt", known(LEVELS)))
+    assert result.returncode == 1
+    assert "nothing.log: no such file" in result.stderr and result.stdout == ""
+
+
+def test_a_good_search_does_not_pass_a_bad_record(tmp_path):
+    (tmp_path / "conversion.txt").write_text("time vif vrf\n")
+    result = searched(tmp_path, "tail_code = 31\ntail_fail = 0\n", tmp_path / "conversion.txt")
+    assert result.returncode == 1
+    assert "a header and no samples" in result.stderr and result.stdout == ""
+
+
+def test_a_relative_search_log_is_read_in_the_signoff_run_folder(tmp_path):
+    record(tmp_path / "conversion.txt", known(LEVELS))
+    (tmp_path / "run.log").write_text("tail_code = 29\ntail_fail = 0\n")
+    result = plan("--search", "run.log", "conversion.txt", environment={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == "tail_code = 29"
+
+
 # the worst corner of each conversion row
 
 LIMITS = """\
@@ -382,9 +446,10 @@ def test_bad_limits_fail(tmp_path, limits, complaint):
     (["--corner=A=a.log"], "--corner needs --limits"),
     (["--limits=limits.toml"], "--limits needs at least one --corner"),
     (["--limits=limits.toml", "--corner=A=a.log", "record.txt"], "--limits takes --corner files, not a record"),
+    (["--limits=limits.toml", "--corner=A=a.log", "--search=run.log"], "not a record, its windows, its tone plan or its log"),
     (["--limits=limits.toml", "--corner=A"], "'A' is not NAME=FILE"),
     (["--limits=limits.toml", "--corner=A=a.log", "--corner=A=b.log"], "corner A given twice"),
-], ids=["no-limits", "no-corner", "record", "no-file", "twice"])
+], ids=["no-limits", "no-corner", "record", "search", "no-file", "twice"])
 def test_bad_summary_arguments_fail(tmp_path, arguments, complaint):
     corners(tmp_path, {"A": {}})
     result = subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True, cwd=tmp_path)

@@ -92,29 +92,6 @@ def figures_of(path, f_lo):
     return 100 * abs(amplitude) / dc, dc * 1e3
 
 
-def search(path, last):
-    """The tail code that the controller chose, from the bench's log; refused where the search
-    ended at an end code (0 or `last`), raised its flag, or left no code."""
-    text = records.read_text(path, RatioError)
-    found = {}
-    for name in ("tail_code", "tail_fail"):
-        values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
-        if len(values) != 1:
-            raise RatioError(f"{path}: {len(values)} lines of {name}, not one")
-        try:
-            found[name] = int(float(values[0]))
-        except ValueError:
-            raise RatioError(f"{path}: {name} = {values[0]!r} is not a number") from None
-        if float(values[0]) != found[name]:
-            raise RatioError(f"{path}: {name} = {values[0]} is not a whole number")
-    code, flag = found["tail_code"], found["tail_fail"]
-    if not 0 <= code <= last:
-        raise RatioError(f"{path}: tail_code = {code} is outside 0 to {last}")
-    if flag or code in (0, last):
-        raise RatioError(f"{path}: the tail search ended at code {code} (flag {flag}), an end of the range")
-    return code
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="ratio.py", description="2LO-to-DC ratio of the LO pair's drain current from the harmonic bench's records")
@@ -128,7 +105,7 @@ def main(argv=None):
     try:
         figures = {}
         if args.search is not None:
-            search(records.locate(args.search), args.last_code)
+            records.search(records.locate(args.search), args.last_code, RatioError)
         for argument in args.records:
             name, separator, path = argument.partition("=")
             if not separator or not path or not NAME.fullmatch(name):

@@ -223,19 +223,6 @@ def read_limits(path):
     return rows
 
 
-def read_figure(path, text, name):
-    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
-    if len(values) != 1:
-        raise ConversionError(f"{path}: {len(values)} lines of {name}, not one")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise ConversionError(f"{path}: {name} = {values[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ConversionError(f"{path}: {name} = {values[0]} is not finite")
-    return value
-
-
 def summary(limits, corners):
     """Margin lines of every corner and the worst corner's line, for every conversion row of the limits."""
     rows = read_limits(limits)
@@ -244,7 +231,7 @@ def summary(limits, corners):
     for name, low, high in rows:
         margins = {}
         for corner, path in corners.items():
-            value = read_figure(path, texts[corner], name)
+            value = records.figure(path, texts[corner], name, ConversionError)
             sides = ([value - low] if low is not None else []) + ([high - value] if high is not None else [])
             margins[corner] = (value, min(sides))
             lines.append(f"margin_{name}_{corner} = {margins[corner][1]:.2f}")
@@ -270,11 +257,16 @@ def conversion(args):
             raise ConversionError(f"window {name} given twice")
         windows[name] = start
 
+    lines = []
+    if args.search is not None:
+        code = records.search(records.locate(args.search), args.last_code, ConversionError)
+        lines.append(f"tail_code = {code}")
+
     path = records.locate(args.record)
     levels = measure(path, args.f_lo, args.tones, args.length, windows)
     results = {name: figures(path, name, level, args.least_backoff) for name, level in levels.items()}
 
-    lines = [f"gain_{name}_db = {gain:.2f}" for name, (gain, _, _) in results.items()]
+    lines += [f"gain_{name}_db = {gain:.2f}" for name, (gain, _, _) in results.items()]
     if "high" in results and "low" in results:
         lines.append(f"gain_step_db = {results['high'][0] - results['low'][0]:.2f}")
     lines += [f"iip3_{name}_dbm = {iip3:.2f}" for name, (_, _, iip3) in results.items()]
@@ -323,6 +315,9 @@ def main(argv=None):
                         help="a gain mode's window and its start in s (high and low give the gain step)")
     parser.add_argument("--least-backoff", type=backoff, default=10.0,
                         help="least distance in dB of the input level below the IIP3 (default 10)")
+    parser.add_argument("--search", metavar="LOG",
+                        help="the bench's log, whose tail search must end inside the code range; its code is printed")
+    parser.add_argument("--last-code", type=int, default=63, help="the highest tail code (default 63)")
     parser.add_argument("--limits", metavar="TOML", help="limits file, for the summary of corners")
     parser.add_argument("--corner", action="append", default=[], metavar="NAME=FILE",
                         help="a corner and the file that holds its figures as NAME = VALUE lines")
@@ -341,8 +336,8 @@ def main(argv=None):
         if args.record is None:
             parser.error("no RECORD given")
     else:
-        if args.record is not None or args.window or args.f_lo or args.tones or args.length:
-            parser.error("--limits takes --corner files, not a record, its windows or its tone plan")
+        if args.record is not None or args.window or args.f_lo or args.tones or args.length or args.search:
+            parser.error("--limits takes --corner files, not a record, its windows, its tone plan or its log")
         if not args.corner:
             parser.error("--limits needs at least one --corner NAME=FILE")
 

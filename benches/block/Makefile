@@ -1,0 +1,141 @@
+include ../common.mk
+
+BUILT := $(ROOT)/build
+CORNERS := tt slow_hot slow_cold fast_cold
+LIMITS := $(ROOT)/signoff/mixer.limits.toml
+# the trim controller's ngspice library, which conversion.sp loads through d_cosim
+TRIM_LIB := $(BUILT)/trim/trim_ctrl.so
+
+# the block's schematic, or its extraction by signoff (capacitance only, as signoff/mixer.toml extracts it);
+# command.py reduces either before it runs a deck
+VIEWS := schematic extracted
+EXTRACTION := $(RUNS)/extraction
+NETLIST_schematic := $(BUILT)/harmonic_mixer.spice
+NETLIST_extracted := $(EXTRACTION)/extracted/harmonic_mixer.spice
+# the net that the bypass capacitor holds, in each view
+BYPASS_NET_schematic := harmonic_gen_S
+BYPASS_NET_extracted := harmonic_gen_s
+VIEW ?= schematic
+JOBS ?= 1
+
+# the post script of the conversion entry of signoff/mixer.toml, run in the project's root
+CONVERSION_POST := python3 benches/mixing/conversion.py --f-lo 1.225e9 --tones 2.454e9,2.456e9 --length 5e-7 \
+	--window high=5.2e-7 --window low=1.07e-6 --search run.log if.txt
+# the simulated time of each deck, for its CPU time per simulated us
+SIMULATED_US_conversion := 1.57
+SIMULATED_US_supply := 0.1526530612244898
+
+.PHONY: conversion supply conversion_extracted supply_extracted cpu convergence iip3 step bypass clean
+
+conversion: $(foreach corner,$(CORNERS),$(RUNS)/schematic/conversion/$(corner)/figures.txt)
+	$(PY) ../mixing/conversion.py --limits $(LIMITS) $(foreach run,$^,--corner $(notdir $(patsubst %/,%,$(dir $(run))))=$(run))
+
+supply: $(foreach corner,$(CORNERS),$(RUNS)/schematic/supply/$(corner)/figures.txt)
+	@for run in $^; do printf '%-10s ' $$(basename $$(dirname $$run)); grep -h '^idd_ma' $$run; done
+
+conversion_extracted: $(foreach corner,$(CORNERS),$(RUNS)/extracted/conversion/$(corner)/figures.txt)
+	$(PY) ../mixing/conversion.py --limits $(LIMITS) $(foreach run,$^,--corner $(notdir $(patsubst %/,%,$(dir $(run))))=$(run))
+
+supply_extracted: $(foreach corner,$(CORNERS),$(RUNS)/extracted/supply/$(corner)/figures.txt)
+	@for run in $^; do printf '%-10s ' $$(basename $$(dirname $$run)); grep -h '^idd_ma' $$run; done
+
+# CPU seconds (user and system) of every bench run made so far, and per simulated us; every run but the supply
+# runs is a run of conversion.sp
+cpu:
+	@for figures in $$(find $(RUNS) -name figures.txt | sort); do \
+		folder=$$(dirname $$figures); run=$$folder/time.txt; test -f $$run || continue; \
+		case $$folder in */supply/*) us=$(SIMULATED_US_supply);; *) us=$(SIMULATED_US_conversion);; esac; \
+		awk -v name="$${folder#$(RUNS)/}" -v us=$$us '{ printf "%-32s cpu_s = %7.1f  cpu_s_per_us = %6.1f\n", name, $$1 + $$2, ($$1 + $$2) / us }' $$run; \
+	done
+
+$(TRIM_LIB): $(ROOT)/trim/trim_ctrl.v
+	$(MAKE) -C $(ROOT)/trim so
+
+$(NETLIST_extracted): $(BUILT)/harmonic_mixer.gds $(BUILT)/harmonic_mixer.spice
+	rm -rf $(EXTRACTION) && mkdir -p $(EXTRACTION)
+	cd $(ROOT) && signoff extract signoff/mixer.toml harmonic_mixer --out $(abspath $(EXTRACTION))/log --to $(abspath $(EXTRACTION))/extracted
+	test -s $@
+
+# command.py on deck $(1) with header $(2) and netlist $(3), its further options $(4), timed; the figures that
+# it prints are kept only when it exits with 0
+define bench
+/usr/bin/time -o $(@D)/time.txt -f '%U %S' $(PY) $(ROOT)/benches/command.py --deck $(1) --header $(2) \
+	--netlist $(3) --dir $(abspath $(@D))/run $(4) > $(@D)/figures.partial 2> $(@D)/command.log \
+	|| { cat $(@D)/command.log; exit 1; }
+mv $(@D)/figures.partial $@
+@echo $@; cat $@
+endef
+
+define fresh
+rm -rf $(@D) && mkdir -p $(@D)
+endef
+
+# the corner's header with VDD at 1.2 V, where the supply row is held at every corner
+define supply_header
+sed 's/^\.param vdd = .*/.param vdd = 1.2/' corner_$*.inc > $(@D)/header.inc
+grep -qx '.param vdd = 1.2' $(@D)/header.inc
+endef
+
+define view_rules
+$(RUNS)/$(1)/conversion/%/figures.txt: conversion.sp corner_%.inc $(NETLIST_$(1)) $(TRIM_LIB)
+	$$(fresh)
+	$$(call bench,conversion.sp,corner_$$*.inc,$(NETLIST_$(1)),--output if.txt --post '$$(CONVERSION_POST)')
+
+$(RUNS)/$(1)/supply/%/figures.txt: supply.sp corner_%.inc $(NETLIST_$(1))
+	$$(fresh)
+	$$(supply_header)
+	$$(call bench,supply.sp,$$(@D)/header.inc,$(NETLIST_$(1)))
+endef
+$(foreach view,$(VIEWS),$(eval $(call view_rules,$(view))))
+
+# the conversion bench at slow_hot with its settling doubled and halved, its step halved and its window doubled
+convergence: $(NETLIST_$(VIEW)) $(TRIM_LIB)
+	$(PY) convergence.py --corner slow_hot --netlist $(NETLIST_$(VIEW)) --out $(RUNS)/$(VIEW)/convergence --jobs $(JOBS)
+
+# IIP3 in high gain at tt from the bench's -25 dBm and from a level 10 dB away (-35 or -15), and the slope of
+# the IM3 products, which must be 3 +/- 0.3 dB per dB
+IIP3_LEVEL ?= -35
+IIP3_OTHER := $(RUNS)/$(VIEW)/iip3/prf$(IIP3_LEVEL)/figures.txt
+iip3: $(RUNS)/$(VIEW)/conversion/tt/figures.txt $(IIP3_OTHER)
+	$(PY) slope.py --mode high $^
+
+$(IIP3_OTHER): conversion.sp corner_tt.inc $(NETLIST_$(VIEW)) $(TRIM_LIB)
+	$(fresh)
+	sed 's/^\.param prf = -25$$/.param prf = $(IIP3_LEVEL)/' conversion.sp > $(@D)/conversion.sp
+	grep -qx '.param prf = $(IIP3_LEVEL)' $(@D)/conversion.sp
+	$(call bench,$(@D)/conversion.sp,corner_tt.inc,$(NETLIST_$(VIEW)),--output if.txt --post '$(CONVERSION_POST)')
+
+# the step at tt against the resistor ratio by hand, with the output conductances of the RF pair, the load
+# sources and the gain switch from the operating point in low gain at the bench's code; the devices are read
+# by their schematic names, so this runs on the schematic only
+STEP_RUN := $(RUNS)/schematic/step
+step: $(STEP_RUN)/check.txt
+
+$(STEP_RUN)/check.txt: step.sp step.py $(NETLIST_schematic) $(RUNS)/schematic/conversion/tt/figures.txt
+	$(run_folder)
+	cp step.sp $(NETLIST_schematic) $(@D)/
+	cp corner_tt.inc $(@D)/corner.inc
+	code=$$(sed -n 's/^tail_code = //p' $(RUNS)/schematic/conversion/tt/figures.txt | head -1) && \
+	test -n "$$code" && \
+	for bit in 0 1 2 3 4 5; do echo "vt$$bit tail$$bit 0 {vdd * $$(( (code >> bit) & 1 ))}"; done > $(@D)/code.inc
+	$(call ngspice,step.sp,run.log)
+	$(PY) step.py --op $(@D)/run.log --figures $(RUNS)/schematic/conversion/tt/figures.txt > $(@D)/check.partial
+	mv $(@D)/check.partial $@
+	cat $@
+
+# the conversion gain at slow_hot with and without the bypass capacitor, on a copy of the netlist without its cards
+BYPASS_RUN := $(RUNS)/$(VIEW)/bypass
+bypass: $(RUNS)/$(VIEW)/conversion/slow_hot/figures.txt $(BYPASS_RUN)/slow_hot/figures.txt
+	@printf 'with the bypass     '; grep -hE '^(tail_code|gain_high_db|gain_low_db) = ' $(word 1,$^) | sort -u | tr '\n' ' '; echo
+	@printf 'without the bypass  '; grep -hE '^(tail_code|gain_high_db|gain_low_db) = ' $(word 2,$^) | sort -u | tr '\n' ' '; echo
+
+$(BYPASS_RUN)/netlist.spice: drop_bypass.py $(NETLIST_$(VIEW))
+	mkdir -p $(@D)
+	$(PY) drop_bypass.py $(NETLIST_$(VIEW)) $@ --net $(BYPASS_NET_$(VIEW))
+
+$(BYPASS_RUN)/slow_hot/figures.txt: conversion.sp corner_slow_hot.inc $(BYPASS_RUN)/netlist.spice $(TRIM_LIB)
+	$(fresh)
+	$(call bench,conversion.sp,corner_slow_hot.inc,$(BYPASS_RUN)/netlist.spice,--output if.txt --post '$(CONVERSION_POST)')
+
+clean:
+	rm -rf $(RUNS)

@@ -1,0 +1,46 @@
+harmonic mixer block, supply current with the LO on at the largest tail code
+
+* the reference is drawn from the same supply, so the supply's current is the VDD and IBIAS current together
+vsup vdd 0 {vdd}
+ibias vdd ibias 20u
+xdut vdd 0 lop lon rfp rfn ifp ifn ibias en gain tail0 tail1 tail2 tail3 tail4 tail5 strobe cmp harmonic_mixer
+
+* the LO from 100 ohm differential, -10 dBm (0.283 V peak open circuit)
+vlp lps 0 sin(0 0.1415 1.225g)
+vln lns 0 sin(0 -0.1415 1.225g)
+rlp lps lop 50
+rln lns lon 50
+
+* RF sources off
+rrp rfp 0 50
+rrn rfn 0 50
+
+* IF loads
+rl_ifp ifp 0 10k
+cl_ifp ifp 0 1p
+rl_ifn ifn 0 10k
+cl_ifn ifn 0 1p
+
+* enabled, high gain, code 63 forced and no controller, so the tail comparator's clock is held low
+ven en 0 {vdd}
+vgain gain 0 {vdd}
+vt0 tail0 0 {vdd}
+vt1 tail1 0 {vdd}
+vt2 tail2 0 {vdd}
+vt3 tail3 0 {vdd}
+vt4 tail4 0 {vdd}
+vt5 tail5 0 {vdd}
+vstrobe strobe 0 0
+
+.control
+set num_threads=1
+set numdgt=15
+
+* 120 ns to settle from the operating point, then the mean over 40 whole LO periods at 32 points each; at
+* tt the mean from 120 ns reads 1.2 uA above the mean from 800 ns, and from 80 ns 6.4 uA above it
+tran 25.510204081632654p 152.6530612244898n 120n 25.510204081632654p
+meas tran idd avg i(vsup) from=120n to=152.6530612244898n
+let idd_ma = -1000 * idd
+echo idd_ma = $&idd_ma
+.endc
+.end

@@ -1,0 +1,228 @@
+Mixer block
+===========
+
+harmonic_mixer is the whole mixer as far as it is built: harmonic_gen, which makes the 2LO current at X under the tail search, the injection source, the mixing stage, the 2 x 50 ohm RF termination at the RF pins and an enable switch. `gisqr.blocks.harmonic_mixer(spec='specs/mixer_2g45.toml')` runs the kit's PCells that the parameter file asks for and returns the block as a Cell, so that ``mix.gds('build/mixer.gds')`` and ``mix.spice('build/mixer.spice')`` write its layout and netlist. ``make`` writes the same views as build/harmonic_mixer.gds and .spice. ``mix.lef()`` raises NotImplementedError, because the LEF step is not built (gisqr:view:lef). The offset DAC and the IF comparator join the block with the calibration, so OFS[4:0], OFS_HALF and CMP_OFS are not ports yet.
+
+.. image:: ../build/harmonic_mixer.png
+   :width: 700
+
+A missing parameter file stops with ``spec: FILE: no such parameter file``. A file without a table that the block needs stops with a message that names the file and the table (``FILE has no [term_res] table``), and a size that a primitive refuses stops with the file, the table and the primitive's own message, which names the argument (``FILE [rf_pair]: w: ...``). The error names the table that holds the refused value, also where the value is read by another cell's builder (a [tail_units] width inside harmonic_gen, for example).
+
+Ports
+-----
+
+.. list-table:: harmonic_mixer
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - VDD, VSS
+     - supply, 1.08 to 1.32 V
+   * - LOP, LON
+     - LO, on the driven plates of harmonic_gen's 2 pF couplings
+   * - RFP, RFN
+     - RF, on term_res (50 ohm each to VSS) and the driven plates of the mixing stage's 4 pF couplings
+   * - IFP, IFN
+     - IF outputs
+   * - IBIAS
+     - 20 uA sunk into the block, the reference of every bias in it
+   * - EN
+     - VDD enables the block; VSS pulls IBIAS to VSS
+   * - GAIN
+     - VDD for high gain
+   * - TAIL0 to TAIL5
+     - tail DAC code, to harmonic_gen's bit switches and injection's reference bits
+   * - STROBE
+     - tail comparator clock
+   * - CMP_TAIL
+     - tail comparator decision
+
+Every port is a Metal4 track that starts at the block's left side.
+
+Floorplan
+---------
+
+The block is built by gisqr/blocks/mixer.py in two rows that face one channel. The upper row holds the enable switch, term_res and harmonic_gen, each with its channel below it. The lower row holds the injection source turned by 180 degrees and the mixing stage mirrored about x, so that both their channels face up. Between the rows runs the block's own channel of Metal4 tracks, one for each port (3 um for VDD and VSS), in the order LO, supply, clock, code, EN, IBIAS, GAIN, VSS, RF and IF from the top. Each pin of the cells' channels reaches its block track on a Metal5 vertical at the nearest column that meets no other Metal5, with its own row drawn out on Metal4 to that column. VDD and VSS take a 2 um vertical at about every 100 um of their rows. harmonic_gen is placed so that its X stands exactly above the mixing stage's X track, and one 2 um Metal5 vertical joins them. The injection source's X lies on the same row as the mixing stage's X, which is drawn on to it. The enable switch stands at the left end, near the pins, because a first placement at the right end gave EN's 0.7 mm track an antenna ratio over the kit's limit (Ant.b on Metal4 and above, found by ``make check-antenna``). The lower row ends with the mixing stage, and the room to its right, beside the IF outputs, is left for the offset DAC and the IF comparator.
+
+The enable switch (gisqr/blocks/enable.py, the cell enable) is an NMOS of 2 fingers of 1 um by 0.13 um from IBIAS to VSS, driven by an inverter of EN of the gain switch's inverter size, each NMOS in its own substrate ring. EN low pulls IBIAS to VSS, which turns off every mirror that IBIAS feeds. The common-mode amplifier's output PG is not pulled up, so the load sources stay partly on. A DC probe of the block's schematic at tt with code 63 and EN low drew 53 uA from VDD, 20 uA of it the IBIAS source's own, against 2.22 mA with EN high. The leakage bench owns that figure (gisqr:bench:leakage).
+
+Sign-off
+--------
+
+harmonic_mixer and enable are cells of signoff/mixer.toml and pass drc, lvs and pex in ``signoff run`` with both own checks (``make check-guards``, ``make check-antenna``). Netgen matched 132 devices after its parallel merge. The block is extracted with capacitance only (``parasitics = "c"`` for the cell), for the reason given for harmonic_gen: with wire resistance every finger sits on nodes of its own and the benches' reduction merges nothing. The reduction of the block's extraction holds 1207 kit MOS instances, drops 215 dummies and writes 962 instances as 80 merged groups. The extraction took 8 s. The RF core study of the mixing stage (doc/mixing.rst) bounds what wire resistance does to the gain.
+
+Both LVS faults of the pairs are planted in the block as well. lo_device_widened_block and if_ports_swapped_block apply the patches of lo_device_widened and if_ports_swapped, whose changes reach the block through the same builders, and each failed lvs:harmonic_mixer in the fault run of ``signoff run`` (6 of 7 faults caught, the seventh being the listed bypass miss).
+
+Benches
+-------
+
+Both benches are command benches of signoff on the block's reduced extracted netlist. The conversion bench (benches/block/conversion.sp) runs the trim controller through d_cosim from reset, released at 30 ns with EN high, and the tail search ends near 460 ns. The LO comes from 100 ohm differential at -10 dBm. Two RF tones at 2.454 and 2.456 GHz (2LO + 4 MHz and + 6 MHz) come from 100 ohm differential at -25 dBm each, into the block's own termination. Each IF output has 10 kohm || 1 pF to VSS. High gain is requested until 1.02 us, and each mode is read in a 0.5 us window of whole tone periods, from 0.52 and 1.07 us, with a step of 1/32 of the LO period. benches/mixing/conversion.py reads the log and the record. It fails a run whose log has no searched code, whose search raised its flag, did not finish or ended at code 0 or 63 (``--search``, tests/test_conversion_post.py), and a run whose input level lies less than 10 dB below the intercept it computes. It prints tail_code, gain_high_db, gain_low_db, gain_step_db, iip3_high_dbm and iip3_low_dbm.
+
+The supply bench (benches/block/supply.sp) forces code 63 on the TAIL pins with no controller, EN and GAIN high, the RF pins to ground through 50 ohm each and the IF bench loads in place, and prints idd_ma, the mean current of the supply that feeds both VDD and the 20 uA IBIAS source, over 40 LO periods after 80 ns. The supply row is held at 1.2 V at every corner.
+
+.. list-table:: ``signoff run signoff/mixer.toml`` on the working tree before commit, cores 4 to 7, the reduced extracted block, with the conversion bench's earlier settling of 120 and 100 ns (Convergence)
+   :header-rows: 1
+
+   * - Corner
+     - tail_code
+     - gain_high_db
+     - gain_step_db
+     - iip3_high_dbm
+     - iip3_low_dbm
+     - idd_ma
+   * - tt
+     - 31
+     - 9.27
+     - 8.95
+     - -1.81
+     - -4.10
+     - 2.267
+   * - slow_hot
+     - 23
+     - 7.45
+     - 9.39
+     - -1.81
+     - -3.90
+     - 2.174
+   * - slow_cold
+     - 27
+     - 11.46
+     - 8.31
+     - -3.06
+     - -4.49
+     - 2.136
+   * - fast_cold
+     - 31
+     - 10.71
+     - 9.18
+     - -2.86
+     - -4.65
+     - 2.369
+
+The gain step (6.9 to 10.9 dB), the IIP3 (at least -10 dBm) and the supply current (at most 2.5 mA) are met at every corner, the closest being the step at slow_cold (1.41 dB above its lower bound), the IIP3 at slow_cold (6.94 dB) and the current at fast_cold (0.131 mA). The high-gain conversion gain misses its 8 dB at slow_hot by 0.55 dB and stays open in signoff/pending with that figure (mixer:spec:conversion_gain_high). The tail search ended at the same codes as on the schematic (31, 23, 27 and 31).
+
+Conversion gain at slow_hot
+---------------------------
+
+The same bench on the block's schematic gives 9.24 dB at slow_hot, so the extracted wiring takes 1.79 dB. Four runs at slow_hot on the extracted netlist, each with the coupling capacitors of some nets removed from a copy, show where (one run each, pinned to one core, the figures as the bench prints them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitors removed
+     - gain_high_db
+     - Gained
+   * - none
+     - 7.45
+     -
+   * - on X (111 fF in all, 96 fF of it inside harmonic_gen, injection and mixing_stage extracted alone)
+     - 8.33
+     - 0.88 dB
+   * - on IFP, IFN, PG and the shunt's inner nodes
+     - 7.80
+     - 0.35 dB
+   * - on the LO and RF gates and the LO and RF pins
+     - 7.75
+     - 0.30 dB
+   * - on S
+     - 7.63
+     - 0.18 dB
+
+X is the main loss: its wiring capacitance divides the 2LO current with the RF pair's sources, whose impedance is large at the RF pair's small share of the tail. The block's own routing adds 15 fF of the 111 fF. Seven changes were tried at slow_hot on the extracted block (each a copy of the project with one edit of specs/mixer_2g45.toml, rebuilt and extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tail_code
+     - gain_high_db
+     - gain_step_db
+   * - the design
+     - 23
+     - 7.45
+     - 9.39
+   * - tail replica fingers of 3 um (a higher replica density)
+     - 31
+     - 7.45
+     - 8.71
+   * - tail replica fingers of 2.5 um
+     - 47
+     - 6.99
+     - 7.75
+   * - load_res 48 kohm
+     - 23
+     - 7.69
+     - 9.55
+   * - load_res 48 kohm and replica fingers of 3 um
+     - 31
+     - 7.67
+     - 8.85
+   * - rf_pair fingers of 2 um
+     - 15
+     - 6.85
+     - 10.75
+   * - rf_pair fingers of 3 um
+     - 15
+     - 7.14
+     - 10.28
+   * - rf_pair fingers of 2 um and load_res 48 kohm
+     - 15
+     - 7.17
+     - 10.97
+
+A higher tail code gives no gain at slow_hot, because the RF pair's share of the tail grows with it, and a narrower RF pair lowers X and ends the search at code 15. The best, load_res at 48 kohm, gives 0.24 dB, not the 0.55 dB that the row needs, so it was not taken. A narrower RF pair with shorter rows, which would cut X's wiring, needs the mixing stage's routing redrawn (its drops sit at fixed distances from the pair's centre) and was not tried.
+
+Convergence
+-----------
+
+``make -C benches/block convergence`` (benches/block/convergence.py) ran the conversion bench at slow_hot on the block's schematic with the settling halved and doubled, the step halved and the windows doubled, around a bench that settled 120 ns in high gain and 100 ns in low gain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - gain_high_db
+     - gain_step_db
+     - iip3_high_dbm
+     - CPU s
+   * - bench
+     - 9.24
+     - 9.58
+     - -0.76
+     - 279
+   * - settling halved (60 and 50 ns)
+     - 9.24
+     - 9.58
+     - -0.68
+     - 260
+   * - settling doubled
+     - 9.24
+     - 9.58
+     - -1.05
+     - 309
+   * - step halved (1/64 of the LO period)
+     - 9.12
+     - 9.58
+     - -0.63
+     - 519
+   * - windows of 1 us
+     - 9.24
+     - 9.58
+     - -0.91
+     - 455
+
+Against a tenth of each margin on that run (0.124 dB of gain, 0.132 dB of step, 0.92 dB of IIP3) no variant moves a figure by more, the halved step coming closest with 0.12 dB of gain. The bench therefore settles 60 ns and 50 ns, the halved values, which saved 0.11 us of the 1.68 us that it simulated. The step stays at 1/32 of the LO period, which is also the least that the post script's 8 points per RF period allow (1/16 of the RF period), and the window stays at 0.5 us, the shortest in which the 2 MHz tone spacing is coherent. The margin of the gain on the extracted block is negative at slow_hot, so the schematic run stands for both.
+
+The supply bench's settling comes from one probe of 0.82 us with code 63 at tt and fast_cold on the schematic (build/block/probe). The mean of each LO period stays within 13 uA (a tenth of the 0.131 mA margin at fast_cold) of the last one from 73 ns at tt and 81 ns at fast_cold, and the bench's mean over 40 periods after 80 ns lies 0.6 uA from the probe's last period at fast_cold. A shorter settling was not tried, and the 40-period window and the step were not varied.
+
+Second methods
+--------------
+
+The gain step was computed by hand at tt with the bench load (``make -C benches/block step``, benches/block/step.py on the schematic at the searched code): RL in high gain is load_res in parallel with the 10 kohm load, the RF pair's output resistance (5.27 kohm) and the load source's (39.4 kohm), 2.875 kohm, and in low gain the shunt with the switch's 12 ohm across it gives 0.945 kohm. The ratio is 9.66 dB against 9.13 dB from the conversion bench on the same netlist, 0.53 dB apart, far inside the 6 dB that a factor of 2 would make.
+
+The IIP3 was read at two levels 10 dB apart on the schematic at tt (``make -C benches/block iip3``, benches/block/slope.py): -3.03 dBm at -35 dBm and -0.71 dBm at -25 dBm. The fundamental rises 0.991 dB per dB, but the IM3 product rises only 2.53 dB per dB, outside the 3 +/- 0.3 that the check asks, so the check fails. One extracted run at -35 dBm reads -3.55 dBm against -1.81 dBm at -25 dBm, a slope near 2.7. Note that with IF tones at 4 and 6 MHz the lower IM3 product (2 MHz) falls on the tones' difference and the upper one (8 MHz) on the second harmonic of the 4 MHz tone, so any second-order product that reaches the differential output adds to the IM3 bins. Whether that is the cause was not checked. The check stays open (gisqr:bench:second_methods, tests/misses.md).
+
+The bypass
+----------
+
+The bypass_removed fault stays a listed miss on the ratio row. One study run of the conversion bench at slow_hot on the block's schematic with the bypass card dropped (``make -C benches/block bypass``, benches/block/drop_bypass.py) gives 6.93 dB against 9.24 dB with it, so the bypass is worth 2.31 dB of conversion gain there. The same run on the extracted block was not finished.

@@ -1,6 +1,6 @@
 # gisqr
 
-gisqr is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Every primitive returns a cell that holds its layout, its SPICE subcircuit and its labelled pins together. Devices are drawn by the kit's SG13_dev PCells and composed with klayout.db. The first block is a trimmed sub-harmonic (LO/2) direct-conversion mixer for a 2.45 GHz receiver. This release holds the library core, the pair, mirror, unit array, resistor, capacitor, switch and comparator primitives with their guard rings, two own layout checks (guard rings and dummies, antenna rules), the trim controller's tail search, and the mixer's cells `lo_pair`, `rf_pair`, `inj_mirror`, `tail_units`, the passive cells, `gain_switch`, `tail_switches`, `cmp_tail`, the harmonic generation cell `harmonic_gen`, whose second-harmonic ratio is the first row of the specification that a bench judges, and the mixing stage's cells `injection`, `bias`, `cm_amp` and `mixing_stage` with the schematic study that sized them.
+gisqr is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Every primitive returns a cell that holds its layout, its SPICE subcircuit and its labelled pins together. Devices are drawn by the kit's SG13_dev PCells and composed with klayout.db. The first block is a trimmed sub-harmonic (LO/2) direct-conversion mixer for a 2.45 GHz receiver. This release holds the library core, the pair, mirror, unit array, resistor, capacitor, switch and comparator primitives with their guard rings, two own layout checks (guard rings and dummies, antenna rules), the trim controller's tail search, and the mixer's cells `lo_pair`, `rf_pair`, `inj_mirror`, `tail_units`, the passive cells, `gain_switch`, `tail_switches`, `cmp_tail`, the harmonic generation cell `harmonic_gen`, whose second-harmonic ratio is the first row of the specification that a bench judges, the mixing stage's cells `injection`, `bias`, `cm_amp` and `mixing_stage` with the schematic study that sized them, and the first layout of the whole block, `harmonic_mixer`, with its conversion and supply benches on the extracted netlist.
 
 ## Set-up
 
@@ -37,7 +37,7 @@ signoff is a tool that the project needs. Its last line is the verdict, and only
 
 signoff leaves the antenna rules out (its drc notes say so), so the project runs them itself on every cell of signoff/mixer.toml. Its LVS is Magic's extraction matched by Netgen, not the kit's KLayout LVS deck, and its extraction (pex) is Magic's as well.
 
-Five faults are planted by signoff in a copy of the project on every run (tests/faults). The fault lo_device_widened widens the first LO device of lo_pair in the layout only, and if_ports_swapped swaps the labels of rf_pair's IF drains. Both must be caught by lvs of their cell. The fault guard_ring_deleted deletes the guard ring of inj_mirror from its built GDS, and `make check-guards` must fail on it. The fault tail_bit_opened cuts the Metal4 strap of tail DAC bit 3 in the built GDS of harmonic_gen, at the box that the build writes beside the GDS in harmonic_gen.straps.json, and lvs of harmonic_gen must catch it. The fault bypass_removed drops the bypass capacitor of harmonic_gen together with its TopMetal1 strap and its drops to the channel, and the harmonic_ratio row is meant to catch it. That row still holds without the bypass, so the fault is not caught and stays on signoff/pending as a listed miss.
+Seven faults are planted by signoff in a copy of the project on every run (tests/faults). The fault lo_device_widened widens the first LO device of lo_pair in the layout only, and if_ports_swapped swaps the labels of rf_pair's IF drains. Both must be caught by lvs of their cell, and with the same patches lo_device_widened_block and if_ports_swapped_block by lvs of harmonic_mixer. The fault guard_ring_deleted deletes the guard ring of inj_mirror from its built GDS, and `make check-guards` must fail on it. The fault tail_bit_opened cuts the Metal4 strap of tail DAC bit 3 in the built GDS of harmonic_gen, at the box that the build writes beside the GDS in harmonic_gen.straps.json, and lvs of harmonic_gen must catch it. The fault bypass_removed drops the bypass capacitor of harmonic_gen together with its TopMetal1 strap and its drops to the channel, and the harmonic_ratio row is meant to catch it. That row still holds without the bypass, so the fault is not caught and stays on signoff/pending as a listed miss.
 
 ## The pair primitive
 
@@ -200,7 +200,15 @@ injection, bias, cm_amp and mixing_stage are built by gisqr/blocks from the part
     make -C benches/mixing study share loop margin op gaincheck core
     python benches/mixing/sizing.py --jobs 2          # every sizing run of benches/mixing/sizing.toml
 
-The conversion bench on the extracted block, which signoff will run, comes with the block's layout (signoff/pending).
+## The block
+
+    import gisqr
+    mix = gisqr.blocks.harmonic_mixer(spec="specs/mixer_2g45.toml")
+    mix.gds("build/mixer.gds"); mix.spice("build/mixer.spice")
+
+harmonic_mixer holds harmonic_gen, the injection source, the mixing stage, the RF termination and an enable switch; the offset DAC and the IF comparator are not in it yet. A missing parameter file, a missing table and a refused size stop with a message that names the file and the table. `mix.lef()` raises NotImplementedError until the LEF step exists. signoff runs the conversion and supply benches on its reduced extracted netlist (benches/block), and doc/block.rst gives its floorplan, its figures and the studies, which run outside CI:
+
+    make -C benches/block conversion supply convergence step iip3 bypass
 
 ## Benches on reduced netlists
 
@@ -243,6 +251,8 @@ Every ring and every dummy that a primitive draws is declared, and `Cell.gds(pat
 | injection | inj_mirror, a reference DAC of sg13_lv_nmos at 1 um (base and bits 5 to 3 of 5 um fingers, bits 2 to 0 of 3, 1.7 and 0.9 um) with a 2 x 1 um / 0.13 um switch a bit | one row of parts over a routing channel | IBIAS TAIL0 ... TAIL5 X VDD VSS |
 | bias | sg13_lv_nmos unit 4 x 5 um / 1 um on IBIAS, sg13_lv_pmos mirror 1 : 1 : 1 of 2 x 4 um / 1 um, replica of 8 RF fingers on VBRF over 25 kohm, 37.5 kohm for VREF | one row of parts over a routing channel | IBIAS VBRF VREF VDD VSS |
 | cm_amp | sg13_lv_nmos pair 2 x 2 um / 1 um a side, sg13_lv_pmos mirror load, 5 um / 1 um tail on IBIAS, two 0.3 pF cap_cmim from PG to the outputs | one row of parts over a routing channel | CM VREF PG IFP IFN IBIAS VDD VSS |
+| enable | sg13_lv_nmos 2 x 1 um / 0.13 um from IBIAS to VSS, driven by an inverter of EN | two substrate rings and a well ring | EN IBIAS VDD VSS |
+| harmonic_mixer | term_res, harmonic_gen, enable; injection and mixing_stage turned over | two rows facing one routing channel | VDD VSS LOP LON RFP RFN IFP IFN IBIAS EN GAIN TAIL0 ... TAIL5 STROBE CMP_TAIL |
 | mixing_stage | rf_pair, two rf_coupling, bias_res, PMOS load sources 2 x 48 fingers x 8 um / 1 um, load_res, shunt_res, gain_switch, an inverter, cm_amp, bias | one row of parts over a routing channel | X RFP RFN IFP IFN IBIAS GAIN VDD VSS |
 | example_mirror | sg13_lv_pmos, units of 2 fingers x 2 um / 1 um, 1 : 4 | the mirror call above | IN OUT S B |
 
