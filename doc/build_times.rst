@@ -100,3 +100,33 @@ This release adds four signed-off cells (injection, bias, cm_amp, mixing_stage; 
 pytest reported 817, 817 and 820 tests passed in 357, 398 and 431 s. In signoff's own report the drc, lvs and pex of 20 cells took 58 to 94, 152 to 162 and 159 to 170 s, the spec check (the harmonic bench at four corners) 158 to 209 s and the faults 260 to 307 s. Against the 589 s median of the harmonic release the wall time grew by 5.5 minutes: pytest took 1.8 to 3.0 minutes more than its 242 to 252 s there, with the tests of the four cells and of the studies' post scripts, and the rest of the run, mostly signoff with four more cells in drc, lvs and pex, about 3.5 minutes more. It stays inside the 60 minutes of the gate with 45 minutes to spare; the block's conversion and supply benches are still to come.
 
 The mixing stage's studies run outside CI (doc/mixing.rst). ``make -C benches/mixing study`` took 6 min 51 s of wall time and 25.6 CPU minutes for the four corners, four at a time, unpinned beside other runs; the 47 sizing runs of benches/mixing/sizing.toml took 40 min 48 s with two at a time (``python benches/mixing/sizing.py --jobs 2``), about 1.7 CPU minutes a run.
+
+The mixer block
+---------------
+
+This release adds the block harmonic_mixer and the enable cell (22 signed-off cells), the conversion and supply benches on the block's reduced extracted netlist and two LVS faults in the block. Each bench run below was timed by ``/usr/bin/time`` around ``benches/command.py`` with one ngspice thread (``make -C benches/block conversion_extracted supply_extracted``, then ``make -C benches/block cpu``), on the extraction of the working tree before commit e0258ee, with other runs on the other cores.
+
+.. list-table:: CPU time of one bench run on the block's reduced extraction
+   :header-rows: 1
+
+   * - Corner
+     - conversion (1.68 us simulated)
+     - supply (0.153 us simulated)
+   * - tt
+     - 731.5 s
+     - 68.2 s
+   * - slow_hot
+     - 658.0 s
+     - 58.0 s
+   * - slow_cold
+     - 663.8 s
+     - 68.3 s
+   * - fast_cold
+     - 663.3 s
+     - 67.0 s
+
+The block costs about 400 CPU seconds per simulated us on the reduced netlist (392 to 435 in the conversion runs, 380 to 447 in the supply runs), four times the plan's estimate of 100. On the schematic the same conversion run takes 258 to 306 s. The conversion bench at four corners takes 45 CPU minutes against its line of 11, and the supply bench 4.4 CPU minutes against 1. The conversion bench was shortened by its settling, which its convergence run allowed to be halved (doc/block.rst, Convergence), to 1.57 us simulated, about 7 % less. Its step and window are at their smallest (1/32 of the LO period, which is 1/16 of the RF period, and the 0.5 us that the 2 MHz tone spacing needs), so it stays past its line. The supply bench's settling of 80 ns is the least that its probe allows (81 ns at fast_cold), and its 40-period window was not shortened.
+
+Recounted from these figures, the benches that the plan adds later cost far more than their lines: the calibration bench at four corners (1.7 us each) about 45 CPU minutes and its 20 samples (0.9 us each) about 120 CPU minutes, the leakage bench (0.65 us) about 17, and the noise bench at tt (10 us) about 67. With them CI could not end within 60 minutes on two cores, so the block's cost per simulated us must fall (a coarser extraction of the bias arrays, a shorter search before the windows) before the calibration bench is added.
+
+``signoff run signoff/mixer.toml`` on the working tree before commit e0258ee, pinned to cores 4 to 7 while a helper's runs shared some of them, took 35 min 3 s of wall time and 66.9 CPU minutes. Its faults took 342 s. Three runs of ``.ci/run`` on fresh clones of commit e0258ee, each pinned to two cores (0 and 1, 2 and 3, 4 and 5) and started 75 s apart, were running when this page was written; their times are not recorded here. An earlier run on a fresh clone of the same commit failed in pytest (903 passed, 5 errors in test_injection.py), where one KLayout process did not find the kit's SG13_dev library; the same tests passed when run alone in that clone.
