@@ -58,7 +58,7 @@ Benches
 
 Both benches are command benches of signoff on the block's reduced extracted netlist. The conversion bench (benches/block/conversion.sp) runs the trim controller through d_cosim from reset, released at 30 ns with EN high, and the tail search ends near 460 ns. The LO comes from 100 ohm differential at -10 dBm. Two RF tones at 2.454 and 2.456 GHz (2LO + 4 MHz and + 6 MHz) come from 100 ohm differential at -25 dBm each, into the block's own termination. Each IF output has 10 kohm || 1 pF to VSS. High gain is requested until 1.02 us, and each mode is read in a 0.5 us window of whole tone periods, from 0.52 and 1.07 us, with a step of 1/32 of the LO period. benches/mixing/conversion.py reads the log and the record. It fails a run whose log has no searched code, whose search raised its flag, did not finish or ended at code 0 or 63 (``--search``, tests/test_conversion_post.py), and a run whose input level lies less than 10 dB below the intercept it computes. It prints tail_code, gain_high_db, gain_low_db, gain_step_db, iip3_high_dbm and iip3_low_dbm.
 
-The supply bench (benches/block/supply.sp) forces code 63 on the TAIL pins with no controller, EN and GAIN high, the RF pins to ground through 50 ohm each and the IF bench loads in place, and prints idd_ma, the mean current of the supply that feeds both VDD and the 20 uA IBIAS source, over 40 LO periods after 80 ns. The supply row is held at 1.2 V at every corner.
+The supply bench (benches/block/supply.sp) forces code 63 on the TAIL pins with no controller, EN and GAIN high, the RF pins to ground through 50 ohm each and the IF bench loads in place, and prints idd_ma, the mean current of the supply that feeds both VDD and the 20 uA IBIAS source, over 40 LO periods after 120 ns. The supply row is held at 1.2 V at every corner.
 
 .. list-table:: ``signoff run signoff/mixer.toml`` on the working tree before commit, cores 4 to 7, the reduced extracted block, with the conversion bench's earlier settling of 120 and 100 ns (Convergence)
    :header-rows: 1
@@ -213,16 +213,16 @@ Convergence
 
 Against a tenth of each margin on that run (0.124 dB of gain, 0.132 dB of step, 0.92 dB of IIP3) no variant moves a figure by more, the halved step coming closest with 0.12 dB of gain. The bench therefore settles 60 ns and 50 ns, the halved values, which saved 0.11 us of the 1.68 us that it simulated. The step stays at 1/32 of the LO period, which is also the least that the post script's 8 points per RF period allow (1/16 of the RF period), and the window stays at 0.5 us, the shortest in which the 2 MHz tone spacing is coherent. The margin of the gain on the extracted block is negative at slow_hot, so the schematic run stands for both.
 
-The supply bench's settling comes from one probe of 0.82 us with code 63 at tt and fast_cold on the schematic (build/block/probe). The mean of each LO period stays within 13 uA (a tenth of the 0.131 mA margin at fast_cold) of the last one from 73 ns at tt and 81 ns at fast_cold, and the bench's mean over 40 periods after 80 ns lies 0.6 uA from the probe's last period at fast_cold. A shorter settling was not tried, and the 40-period window and the step were not varied.
+The supply bench's settling comes from probes of 0.82 us with code 63 at tt on the schematic and at fast_cold on the extraction (build/block/probe). Against the mean over the probes' last periods, the bench's 40-period mean after 120 ns reads 1.2 uA high at tt and 0.6 uA high at fast_cold, and after 80 ns 6.4 and 7.6 uA high, both inside 13 uA, a tenth of the 0.131 mA margin at fast_cold. The bench still settles 120 ns, so it could be shortened to 80 ns. The 40-period window and the step were not varied.
 
 Second methods
 --------------
 
 The gain step was computed by hand at tt with the bench load (``make -C benches/block step``, benches/block/step.py on the schematic at the searched code): RL in high gain is load_res in parallel with the 10 kohm load, the RF pair's output resistance (5.27 kohm) and the load source's (39.4 kohm), 2.875 kohm, and in low gain the shunt with the switch's 12 ohm across it gives 0.945 kohm. The ratio is 9.66 dB against 9.13 dB from the conversion bench on the same netlist, 0.53 dB apart, far inside the 6 dB that a factor of 2 would make.
 
-The IIP3 was read at two levels 10 dB apart on the schematic at tt (``make -C benches/block iip3``, benches/block/slope.py): -3.03 dBm at -35 dBm and -0.71 dBm at -25 dBm. The fundamental rises 0.991 dB per dB, but the IM3 product rises only 2.53 dB per dB, outside the 3 +/- 0.3 that the check asks, so the check fails. One extracted run at -35 dBm reads -3.55 dBm against -1.81 dBm at -25 dBm, a slope near 2.7. Note that with IF tones at 4 and 6 MHz the lower IM3 product (2 MHz) falls on the tones' difference and the upper one (8 MHz) on the second harmonic of the 4 MHz tone, so any second-order product that reaches the differential output adds to the IM3 bins. Whether that is the cause was not checked. The check stays open (gisqr:bench:second_methods, tests/misses.md).
+The IIP3 was read at two levels 10 dB apart on the schematic at tt (``make -C benches/block iip3``, benches/block/slope.py): -3.03 dBm at -35 dBm and -0.71 dBm at -25 dBm. The fundamental rises 0.991 dB per dB, but the IM3 product rises only 2.53 dB per dB, outside the 3 +/- 0.3 that the check asks, so the check fails. On the extracted block the same pair of levels gives a slope of 2.64 (-3.55 dBm at -35 dBm against -1.81 dBm at -25 dBm). Between -25 and -15 dBm on the schematic the IM3 product rises 3.25 dB per dB, inside the bound, but the fundamental rises only 0.893 dB per dB there, so that pair is already in compression. Note that with IF tones at 4 and 6 MHz the lower IM3 product (2 MHz) falls on the tones' difference and the upper one (8 MHz) on the second harmonic of the 4 MHz tone, so any second-order product that reaches the differential output adds to the IM3 bins. Whether that is the cause was not checked. The check stays open (gisqr:bench:second_methods, tests/misses.md).
 
 The bypass
 ----------
 
-The bypass_removed fault stays a listed miss on the ratio row. One study run of the conversion bench at slow_hot on the block's schematic with the bypass card dropped (``make -C benches/block bypass``, benches/block/drop_bypass.py) gives 6.93 dB against 9.24 dB with it, so the bypass is worth 2.31 dB of conversion gain there. The same run on the extracted block was not finished.
+The bypass_removed fault stays a listed miss on the ratio row. One study run of the conversion bench at slow_hot on the block's schematic with the bypass card dropped (``make -C benches/block bypass``, benches/block/drop_bypass.py) gives 6.93 dB against 9.24 dB with it, so the bypass is worth 2.31 dB of conversion gain there. On the extracted block the same run gives 6.15 dB against 7.45 dB, 1.30 dB.

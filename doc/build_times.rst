@@ -125,7 +125,7 @@ This release adds the block harmonic_mixer and the enable cell (22 signed-off ce
      - 663.3 s
      - 67.0 s
 
-The block costs about 400 CPU seconds per simulated us on the reduced netlist (392 to 435 in the conversion runs, 380 to 447 in the supply runs), four times the plan's estimate of 100. On the schematic the same conversion run takes 258 to 306 s. The conversion bench at four corners takes 45 CPU minutes against its line of 11, and the supply bench 4.4 CPU minutes against 1. The conversion bench was shortened by its settling, which its convergence run allowed to be halved (doc/block.rst, Convergence), to 1.57 us simulated, about 7 % less. Its step and window are at their smallest (1/32 of the LO period, which is 1/16 of the RF period, and the 0.5 us that the 2 MHz tone spacing needs), so it stays past its line. The supply bench's settling of 80 ns is the least that its probe allows (81 ns at fast_cold), and its 40-period window was not shortened.
+The block costs about 400 CPU seconds per simulated us on the reduced netlist (392 to 435 in the conversion runs, 380 to 447 in the supply runs), four times the plan's estimate of 100. On the schematic the same conversion run takes 258 to 306 s. The conversion bench at four corners takes 45 CPU minutes against its line of 11, and the supply bench 4.4 CPU minutes against 1. The conversion bench was shortened by its settling, which its convergence run allowed to be halved (doc/block.rst, Convergence), to 1.57 us simulated, about 7 % less. Its step and window are at their smallest (1/32 of the LO period, which is 1/16 of the RF period, and the 0.5 us that the 2 MHz tone spacing needs), so it stays past its line. The supply bench settles 120 ns, and its probes allow 80 ns (doc/block.rst, Convergence), which would save about a quarter of its run; it was not shortened in this release, and its 40-period window was not varied.
 
 Recounted from these figures, the benches that the plan adds later cost far more than their lines: the calibration bench at four corners (1.7 us each) about 45 CPU minutes and its 20 samples (0.9 us each) about 120 CPU minutes, the leakage bench (0.65 us) about 17, and the noise bench at tt (10 us) about 67. With them CI could not end within 60 minutes on two cores, so the block's cost per simulated us must fall (a coarser extraction of the bias arrays, a shorter search before the windows) before the calibration bench is added.
 

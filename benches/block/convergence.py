@@ -90,8 +90,8 @@ def main(argv=None):
     for path in (header, netlist):
         if not path.is_file():
             raise SystemExit(f"{path}: no such file")
-    if deck(**BENCH) != DECK.read_text():
-        raise SystemExit(f"{DECK}: its timeline is no longer the study's own copy; mend BENCH")
+    if deck(**{**BENCH, **VARIANTS[COMMITTED]}) != DECK.read_text():
+        raise SystemExit(f"{DECK}: its timeline is no longer the study's own copy; mend BENCH or COMMITTED")
     folder = Path(args.out).resolve() / args.corner
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda name: run(name, folder, header, netlist), VARIANTS))
