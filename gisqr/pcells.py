@@ -66,7 +66,10 @@ def prepare(requests, cache=None):
             {"pcell": pcell, "params": params, "name": path.stem, "out": str(partial[path])}
             for path, (pcell, params) in missing.items()
         ]))
-        env = dict(os.environ, KLAYOUT_PATH=str(tech.klayout_path()))
+        # the kit's PCell library writes each preprocessed module to one fixed name in the temporary folder and
+        # removes it after import, so KLayout processes running at once remove each other's files; each batch
+        # gets a folder of its own
+        env = dict(os.environ, KLAYOUT_PATH=str(tech.klayout_path()), TMPDIR=work)
         runs += 1
         result = subprocess.run(
             [program, "-zz", "-r", str(BATCH_SCRIPT), "-rd", f"spec={spec}"],

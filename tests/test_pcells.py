@@ -1,3 +1,6 @@
+import tempfile
+from pathlib import Path
+
 import pytest
 
 from gisqr import build, pcells
@@ -69,3 +72,20 @@ def test_equal_sizes_written_differently_share_one_cached_device(tmp_path, monke
     gisqr.pair("sg13_lv_nmos", w="4u", l="0.13u", fingers=2)
     assert pcells.runs == before
     assert len(list(tmp_path.glob("*.gds"))) == 1
+
+
+def test_each_batch_has_a_temporary_folder_of_its_own(tmp_path, monkeypatch):
+    # the kit's PCell library writes its preprocessed modules under the temporary folder by fixed names
+    seen = []
+    run = pcells.subprocess.run
+
+    def recording(command, env, **options):
+        seen.append(env["TMPDIR"])
+        assert Path(env["TMPDIR"]).is_dir()
+        return run(command, env=env, **options)
+
+    monkeypatch.setattr(pcells.subprocess, "run", recording)
+    pcells.prepare([("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"})], tmp_path / "one")
+    pcells.prepare([("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"})], tmp_path / "two")
+    assert len(seen) == 2 and seen[0] != seen[1]
+    assert all(Path(folder).parent == Path(tempfile.gettempdir()) for folder in seen)

@@ -23,3 +23,4 @@ Test cases that fail and weaknesses found by probes or by reasoning stay listed 
 | the block's gain at slow_hot | on the block's reduced extracted netlist the high-gain conversion gain is 7.45 dB at slow_hot against the row's 8 dB (9.24 dB on the schematic); the wiring capacitance at X takes 0.88 dB of the 1.79 dB, and seven changes of the replica, load and RF pair sizes gave 6.85 to 7.69 dB (doc/block.rst, Conversion gain at slow_hot) | open (signoff/pending mixer:spec:conversion_gain_high) |
 | the IIP3 slope check | the IM3 product rises 2.53 dB per dB between -35 and -25 dBm on the block's schematic at tt (`make -C benches/block iip3`), outside 3 +/- 0.3, so the one-level IIP3 is not confirmed by the two-level one; the 4 and 6 MHz IF tones put second-order products on both IM3 bins, not checked as the cause | open (signoff/pending gisqr:bench:second_methods) |
 | the block with EN low | EN low pulls IBIAS to VSS but leaves PG free, so the load sources stay partly on: 53 uA from VDD at tt on the schematic with code 63, 20 uA of it IBIAS's own (found by a DC probe) | open (signoff/pending gisqr:bench:leakage) |
+| the kit's PCell library under concurrent KLayout processes | sg13g2_pycell_lib writes each preprocessed module to one fixed name in the temporary folder (such as via_stack_code_pre.py) and removes it after import, so KLayout processes started at once remove each other's files and SG13_dev comes up without those PCells (5 of 12 concurrent batches failed in a probe, and three .ci/run runs of commit e0258ee started 75 s apart failed in pytest with 'SG13_dev has no PCell of that name'); gisqr/pcells.py now gives each batch a temporary folder of its own (12 of 12 passed), while the kit's antenna runner and signoff's KLayout runs are not changed; a find in the kit, which the project cannot mend | open, kit |
