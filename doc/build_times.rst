@@ -129,4 +129,4 @@ The block costs about 400 CPU seconds per simulated us on the reduced netlist (3
 
 Recounted from these figures, the benches that the plan adds later cost far more than their lines: the calibration bench at four corners (1.7 us each) about 45 CPU minutes and its 20 samples (0.9 us each) about 120 CPU minutes, the leakage bench (0.65 us) about 17, and the noise bench at tt (10 us) about 67. With them CI could not end within 60 minutes on two cores, so the block's cost per simulated us must fall (a coarser extraction of the bias arrays, a shorter search before the windows) before the calibration bench is added.
 
-``signoff run signoff/mixer.toml`` on the working tree before commit e0258ee, pinned to cores 4 to 7 while a helper's runs shared some of them, took 35 min 3 s of wall time and 66.9 CPU minutes. Its faults took 342 s. Four runs of ``.ci/run`` on fresh clones of commit e0258ee, three of them at once on two cores each, failed in pytest after 489 to 518 s, each with a few tests whose KLayout process found the kit's SG13_dev library without some of its PCells. The kit's library writes its preprocessed modules to fixed names in the temporary folder, so KLayout processes that start together remove each other's files (tests/misses.md). From the next commit each PCell batch has a temporary folder of its own. The CI times of this release on two cores are therefore not measured yet.
+``signoff run signoff/mixer.toml`` on the working tree before commit e0258ee, pinned to cores 4 to 7 while a helper's runs shared some of them, took 35 min 3 s of wall time and 66.9 CPU minutes. Its faults took 342 s. Four runs of ``.ci/run`` on fresh clones of commit e0258ee, three of them at once on two cores each, failed in pytest after 489 to 887 s, each with a few tests whose KLayout process found the kit's SG13_dev library without some of its PCells. The kit's library writes its preprocessed modules to fixed names in the temporary folder, so KLayout processes that start together remove each other's files (tests/misses.md). From the next commit each PCell batch has a temporary folder of its own. The CI times of this release on two cores are therefore not measured yet.
