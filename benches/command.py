@@ -123,6 +123,27 @@ def run(args):
     return printed
 
 
+def timed(arguments, folder, wanted):
+    """This script run as a child with the given arguments, its standard error in folder/command.log: the figures
+    that it printed, by name, and its CPU seconds (user and system). A run that fails, or that leaves out a wanted
+    figure, raises BenchError naming the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    log_path = folder / "command.log"
+    with open(log_path, "w") as log:
+        process = subprocess.Popen([sys.executable, str(Path(__file__).resolve()), *arguments], cwd=ROOT,
+                                   stdout=subprocess.PIPE, stderr=log, stdin=subprocess.DEVNULL, text=True)
+        output = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise BenchError(f"the bench failed ({log_path})")
+    found = {match.group(1): match.group(2) for match in map(FIGURE.match, output.splitlines()) if match}
+    missing = [figure for figure in wanted if figure not in found]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not printed ({log_path})")
+    return found, usage.ru_utime + usage.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="command.py",

@@ -39,6 +39,23 @@ def test_the_convergence_study_starts_from_the_bench_as_committed():
     assert convergence.timeline(**committed) == pytest.approx((1e12 / 1.225e9 / 32, 520, 1020, 1070, 1570))
 
 
+def test_the_supply_study_starts_from_the_bench_as_committed():
+    committed = {**convergence.SUPPLY, **convergence.SUPPLY_VARIANTS[convergence.SUPPLY_COMMITTED]}
+    text = (BENCHES / "supply.sp").read_text()
+    assert convergence.supply_deck(**committed) == text
+    # 80 ns, then 20 LO periods of 1/1.225 GHz at 32 points each
+    assert "tran 25.510204081632654p 96.3265306122449n 80n 25.510204081632654p" in text
+    assert "SIMULATED_US_supply := 0.0963265306122449" in (BENCHES / "Makefile").read_text()
+
+
+def test_a_supply_deck_without_its_mean_is_refused(tmp_path, monkeypatch):
+    deck = tmp_path / "supply.sp"
+    deck.write_text((BENCHES / "supply.sp").read_text().replace("meas tran idd avg", "meas tran idd max"))
+    monkeypatch.setattr(convergence, "SUPPLY_DECK", deck)
+    with pytest.raises(SystemExit, match="the mean are not where"):
+        convergence.supply_deck(**convergence.SUPPLY)
+
+
 # the IM3 slope from two levels 10 dB apart
 
 def figures(path, pin, gain, iip3):

@@ -162,3 +162,29 @@ def test_missing_deck_fails(tmp_path):
     result = bench(tmp_path, "no_such_deck")
     assert result.returncode == 1
     assert "command_no_such_deck.sp: no such deck" in result.stderr
+
+
+# command.timed, which the convergence studies run their variants with
+
+def timed_arguments(tmp_path, deck):
+    return ["--deck", str(CASES / f"command_{deck}.sp"), "--header", str(HEADER), "--netlist", str(NETLIST),
+            "--dir", str(tmp_path / "run")]
+
+
+def test_timed_returns_the_figures_and_the_cpu_time(tmp_path):
+    found, seconds = command.timed(timed_arguments(tmp_path, "good"), tmp_path / "timed", ["ratio"])
+    assert found["ratio"] == "0.75"
+    assert seconds > 0
+    assert (tmp_path / "timed" / "command.log").is_file()
+
+
+def test_timed_fails_a_figure_that_was_not_printed(tmp_path):
+    with pytest.raises(command.BenchError, match="settled not printed"):
+        command.timed(timed_arguments(tmp_path, "good"), tmp_path / "timed", ["ratio", "settled"])
+
+
+def test_timed_fails_a_bench_that_failed(tmp_path):
+    arguments = timed_arguments(tmp_path, "good")
+    arguments[1] = str(tmp_path / "no_such_deck.sp")
+    with pytest.raises(command.BenchError, match="the bench failed"):
+        command.timed(arguments, tmp_path / "timed", ["ratio"])

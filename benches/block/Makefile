@@ -23,9 +23,9 @@ CONVERSION_POST := python3 benches/mixing/conversion.py --f-lo 1.225e9 --tones 2
 	--window high=5.2e-7 --window low=1.07e-6 --search run.log if.txt
 # the simulated time of each deck, for its CPU time per simulated us
 SIMULATED_US_conversion := 1.57
-SIMULATED_US_supply := 0.1526530612244898
+SIMULATED_US_supply := 0.0963265306122449
 
-.PHONY: conversion supply conversion_extracted supply_extracted cpu convergence iip3 step bypass clean
+.PHONY: conversion supply conversion_extracted supply_extracted cpu convergence supply_convergence iip3 step bypass clean
 
 conversion: $(foreach corner,$(CORNERS),$(RUNS)/schematic/conversion/$(corner)/figures.txt)
 	$(PY) ../mixing/conversion.py --limits $(LIMITS) $(foreach run,$^,--corner $(notdir $(patsubst %/,%,$(dir $(run))))=$(run))
@@ -91,6 +91,14 @@ $(foreach view,$(VIEWS),$(eval $(call view_rules,$(view))))
 # the conversion bench at slow_hot with its settling doubled and halved, its step halved and its window doubled
 convergence: $(NETLIST_$(VIEW)) $(TRIM_LIB)
 	$(PY) convergence.py --corner slow_hot --netlist $(NETLIST_$(VIEW)) --out $(RUNS)/$(VIEW)/convergence --jobs $(JOBS)
+
+# the supply bench's study at fast_cold, the corner nearest its limit, with VDD at 1.2 V as the bench holds it
+supply_convergence: $(NETLIST_$(VIEW))
+	mkdir -p $(RUNS)/$(VIEW)/convergence
+	sed 's/^\.param vdd = .*/.param vdd = 1.2/' corner_fast_cold.inc > $(RUNS)/$(VIEW)/convergence/fast_cold_1v2.inc
+	grep -qx '.param vdd = 1.2' $(RUNS)/$(VIEW)/convergence/fast_cold_1v2.inc
+	$(PY) convergence.py --bench supply --corner fast_cold --header $(RUNS)/$(VIEW)/convergence/fast_cold_1v2.inc \
+		--netlist $(NETLIST_$(VIEW)) --out $(RUNS)/$(VIEW)/convergence --jobs $(JOBS)
 
 # IIP3 in high gain at tt from the bench's -25 dBm and from a level 10 dB away (-35 or -15), and the slope of
 # the IM3 products, which must be 3 +/- 0.3 dB per dB

@@ -1,13 +1,14 @@
 import argparse
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(ROOT / "benches"))
+import command  # noqa: E402
+
 DECK = HERE / "conversion.sp"
 F_LO = 1.225e9
 TONES = "2.454e9,2.456e9"
@@ -26,6 +27,24 @@ VARIANTS = {
 TRAN = re.compile(r"^tran \S+ \S+ \S+ \S+$", re.M)
 LOW_AT = re.compile(r"^\.param low_at = \S+$", re.M)
 FIGURES = ("tail_code", "gain_high_db", "gain_low_db", "gain_step_db", "iip3_high_dbm", "iip3_low_dbm")
+
+# the reference of the supply bench's run: 32 points a LO period, 80 ns to settle from the operating point, then
+# the mean over 40 whole LO periods; its variants halve and double each. supply.sp now takes the mean over the
+# halved window (SUPPLY_COMMITTED), which moved idd_ma by less than a tenth of its margin at fast_cold; the halved
+# settling moved it by more, so the bench settles 80 ns
+SUPPLY_COMMITTED = "window_half"
+SUPPLY_DECK = HERE / "supply.sp"
+SUPPLY = {"points": 32, "settle_ns": 80, "periods": 40}
+SUPPLY_VARIANTS = {
+    "bench": {},
+    "settle_half": {"settle_ns": 40},
+    "settle_double": {"settle_ns": 160},
+    "step_half": {"points": 64},
+    "window_half": {"periods": 20},
+    "window_double": {"periods": 80},
+}
+SUPPLY_MEAS = re.compile(r"^meas tran idd avg i\(vsup\) from=\S+ to=\S+$", re.M)
+SUPPLY_FIGURES = ("idd_ma",)
 
 
 def timeline(points, search_ns, settle_high_ns, settle_low_ns, window_ns):
@@ -46,6 +65,17 @@ def deck(**values):
     return LOW_AT.sub(f".param low_at = {low_at / 1000:g}u", text)
 
 
+def supply_deck(points, settle_ns, periods):
+    """supply.sp with its analysis and its mean set to the given step, settling and number of LO periods."""
+    text = SUPPLY_DECK.read_text()
+    if len(TRAN.findall(text)) != 1 or len(SUPPLY_MEAS.findall(text)) != 1:
+        raise SystemExit(f"{SUPPLY_DECK}: the analysis and the mean are not where this study expects them")
+    step_ps = 1e12 / F_LO / points
+    stop_ns = settle_ns + periods / F_LO * 1e9
+    text = TRAN.sub(f"tran {step_ps!r}p {stop_ns!r}n {settle_ns}n {step_ps!r}p", text)
+    return SUPPLY_MEAS.sub(f"meas tran idd avg i(vsup) from={settle_ns}n to={stop_ns!r}n", text)
+
+
 def post(values):
     _, high, _, low, _ = timeline(**values)
     return (f"{sys.executable} benches/mixing/conversion.py --f-lo {F_LO} --tones {TONES} "
@@ -58,51 +88,70 @@ def run(name, folder, header, netlist):
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "conversion.sp").write_text(deck(**values))
-    command = [sys.executable, str(ROOT / "benches" / "command.py"), "--deck", str(folder / "conversion.sp"),
-               "--header", str(header), "--netlist", str(netlist), "--dir", str(folder / "run"),
-               "--output", "if.txt", "--post", post(values)]
-    with open(folder / "command.log", "w") as log:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=log, text=True)
-        output = process.stdout.read()
-        _, status, usage = os.wait4(process.pid, 0)
-    if os.waitstatus_to_exitcode(status) != 0:
-        raise SystemExit(f"{name}: the bench failed ({folder / 'command.log'})")
-    found = dict(re.findall(r"^(\w+) = (\S+)$", output, re.M))
-    missing = [figure for figure in FIGURES if figure not in found]
-    if missing:
-        raise SystemExit(f"{name}: {', '.join(missing)} not printed")
+    arguments = ["--deck", str(folder / "conversion.sp"), "--header", str(header), "--netlist", str(netlist),
+                 "--dir", str(folder / "run"), "--output", "if.txt", "--post", post(values)]
+    try:
+        found, seconds = command.timed(arguments, folder, FIGURES)
+    except command.BenchError as error:
+        raise SystemExit(f"{name}: {error}") from None
     simulated_us = timeline(**values)[-1] / 1000
-    return name, found, usage.ru_utime + usage.ru_stime, simulated_us
+    return name, found, seconds, simulated_us
+
+
+def run_supply(name, folder, header, netlist):
+    values = dict(SUPPLY, **SUPPLY_VARIANTS[name])
+    folder = folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "supply.sp").write_text(supply_deck(**values))
+    arguments = ["--deck", str(folder / "supply.sp"), "--header", str(header), "--netlist", str(netlist),
+                 "--dir", str(folder / "run")]
+    try:
+        found, seconds = command.timed(arguments, folder, SUPPLY_FIGURES)
+    except command.BenchError as error:
+        raise SystemExit(f"{name}: {error}") from None
+    return name, found, seconds, (values["settle_ns"] + values["periods"] / F_LO * 1e9) / 1000
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="convergence.py",
         description="the block's conversion bench with its settling halved and doubled, its step halved and its "
-                    "window doubled")
+                    "window doubled, or its supply bench with each of the three halved and doubled")
+    parser.add_argument("--bench", choices=("conversion", "supply"), default="conversion")
     parser.add_argument("--corner", default="slow_hot", help="a corner of benches/block/corner_*.inc (default slow_hot)")
+    parser.add_argument("--header", help="the corner's header as the bench runs it (default: the corner's file)")
     parser.add_argument("--netlist", default=str(ROOT / "build" / "harmonic_mixer.spice"))
     parser.add_argument("--out", default=str(ROOT / "build" / "block" / "convergence"))
     parser.add_argument("--jobs", type=int, default=1, help="runs at once, each ngspice on one thread")
     args = parser.parse_args(argv)
 
-    header, netlist = HERE / f"corner_{args.corner}.inc", Path(args.netlist).resolve()
+    header = Path(args.header or HERE / f"corner_{args.corner}.inc").resolve()
+    netlist = Path(args.netlist).resolve()
     for path in (header, netlist):
         if not path.is_file():
             raise SystemExit(f"{path}: no such file")
-    if deck(**{**BENCH, **VARIANTS[COMMITTED]}) != DECK.read_text():
-        raise SystemExit(f"{DECK}: its timeline is no longer the study's own copy; mend BENCH or COMMITTED")
-    folder = Path(args.out).resolve() / args.corner
+    if args.bench == "conversion":
+        if deck(**{**BENCH, **VARIANTS[COMMITTED]}) != DECK.read_text():
+            raise SystemExit(f"{DECK}: its timeline is no longer the study's own copy; mend BENCH or COMMITTED")
+        runner, variants, figures, labels = run, VARIANTS, FIGURES, 1
+    else:
+        if supply_deck(**{**SUPPLY, **SUPPLY_VARIANTS[SUPPLY_COMMITTED]}) != SUPPLY_DECK.read_text():
+            raise SystemExit(f"{SUPPLY_DECK}: its timeline is no longer the study's own copy; mend SUPPLY or "
+                             "SUPPLY_COMMITTED")
+        runner, variants, figures, labels = run_supply, SUPPLY_VARIANTS, SUPPLY_FIGURES, 0
+    folder = Path(args.out).resolve() / args.bench / args.corner
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda name: run(name, folder, header, netlist), VARIANTS))
+        results = list(pool.map(lambda name: runner(name, folder, header, netlist), variants))
 
     reference = results[0][1]
-    print(f"{'variant':<14}" + "".join(f"{figure:>16}" for figure in FIGURES) + f"{'cpu_s':>9}{'sim_us':>8}")
+    digits = 2 if args.bench == "conversion" else 4
+    print(f"{'variant':<14}" + "".join(f"{figure:>16}" for figure in figures) + f"{'cpu_s':>9}{'sim_us':>8}")
     for name, found, seconds, simulated_us in results:
-        cells = [found[FIGURES[0]]]
-        for figure in FIGURES[1:]:
+        cells = [found[figure] for figure in figures[:labels]]
+        for figure in figures[labels:]:
             value = float(found[figure])
-            cells.append(f"{value:.2f}" if name == "bench" else f"{value:.2f} ({value - float(reference[figure]):+.2f})")
+            change = value - float(reference[figure])
+            cells.append(f"{value:.{digits}f}" if name == "bench" else f"{value:.{digits}f} ({change:+.{digits}f})")
         print(f"{name:<14}" + "".join(f"{cell:>16}" for cell in cells) + f"{seconds:>9.1f}{simulated_us:>8.2f}")
 
 

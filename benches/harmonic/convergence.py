@@ -1,13 +1,14 @@
 import argparse
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(ROOT / "benches"))
+import command  # noqa: E402
+
 DECK = HERE / "harmonic.sp"
 F_LO = 1.225e9
 # the bench as committed: 32 points a LO period, the record from 540 ns, 40 periods, 60 ns at each end code
@@ -48,20 +49,14 @@ def run(name, folder, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "harmonic.sp").write_text(deck(**values))
     records = "ratio_pct=drain.txt ratio_code0_pct=drain_code0.txt ratio_code63_pct=drain_code63.txt"
-    command = [sys.executable, str(ROOT / "benches" / "command.py"), "--deck", str(folder / "harmonic.sp"),
-               "--header", str(header), "--netlist", str(netlist), "--dir", str(folder / "run"),
-               "--post", f"{sys.executable} benches/harmonic/ratio.py --f-lo {F_LO} --search run.log {records}"]
-    with open(folder / "command.log", "w") as log:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=log, text=True)
-        output = process.stdout.read()
-        _, status, usage = os.wait4(process.pid, 0)
-    if os.waitstatus_to_exitcode(status) != 0:
-        raise SystemExit(f"{name}: the bench failed ({folder / 'command.log'})")
-    found = dict(re.findall(r"^(\w+) = (\S+)$", output, re.M))
-    missing = [figure for figure in FIGURES if figure not in found]
-    if missing:
-        raise SystemExit(f"{name}: {', '.join(missing)} not printed")
-    return name, values, found, usage.ru_utime + usage.ru_stime
+    arguments = ["--deck", str(folder / "harmonic.sp"), "--header", str(header), "--netlist", str(netlist),
+                 "--dir", str(folder / "run"),
+                 "--post", f"{sys.executable} benches/harmonic/ratio.py --f-lo {F_LO} --search run.log {records}"]
+    try:
+        found, seconds = command.timed(arguments, folder, FIGURES)
+    except command.BenchError as error:
+        raise SystemExit(f"{name}: {error}") from None
+    return name, values, found, seconds
 
 
 def main(argv=None):

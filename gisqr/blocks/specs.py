@@ -41,7 +41,9 @@ def cell_parameters(name, cells, required, kind, specs=None):
 @contextlib.contextmanager
 def reading(name, path=None):
     """An error that a size or key of table `name` raises inside is raised again, of the same kind, with the
-    parameter file and the table before its message; an error named by an inner table passes unchanged."""
+    parameter file and the table before its message; an error named by an inner table passes unchanged. A layout
+    error of the table's cell (a route that finds no room) is tagged as well, because the table's sizes are what
+    the layout was drawn from."""
     try:
         yield
     except (ValueError, KeyError) as error:
@@ -52,11 +54,10 @@ def reading(name, path=None):
         # a builder that names its table and keys already gets the file alone
         message = f"{path} {reason}" if str(reason).startswith(f"[{name}]") else f"{path} [{name}]: {reason}"
         try:
-            named = type(error)(message)
+            again = type(error)(message)
         except TypeError:
-            named = SpecError(message)
-        named.named = True
-        raise named from error
+            again = SpecError(message)
+        raise named(again) from error
 
 
 def naming(table=None):
