@@ -58,7 +58,7 @@ Benches
 
 Both benches are command benches of signoff on the block's reduced extracted netlist. The conversion bench (benches/block/conversion.sp) runs the trim controller through d_cosim from reset, released at 30 ns with EN high, and the tail search ends near 460 ns. The LO comes from 100 ohm differential at -10 dBm. Two RF tones at 2.454 and 2.456 GHz (2LO + 4 MHz and + 6 MHz) come from 100 ohm differential at -25 dBm each, into the block's own termination. Each IF output has 10 kohm || 1 pF to VSS. High gain is requested until 1.02 us, and each mode is read in a 0.5 us window of whole tone periods, from 0.52 and 1.07 us, with a step of 1/32 of the LO period. benches/mixing/conversion.py reads the log and the record. It fails a run whose log has no searched code, whose search raised its flag, did not finish or ended at code 0 or 63 (``--search``, tests/test_conversion_post.py), and a run whose input level lies less than 10 dB below the intercept it computes. It prints tail_code, gain_high_db, gain_low_db, gain_step_db, iip3_high_dbm and iip3_low_dbm.
 
-The supply bench (benches/block/supply.sp) forces code 63 on the TAIL pins with no controller, EN and GAIN high, the RF pins to ground through 50 ohm each and the IF bench loads in place, and prints idd_ma, the mean current of the supply that feeds both VDD and the 20 uA IBIAS source, over 20 LO periods after 80 ns, with a step of 1/32 of the LO period (the settling, window and step come from the supply convergence run, Convergence). The supply row is held at 1.2 V at every corner.
+The supply bench (benches/block/supply.sp) forces code 63 on the TAIL pins with no controller, EN and GAIN high, the RF pins to ground through 50 ohm each and the IF bench loads in place, and prints idd_ma, the mean current of the supply that feeds both VDD and the 20 uA IBIAS source, over 20 LO periods after 80 ns, with a step of 1/16 of the LO period (the settling, window and step come from the supply convergence run, Convergence). The supply row is held at 1.2 V at every corner.
 
 .. list-table:: ``signoff run signoff/mixer.toml`` on the working tree before commit, cores 4 to 7, the reduced extracted block, with the conversion bench's earlier settling of 120 and 100 ns (Convergence)
    :header-rows: 1
@@ -215,7 +215,7 @@ Against a tenth of each margin on that run (0.124 dB of gain, 0.132 dB of step, 
 
 The supply bench's settling first came from probes of 0.82 us with code 63 at tt on the schematic and at fast_cold on the extraction (build/block/probe): against the mean over the probes' last periods, a 40-period mean after 120 ns read 1.2 uA high at tt and 0.6 uA high at fast_cold, and after 80 ns 6.4 and 7.6 uA high. The signoff run above still used that 120 ns and 40 periods.
 
-``make -C benches/block supply_convergence VIEW=extracted JOBS=6`` (benches/block/convergence.py ``--bench supply``) then ran the supply bench at fast_cold on the reduced extracted block, around a bench of 32 points per LO period that settled 80 ns and read 40 LO periods, with each of the three halved and the settling and window doubled (one run each, one thread each):
+``make -C benches/block supply_convergence VIEW=extracted JOBS=4`` (benches/block/convergence.py ``--bench supply``), pinned to cores 0 to 3 on the reduced extraction of commit ca0cc69, then ran the supply bench at fast_cold around a bench of 32 points per LO period that settled 80 ns and read 40 LO periods, with each of the three halved and doubled and with the window halved and the step doubled together (one run each, one thread each). An earlier run of the same study with JOBS=6, before the step was doubled, gave the same idd_ma in every variant it shared with this one.
 
 .. list-table::
    :header-rows: 1
@@ -227,31 +227,39 @@ The supply bench's settling first came from probes of 0.82 us with code 63 at tt
    * - bench (80 ns, 40 periods, 1/32 of the LO period)
      - 2.3760
      - 
-     - 39.8
+     - 21.0
    * - settling halved (40 ns)
      - 2.3970
      - +21.0
-     - 
+     - 13.4
    * - settling doubled (160 ns)
      - 2.3675
      - -8.5
-     - 
+     - 32.9
    * - step halved (1/64 of the LO period)
      - 2.3760
      - 0.0
-     - 66.1
+     - 40.2
+   * - step doubled (1/16 of the LO period)
+     - 2.3760
+     - 0.0
+     - 11.7
    * - window halved (20 periods)
      - 2.3784
      - +2.4
-     - 32.7
+     - 18.0
    * - window doubled (80 periods)
      - 2.3729
      - -3.1
-     - 
+     - 26.0
+   * - window halved and step doubled
+     - 2.3784
+     - +2.4
+     - 12.4
 
-A tenth of the margin on that run is 12.4 uA (2.5 mA less 2.376 mA). The halved settling moves idd_ma by 21.0 uA, more than that, so 80 ns is the least settling and the bench keeps it. The halved step and the halved window move it by 0.0 and 2.4 uA, so the committed bench reads 20 LO periods after 80 ns with 32 points per LO period (SUPPLY_COMMITTED in benches/block/convergence.py, and a test, tests/test_block_benches.py, checks that the study's copy of the deck equals benches/block/supply.sp). The step was not halved as well, because 1/32 of the LO period is the step of the conversion bench and halving both at once was not run. The CPU times of the variants that the table leaves blank were not written down from that run.
+A tenth of the margin on that run is 12.4 uA (2.5 mA less 2.376 mA). The halved settling moves idd_ma by 21.0 uA, more than that, so 80 ns is the least settling and the bench keeps it. The halved window and the doubled step move it by 2.4 and 0.0 uA, alone and together, so the committed bench reads 20 LO periods after 80 ns with 16 points per LO period (SUPPLY_COMMITTED in benches/block/convergence.py, and a test, tests/test_block_benches.py, checks that the study's copy of the deck equals benches/block/supply.sp). A step of 1/8 of the LO period was not run.
 
-``make -C benches/block supply_extracted -j4`` with the committed deck on the reduced extracted block gave idd_ma 2.2763 (tt), 2.1832 (slow_hot), 2.1443 (slow_cold) and 2.3785 mA (fast_cold), the least margin 0.122 mA at fast_cold, each 7 to 10 uA above the signoff run's figures above, which settled 120 ns and read 40 periods.
+``make -C benches/block supply_extracted VIEW=extracted -j4`` with the committed deck, pinned to cores 0 to 3 on the same extraction, gave idd_ma 2.2763 (tt), 2.1832 (slow_hot), 2.1443 (slow_cold) and 2.3784 mA (fast_cold), the least margin 0.122 mA at fast_cold, each 7 to 10 uA above the signoff run's figures above, which settled 120 ns and read 40 periods.
 
 Second methods
 --------------

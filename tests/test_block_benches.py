@@ -43,8 +43,8 @@ def test_the_supply_study_starts_from_the_bench_as_committed():
     committed = {**convergence.SUPPLY, **convergence.SUPPLY_VARIANTS[convergence.SUPPLY_COMMITTED]}
     text = (BENCHES / "supply.sp").read_text()
     assert convergence.supply_deck(**committed) == text
-    # 80 ns, then 20 LO periods of 1/1.225 GHz at 32 points each
-    assert "tran 25.510204081632654p 96.3265306122449n 80n 25.510204081632654p" in text
+    # 80 ns, then 20 LO periods of 1/1.225 GHz at 16 points each
+    assert "tran 51.02040816326531p 96.3265306122449n 80n 51.02040816326531p" in text
     assert "SIMULATED_US_supply := 0.0963265306122449" in (BENCHES / "Makefile").read_text()
 
 

@@ -30,9 +30,9 @@ FIGURES = ("tail_code", "gain_high_db", "gain_low_db", "gain_step_db", "iip3_hig
 
 # the reference of the supply bench's run: 32 points a LO period, 80 ns to settle from the operating point, then
 # the mean over 40 whole LO periods; its variants halve and double each. supply.sp now takes the mean over the
-# halved window (SUPPLY_COMMITTED), which moved idd_ma by less than a tenth of its margin at fast_cold; the halved
-# settling moved it by more, so the bench settles 80 ns
-SUPPLY_COMMITTED = "window_half"
+# halved window with the doubled step (SUPPLY_COMMITTED), which moved idd_ma by less than a tenth of its margin at
+# fast_cold; the halved settling moved it by more, so the bench settles 80 ns
+SUPPLY_COMMITTED = "window_half_step_double"
 SUPPLY_DECK = HERE / "supply.sp"
 SUPPLY = {"points": 32, "settle_ns": 80, "periods": 40}
 SUPPLY_VARIANTS = {
@@ -40,8 +40,10 @@ SUPPLY_VARIANTS = {
     "settle_half": {"settle_ns": 40},
     "settle_double": {"settle_ns": 160},
     "step_half": {"points": 64},
+    "step_double": {"points": 16},
     "window_half": {"periods": 20},
     "window_double": {"periods": 80},
+    "window_half_step_double": {"periods": 20, "points": 16},
 }
 SUPPLY_MEAS = re.compile(r"^meas tran idd avg i\(vsup\) from=\S+ to=\S+$", re.M)
 SUPPLY_FIGURES = ("idd_ma",)

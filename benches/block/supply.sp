@@ -36,10 +36,11 @@ vstrobe strobe 0 0
 set num_threads=1
 set numdgt=15
 
-* 80 ns to settle from the operating point, then the mean over 20 whole LO periods at 32 points each; the
-* convergence study (convergence.py --bench supply, reference 80 ns and 40 periods) found the halved settling
-* to move idd_ma by more than a tenth of its margin at fast_cold, and the halved window by less
-tran 25.510204081632654p 96.3265306122449n 80n 25.510204081632654p
+* 80 ns to settle from the operating point, then the mean over 20 whole LO periods at 16 points each; the
+* convergence study (convergence.py --bench supply, reference 80 ns, 40 periods and 32 points) found the halved
+* settling to move idd_ma by more than a tenth of its margin at fast_cold, and the halved window with the
+* doubled step by less
+tran 51.02040816326531p 96.3265306122449n 80n 51.02040816326531p
 meas tran idd avg i(vsup) from=80n to=96.3265306122449n
 let idd_ma = -1000 * idd
 echo idd_ma = $&idd_ma
