@@ -104,29 +104,52 @@ The mixing stage's studies run outside CI (doc/mixing.rst). ``make -C benches/mi
 The mixer block
 ---------------
 
-This release adds the block harmonic_mixer and the enable cell (22 signed-off cells), the conversion and supply benches on the block's reduced extracted netlist and two LVS faults in the block. Each bench run below was timed by ``/usr/bin/time`` around ``benches/command.py`` with one ngspice thread (``make -C benches/block conversion_extracted supply_extracted``, then ``make -C benches/block cpu``), on the extraction of the working tree before commit e0258ee, with other runs on the other cores.
+This release adds the block harmonic_mixer and the enable cell (22 signed-off cells), the conversion and supply benches on the block's reduced extracted netlist and two LVS faults in the block. Each bench run below was timed by ``/usr/bin/time`` around ``benches/command.py`` with one ngspice thread, on the reduced extraction of the block as committed in ca0cc69 (the layout of ed740d2 is the same), with the bench decks of ed740d2. The conversion runs (``make -C benches/block conversion_extracted VIEW=extracted -j2``) were pinned to cores 6 and 7, and the supply runs (``make -C benches/block supply_extracted VIEW=extracted -j4``) to cores 0 to 3. Three CI runs shared cores 0 to 5 during the conversion runs. ``make -C benches/block cpu`` printed the CPU times.
 
 .. list-table:: CPU time of one bench run on the block's reduced extraction
    :header-rows: 1
 
    * - Corner
-     - conversion (1.68 us simulated)
-     - supply (0.153 us simulated)
+     - conversion (1.57 us simulated)
+     - supply (0.096 us simulated)
    * - tt
-     - 731.5 s
-     - 68.2 s
+     - 270.9 s
+     - 12.5 s
    * - slow_hot
-     - 658.0 s
-     - 58.0 s
+     - 267.0 s
+     - 11.6 s
    * - slow_cold
-     - 663.8 s
-     - 68.3 s
+     - 293.8 s
+     - 10.7 s
    * - fast_cold
-     - 663.3 s
-     - 67.0 s
+     - 292.7 s
+     - 11.0 s
 
-The block costs about 400 CPU seconds per simulated us on the reduced netlist (392 to 435 in the conversion runs, 380 to 447 in the supply runs), four times the plan's estimate of 100. On the schematic the same conversion run takes 258 to 306 s. The conversion bench at four corners takes 45 CPU minutes against its line of 11, and the supply bench 4.4 CPU minutes against 1. The conversion bench was shortened by its settling, which its convergence run allowed to be halved (doc/block.rst, Convergence), to 1.57 us simulated, about 7 % less. Its step and window are at their smallest (1/32 of the LO period, which is 1/16 of the RF period, and the 0.5 us that the 2 MHz tone spacing needs), so it stays past its line. The supply bench settles 120 ns, and its probes allow 80 ns (doc/block.rst, Convergence), which would save about a quarter of its run; it was not shortened in this release, and its 40-period window was not varied.
+The block costs 170 to 187 CPU seconds per simulated us in the conversion runs and 111 to 130 in the supply runs, against the plan's estimate of 100. The supply bench at four corners takes 46 CPU seconds against its line of 1 CPU minute. It was shortened from 0.153 us to 0.096 us of simulated time and from 32 to 16 points per LO period, with the settling at the least that its convergence run allows (80 ns), the window halved to 20 LO periods and the step doubled (doc/block.rst, Convergence). The conversion bench at four corners takes 18.7 CPU minutes against its line of 11, so it stays past its line. Its settling was halved (60 ns in high gain and 50 ns in low gain), which its convergence run allowed. Its step is 1/32 of the LO period, the least that the post script's 8 points per RF period allow, and its windows are 0.5 us, the shortest in which the 2 MHz tone spacing is coherent. The 460 ns before the first window hold the 16 STROBE periods that the controller waits after reset and the tail search, and that wait is fixed until the block's start-up run exists.
 
-Recounted from these figures, the benches that the plan adds later cost far more than their lines: the calibration bench at four corners (1.7 us each) about 45 CPU minutes and its 20 samples (0.9 us each) about 120 CPU minutes, the leakage bench (0.65 us) about 17, and the noise bench at tt (10 us) about 67. With them CI could not end within 60 minutes on two cores, so the block's cost per simulated us must fall (a coarser extraction of the bias arrays, a shorter search before the windows) before the calibration bench is added.
+The first runs of these benches, on the extraction of the working tree before commit e0258ee with other runs on the other cores, took 658 to 732 s for the conversion bench at each corner (1.68 us simulated) and 58 to 68 s for the supply bench (0.153 us simulated), about 400 CPU seconds per simulated us. On the schematic the same conversion run took 258 to 306 s then. The factor of about 2.4 between those runs and the ones above was not explained. The machine's load differed, and the extraction was made again from a layout that did not change between them.
 
-``signoff run signoff/mixer.toml`` on the working tree before commit e0258ee, pinned to cores 4 to 7 while a helper's runs shared some of them, took 35 min 3 s of wall time and 66.9 CPU minutes. Its faults took 342 s. Four runs of ``.ci/run`` on fresh clones of commit e0258ee, three of them at once on two cores each, failed in pytest after 489 to 887 s, each with a few tests whose KLayout process found the kit's SG13_dev library without some of its PCells. The kit's library writes its preprocessed modules to fixed names in the temporary folder, so KLayout processes that start together remove each other's files (tests/misses.md). From the next commit each PCell batch has a temporary folder of its own. The CI times of this release on two cores are therefore not measured yet.
+Recounted from the conversion runs above (180 s per simulated us), the benches that the plan adds later stay past their lines: the calibration bench at four corners (1.7 us each) about 20 CPU minutes against 11, its 20 samples (0.9 us each) about 54 against 30, the leakage bench (0.65 us) about 8 against 4, and the noise bench at tt (10 us) about 30 against 17. With the benches of this release and the plan's 20 CPU minutes for the install, build, sign-off of the cells and own tests, everything but the faults comes to about 154 CPU minutes against the plan's 96, so the block's cost per simulated us must still fall (a coarser extraction of the bias arrays, a shorter wait after reset once the start-up run sets it) before the calibration samples are added.
+
+CI on two cores
+~~~~~~~~~~~~~~~
+
+Three runs of ``.ci/run`` on fresh clones of commit ed740d2, each placed beside a read-only copy of shared/ with HOME pointing at an empty folder, were started 80 s apart and ran at the same time, pinned to cores 0 and 1, 2 and 3, and 4 and 5. Each was timed by one call of a harness that reports the whole process (one counted run, no warm-up). The conversion runs above shared cores 6 and 7 during the first 10 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of ``.ci/run`` (3 runs)
+     - Minimum
+     - Median
+     - Maximum
+   * - wall time
+     - 1212.1 s
+     - 1222.2 s (20 min 22 s)
+     - 1222.6 s
+   * - CPU time (user and system)
+     - 2010.3 s
+     - 2015.2 s (33.6 min)
+     - 2022.1 s
+
+Each run reported 914 tests passed, in 260 to 274 s, and ended with SIGNOFF OPEN, with the spec check and the faults open as signoff/pending lists them. In signoff's own report the spec check took 680 to 700 s and the faults 178 to 190 s. The run stays inside the 60 minutes of the gate with about 40 minutes to spare, before the offset DAC, the IF comparator and the calibration bench are added.
