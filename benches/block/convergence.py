@@ -85,32 +85,29 @@ def post(values):
             f"--search run.log if.txt")
 
 
-def run(name, folder, header, netlist):
-    values = dict(BENCH, **VARIANTS[name])
+def timed(name, folder, deck_name, text, header, netlist, wanted, further=()):
+    """One variant's deck written to its own folder and run through command.py; (figures, CPU s)."""
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "conversion.sp").write_text(deck(**values))
-    arguments = ["--deck", str(folder / "conversion.sp"), "--header", str(header), "--netlist", str(netlist),
-                 "--dir", str(folder / "run"), "--output", "if.txt", "--post", post(values)]
+    (folder / deck_name).write_text(text)
+    arguments = ["--deck", str(folder / deck_name), "--header", str(header), "--netlist", str(netlist),
+                 "--dir", str(folder / "run"), *further]
     try:
-        found, seconds = command.timed(arguments, folder, FIGURES)
+        return command.timed(arguments, folder, wanted)
     except command.BenchError as error:
         raise SystemExit(f"{name}: {error}") from None
-    simulated_us = timeline(**values)[-1] / 1000
-    return name, found, seconds, simulated_us
+
+
+def run(name, folder, header, netlist):
+    values = dict(BENCH, **VARIANTS[name])
+    found, seconds = timed(name, folder, "conversion.sp", deck(**values), header, netlist, FIGURES,
+                           ("--output", "if.txt", "--post", post(values)))
+    return name, found, seconds, timeline(**values)[-1] / 1000
 
 
 def run_supply(name, folder, header, netlist):
     values = dict(SUPPLY, **SUPPLY_VARIANTS[name])
-    folder = folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "supply.sp").write_text(supply_deck(**values))
-    arguments = ["--deck", str(folder / "supply.sp"), "--header", str(header), "--netlist", str(netlist),
-                 "--dir", str(folder / "run")]
-    try:
-        found, seconds = command.timed(arguments, folder, SUPPLY_FIGURES)
-    except command.BenchError as error:
-        raise SystemExit(f"{name}: {error}") from None
+    found, seconds = timed(name, folder, "supply.sp", supply_deck(**values), header, netlist, SUPPLY_FIGURES)
     return name, found, seconds, (values["settle_ns"] + values["periods"] / F_LO * 1e9) / 1000
 
 
