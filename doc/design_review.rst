@@ -103,7 +103,7 @@ The plan changed after the harmonic generation release, so that benches simulate
      - A fault runs the corners of its row one after another with one job, so its whole time adds to the wall. The harmonic fault alone took 31 minutes of a 42-minute CI on eight cores, and the budget as first drawn came to 85 to 90 minutes on two cores.
      - high
      - The budget is counted with the faults serial. The supply bench runs at forced codes without a search, the feedthrough figures come from the leakage run, the conversion window is 0.5 us in each mode, the late-EN sequence runs at the corners only, the wait after reset is set from the start-up run, and there is no block-level bypass fault. The estimate is 54 minutes on two cores.
-     - The harmonic bench and its fault now run on the reduced extraction (Reduced netlists), and Build and sign-off times records this release's CI on two cores with each item's share. The conversion and supply benches on the block measured about 430 CPU seconds per simulated us on the reduced extraction against the plan's 100, and Build and sign-off times recounts the budget from them. The calibration, leakage and noise benches are not built (gisqr:bench:calibration, gisqr:bench:leakage, gisqr:bench:noise).
+     - The harmonic bench and its fault now run on the reduced extraction (Reduced netlists), and Build and sign-off times records this release's CI on two cores with each item's share. The conversion and supply benches on the block measured 170 to 187 and 111 to 130 CPU seconds per simulated us on the reduced extraction against the plan's 100 (``make -C benches/block cpu`` after runs at ed740d2), CI on two cores took 20 min 22 s as the median of three fresh clones of ed740d2, and Build and sign-off times recounts the budget from them. The calibration, leakage and noise benches are not built (gisqr:bench:calibration, gisqr:bench:leakage, gisqr:bench:noise).
    * - 14
      - Moved to the block's gain row, the bypass fault would be caught only with a gain margin under about 1.8 dB at slow_hot, which the design aims to exceed, and it would add about 11 serial minutes to every CI run.
      - high
@@ -113,7 +113,7 @@ The plan changed after the harmonic generation release, so that benches simulate
      - Shortening a bench to fit the budget can move its figures with no check failing, for example a noise record under 10 us, settling cut before an offset read, or a step coarser than 1/16 of the RF period.
      - medium
      - Each bench states its smallest settling, window and step from a convergence run, and is never shortened below them.
-     - For the harmonic bench, ``benches/harmonic/convergence.py`` halves and doubles the step, the settling, the record and the end-code settling at tt (Harmonic generation cell, Convergence). The step is kept at 1/32 of the LO period, which moves the ratio by 0.67 points when halved against a tenth of the margin of 1.9 points. The conversion bench's convergence run at slow_hot halved and doubled the settling, halved the step and doubled the windows (``make -C benches/block convergence``, doc/block.rst); the bench now settles the halved 60 and 50 ns. The supply bench's settling comes from one 0.82 us probe. The calibration, leakage and noise benches must bring their own.
+     - For the harmonic bench, ``benches/harmonic/convergence.py`` halves and doubles the step, the settling, the record and the end-code settling at tt (Harmonic generation cell, Convergence). The step is kept at 1/32 of the LO period, which moves the ratio by 0.67 points when halved against a tenth of the margin of 1.9 points. The conversion bench's convergence run at slow_hot halved and doubled the settling, halved the step and doubled the windows (``make -C benches/block convergence``, doc/block.rst); the bench now settles the halved 60 and 50 ns. The supply bench's convergence run at fast_cold halved and doubled its settling, window and step (``make -C benches/block supply_convergence VIEW=extracted``, doc/block.rst), and the bench now reads 20 LO periods at 16 points each after 80 ns, the least settling. The calibration, leakage and noise benches must bring their own.
    * - 16
      - The plan still set the search target at 35 %. The drawn pair crosses 35 % above the tail range, so a target of 35 or 40 % ends the search at code 63 at tt.
      - medium
