@@ -63,6 +63,12 @@ def figures(text):
 
 
 def run(args):
+    if args.unreduced and (args.split_gates is not None or args.cards is not None):
+        raise BenchError("--split-gates and --cards act in the reduction, which --unreduced leaves out")
+    try:
+        gates, cards = reduce.split_options(args.split_gates, args.cards)
+    except reduce.ReduceError as error:
+        raise BenchError(str(error)) from None
     header = Path(setting(args.header, "SIGNOFF_HEADER"))
     netlist = Path(setting(args.netlist, "SIGNOFF_NETLIST"))
     folder = Path(setting(args.dir, "SIGNOFF_DIR"))
@@ -78,7 +84,7 @@ def run(args):
     else:
         simulated = folder / REDUCED
         try:
-            counts = reduce.write(netlist, simulated)
+            counts = reduce.write(netlist, simulated, gates, cards)
         except reduce.ReduceError as error:
             raise BenchError(f"reduction: {error}") from None
         print(f"reduced {reduce.summary(netlist, counts)}", file=sys.stderr)
@@ -156,6 +162,9 @@ def main(argv=None):
     parser.add_argument("--netlist", help="the cells' netlist (default $SIGNOFF_NETLIST)")
     parser.add_argument("--dir", help="the run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--unreduced", action="store_true", help="simulate the netlist as it is")
+    parser.add_argument("--split-gates", metavar="NET[,NET]",
+                        help="gate nets whose merged groups the reduction writes as --cards cards of equal m")
+    parser.add_argument("--cards", metavar="K", help="the number of cards for each group of --split-gates")
     args = parser.parse_args(argv)
 
     try:

@@ -8,6 +8,8 @@ Reduction
 
 Two kit MOS instances of one subcircuit are merged when they have the same model, the same gate and bulk nets, the same text of every parameter other than the diffusion areas and perimeters, and the same two diffusion sides, where a side is a net together with its area and perimeter (ad and pd on the drain, as and ps on the source). Drain and source may therefore be exchanged between members only together with their areas and perimeters, so each net keeps its junctions. The kit's PSP model is symmetric in drain and source, so such a merge is exact. The merged instance is the first member's card, unchanged, with m appended, and it stands where the first member stood. A MOS instance whose four terminals share one net is dropped, because it can carry no current and its capacitances lie between one node and itself. Every other line passes unchanged and in order, and instances that differ in any net or any value stay apart, so no approximation is made.
 
+``--split-gates NET[,NET] --cards K`` writes every merged group whose gate is on one of the named nets as K instance cards instead of one. Each card is the first member's card with m equal to the group's size over K, named after the first member with a suffix ``_1`` to ``_K``, and the K cards stand where the first member stood. The sum of the K cards is the same device as the one card at nominal, so the split changes only how a mismatch run draws (see Mismatch below). A net name applies in every subcircuit and is compared as it is written, and a single instance on a named net stays as it is. K = 1 gives the plain reduction. The two options go together, and benches/command.py passes them on to the reduction.
+
 The reducer stops with a message that names the file and line, and writes nothing, on:
 
 - a missing or empty file,
@@ -16,7 +18,10 @@ The reducer stops with a message that names the file and line, and writes nothin
 - a card that already carries m,
 - a continuation line that follows the start of the file, a comment or a blank line,
 - a .ends with no .subckt open, or a .subckt that is not closed,
-- an output path that is the netlist itself.
+- an output path that is the netlist itself,
+- a merged group on a named gate net whose size K does not divide (the message names the net, the size and K),
+- a named gate net that no merged group uses,
+- a K that is not a whole number of at least 1, a net list with an empty or blank name or a name given twice, one of the two options without the other, or a split card whose name is already used in its subcircuit.
 
 Net names are compared as they are written. ngspice does not tell upper from lower case, so two cards that differ only in the case of a net stay apart. That costs time but never accuracy.
 
@@ -34,9 +39,10 @@ The command exits non-zero, with a message that names the cause, when:
 - an output file named by ``--output`` was not written or is empty (outputs of an earlier run in the folder are removed first),
 - the post script fails or prints a line that is not ``name = number``,
 - no figure was printed at all,
-- the reduction refuses the netlist, or a setting (netlist, header or folder) is missing.
+- the reduction refuses the netlist or its options, or a setting (netlist, header or folder) is missing,
+- ``--split-gates`` or ``--cards`` is given with ``--unreduced``.
 
-``--header``, ``--netlist`` and ``--dir`` give the same settings by hand, so a bench can run on the schematic with a corner file of its folder as the header, for example:
+``--header``, ``--netlist`` and ``--dir`` give the same settings on the command line, so a bench can run on the schematic with a corner file of its folder as the header, for example:
 
 .. code-block:: sh
 
@@ -113,4 +119,97 @@ The hand estimate takes the operating point of ``benches/mismatch/rf_offset_op.s
 
 The pair's sigma is sqrt(2) times the root sum of squares of one device's terms. The extraction's 32 cards divide the length and width terms by sqrt(32), which gives 1.42 mV, while the merged card and the schematic's card keep the whole length term and give 2.90 mV. At 0.13 um the current rises with length (reverse short-channel effect), and its sensitivity of 2.64 makes the length term 2.4 times larger than an estimate with a magnitude of 1 at gm/ID = 20. The length term alone is 2.57 mV for the pair with merged cards against 0.45 mV averaged over 32 cards.
 
-The offset row of the specification is judged on 20 mismatch samples, and its benches run on reduced netlists. The offset budget puts the raw IF offset near 9 mV sigma, with 1.35 mV of input offset for the RF pair, close to the 1.34 mV of the finger cards, times a DC gain of 5.6. With merged cards that part becomes about 2.8 mV, or some 16 mV at the IF, so the +/-46 mV span of the offset DAC is about 3 sigma of the simulated raw offset rather than 5. The calibration bench is not built yet, and its pending row carries this.
+The offset row of the specification is judged on 20 mismatch samples, and its benches run on reduced netlists. The offset budget puts the raw IF offset near 9 mV sigma, with 1.35 mV of input offset for the RF pair, close to the 1.34 mV of the finger cards, times a DC gain of 5.6. With merged cards that part becomes about 2.8 mV, or some 16 mV at the IF, so the +/-46 mV span of the offset DAC is about 3 sigma of the simulated raw offset rather than 5. With the RF gates split into 8 cards (below) it is about 1.5 mV, or some 8.6 mV at the IF. The calibration bench is not built yet, and its pending row carries this.
+
+Split cards on the RF gates
+---------------------------
+
+The reduction can write each RF gate's merged group as k cards of m = 32 / k (``--split-gates`` and ``--cards``, see Reduction). Every card draws its own length and width, so those two terms fall by sqrt(k), while the threshold and mobility terms stay as they are. The hand sigma for k cards is sqrt(2 (vt^2 + beta^2 + (length^2 + width^2) / k)) with the terms of the one-device table above, and ``rf_offset_op.sp`` prints it for k = 4, 8 and 16.
+
+``make -C benches/mismatch rf_offset_cards`` runs the deck of the previous section, 200 samples with seed 20253, on the three netlists above and on the reduced extraction with RFP and RFN split into 4, 8, 16 and 32 cards. The runs go two at a time on two cores, each one ngspice process with one thread. The CPU time (user and system) of each run covers 201 operating points (the 200 samples and the repeat of sample 0) and is given per operating point. Each run folder lies under build/mismatch.
+
+.. list-table:: Input offset of rf_pair at tt with split cards, 200 samples each
+   :header-rows: 1
+
+   * - Netlist (run folder)
+     - MOS cards
+     - Mean (mV)
+     - Sigma (mV)
+     - Hand sigma (mV)
+     - CPU per sample (ms)
+   * - schematic (rf_offset_schematic)
+     - 4
+     - 0.00
+     - 2.75
+     - 2.90
+     - 17
+   * - extraction, unreduced (rf_offset_extracted)
+     - 66
+     - -0.03
+     - 1.34
+     - 1.42
+     - 167
+   * - reduced, one card (rf_offset_reduced)
+     - 4
+     - 0.17
+     - 2.81
+     - 2.90
+     - 11
+   * - reduced, 4 cards (rf_offset_cards4)
+     - 10 (8 of m = 8)
+     - -0.13
+     - 1.76
+     - 1.86
+     - 24
+   * - reduced, 8 cards (rf_offset_cards8)
+     - 18 (16 of m = 4)
+     - -0.15
+     - 1.54
+     - 1.62
+     - 62
+   * - reduced, 16 cards (rf_offset_cards16)
+     - 34 (32 of m = 2)
+     - 0.04
+     - 1.45
+     - 1.49
+     - 87
+   * - reduced, 32 cards (rf_offset_cards32)
+     - 66 (64 of m = 1)
+     - 0.05
+     - 1.45
+     - 1.42
+     - 155
+
+Every MOS count includes the two dummies. The first three runs give the figures of the previous section to the digits shown. The sigma falls with k as the hand estimate does, and every run lies within 6 % of its hand value. The 32 cards of m = 1 are the extraction's finger cards without its capacitances, and their 1.45 mV differs from the extraction's 1.34 mV by about one standard error of the difference (0.10 mV), which is sampling alone. The CPU times come from a shared machine and serve only to rank the runs.
+
+On the block the RF pair's gates are the nets mixing_stage_rgp and mixing_stage_rgn of signoff's extraction of harmonic_mixer. They carry the names of rf_pair's gate pins (RGP and RGN) inside mixing_stage, so Magic does not name them by position and no label is needed. Each gate holds one merged group of 32 fingers, and ``benches/reduce.py`` splits both groups for k = 1, 4, 8, 16 and 32 and refuses k = 3. ``make -C benches/mismatch supply_cards`` runs the block's supply bench at tt (VDD at 1.2 V, as benches/block holds it) on that extraction with each gate as 1, 4, 8, 16 and 32 cards. The supply figure is 2.27626 mA in every run. The supply runs were repeated three times for each k with the same command line outside make, two at a time on two cores (build/mismatch/supply_repeat), and the conversion bench at tt was run two times for k = 1, 4 and 8 (build/mismatch/conversion_cards). The conversion figures are the same in all six runs.
+
+.. list-table:: CPU time of the block's benches at tt against the cards on each RF gate
+   :header-rows: 1
+
+   * - Cards on each RF gate
+     - MOS cards of the reduced block
+     - Supply bench, three runs (s)
+     - Conversion bench, two runs (s)
+   * - 1
+     - 110
+     - 8.7, 9.3, 9.6
+     - 256, 266
+   * - 4
+     - 116
+     - 9.1, 10.3, 10.6
+     - 264, 266
+   * - 8
+     - 124
+     - 9.4, 10.9, 13.2
+     - 274, 294
+   * - 16
+     - 140
+     - 9.9, 11.6, 13.0
+     - not run
+   * - 32
+     - 172
+     - 12.0, 12.1, 13.1
+     - not run
+
+The block's benches that judge the offset use 8 cards on each RF gate, with the options ``--split-gates mixing_stage_rgp,mixing_stage_rgn --cards 8`` of benches/command.py. With 8 cards the RF pair's offset reads 1.54 mV, 15 % above the 1.34 mV of the finger cards, where one card reads 110 % and 4 cards 31 % above it. The 14 added cards cost about 9 % of the conversion bench's CPU time on the mean of two runs (284 s against 261 s), and 4 cards about 2 %, which is within the spread of single runs. A split leaves every nominal figure as it is, so the option can stand on every bench of the block. It cannot stand on the schematic, whose gates carry one card with ng and no merged group.

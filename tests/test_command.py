@@ -147,6 +147,41 @@ def test_garbled_netlist_fails_in_the_reduction(tmp_path):
     assert "reduction: " in result.stderr and "already carries m=2" in result.stderr
 
 
+FINGERS = CASES / "command_fingers.spice"
+
+
+def test_split_gates_passed_to_the_reduction(tmp_path):
+    result = bench(tmp_path, "good", "--split-gates", "G", "--cards", "2", netlist=FINGERS)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split("\n")[0] == "ratio = 0.75"
+    assert "4 in 1 merged groups, 1 of them on G written as 2 cards each" in result.stderr
+    reduced = (tmp_path / "run" / "reduced.spice").read_text()
+    assert [line.split()[0] + line[line.rindex(" "):] for line in reduced.splitlines() if line.startswith("X")] == \
+        ["X1_1 m=2", "X1_2 m=2"]
+
+
+@pytest.mark.parametrize("options, stage, words", [
+    (["--split-gates", "G", "--cards", "3"], "reduction: ", "the merged group of 4 instances on gate net G does "
+                                                            "not divide into 3 cards"),
+    (["--split-gates", "D", "--cards", "2"], "reduction: ", "no merged group has its gate on D"),
+    (["--split-gates", "G", "--cards", "0"], "", "--cards: 0 is below 1"),
+    (["--split-gates", "G", "--cards", "two"], "", "--cards: 'two' is not a whole number"),
+    (["--split-gates", "G;D", "--cards", "2"], "reduction: ", "no merged group has its gate on G;D"),
+    (["--split-gates", "G,", "--cards", "2"], "", "--split-gates: 'G,' is not a list of net names"),
+    (["--split-gates", "G"], "", "--split-gates needs --cards"),
+    (["--cards", "2"], "", "--cards needs --split-gates"),
+    (["--split-gates", "G", "--cards", "2", "--unreduced"], "",
+     "--split-gates and --cards act in the reduction, which --unreduced leaves out"),
+], ids=["not-dividing", "unused-net", "zero", "word", "semicolon", "trailing-comma", "no-cards", "no-gates",
+        "unreduced"])
+def test_refused_split_fails_before_ngspice(tmp_path, options, stage, words):
+    result = bench(tmp_path, "good", *options, netlist=FINGERS)
+    assert result.returncode == 1
+    assert result.stderr.startswith(f"command: {stage}") and words in result.stderr
+    assert not (tmp_path / "run" / "run.log").exists()
+    assert not (tmp_path / "run" / "reduced.spice").exists()
+
+
 @pytest.mark.parametrize("missing", ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"])
 def test_missing_setting_named(tmp_path, missing):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}

@@ -64,14 +64,30 @@ RF_NETLISTS := schematic extracted reduced
 RF_OFFSET_OP := $(RUNS)/rf_offset_op/rf_offset_op.log
 RF_OFFSET_MC := $(foreach netlist,$(RF_NETLISTS),$(RUNS)/rf_offset_$(netlist)/rf_offset_mc.log)
 
-.PHONY: rf_offset
+# the reduced copy again with each gate's group of 32 fingers written as k cards of m = 32 / k
+RF_CARDS := 4 8 16 32
+RF_CARDS_NETLISTS := $(addprefix cards,$(RF_CARDS))
+RF_CARDS_MC := $(foreach netlist,$(RF_CARDS_NETLISTS),$(RUNS)/rf_offset_$(netlist)/rf_offset_mc.log)
+
+.PHONY: rf_offset rf_offset_cards
+
+# each run's figures, its MOS cards and its CPU seconds, also over the 201 operating points (200 samples and
+# the repeat of sample 0)
+define rf_offset_print
+@for netlist in $(1); do \
+  run=$(RUNS)/rf_offset_$$netlist; \
+  printf 'rf_offset_mc %s mos cards %s\n' $$netlist "$$(grep -ciw sg13_lv_nmos $$run/dut.spice)"; \
+  sed -n "s/^rf_offset_mc /rf_offset_mc $$netlist /p" $$run/rf_offset_mc.log; \
+  awk -v name=$$netlist '{ printf "rf_offset_mc %s cpu_s %.2f per sample %.4f\n", name, $$1 + $$2, ($$1 + $$2) / 201 }' $$run/time.txt; \
+done
+endef
 
 rf_offset: $(RF_OFFSET_OP) $(RF_OFFSET_MC)
 	@grep -h -E '^rf_offset_op ' $(RF_OFFSET_OP)
-	@for netlist in $(RF_NETLISTS); do \
-	  printf 'rf_offset_mc %s mos cards %s\n' $$netlist "$$(grep -ciw sg13_lv_nmos $(RUNS)/rf_offset_$$netlist/dut.spice)"; \
-	  sed -n "s/^rf_offset_mc /rf_offset_mc $$netlist /p" $(RUNS)/rf_offset_$$netlist/rf_offset_mc.log; \
-	done
+	$(call rf_offset_print,$(RF_NETLISTS))
+
+rf_offset_cards: $(RF_OFFSET_MC) $(RF_CARDS_MC)
+	$(call rf_offset_print,$(RF_NETLISTS) $(RF_CARDS_NETLISTS))
 
 # signoff reads its paths from the project's root
 $(RF_EXTRACT)/rf_pair.spice: $(ROOT)/signoff/mixer.toml $(CELLS)/rf_pair.gds $(CELLS)/rf_pair.spice
@@ -82,15 +98,23 @@ $(RF_EXTRACT)/rf_pair.spice: $(ROOT)/signoff/mixer.toml $(CELLS)/rf_pair.gds $(C
 $(RF_EXTRACT)/rf_pair_reduced.spice: $(RF_EXTRACT)/rf_pair.spice $(ROOT)/benches/reduce.py
 	python3 $(ROOT)/benches/reduce.py $< $@
 
+.PRECIOUS: $(RF_EXTRACT)/rf_pair_cards%.spice
+
+$(RF_EXTRACT)/rf_pair_cards%.spice: $(RF_EXTRACT)/rf_pair.spice $(ROOT)/benches/reduce.py
+	python3 $(ROOT)/benches/reduce.py $< $@ --split-gates RFP,RFN --cards $*
+
 $(RF_OFFSET_OP): rf_offset_op.sp $(CELLS)/rf_pair.spice
 	$(run_folder)
 	$(run_deck)
 
-# the netlist is the rule's second prerequisite
+# the netlist is the rule's second prerequisite. ngspice runs as common.mk runs it, timed
 define rf_offset_run
 $(run_folder)
 cp $(word 2,$^) $(@D)/dut.spice
-$(run_deck)
+cp $< $(@D)/
+cd $(@D) && /usr/bin/time -o time.txt -f '%U %S' ngspice -b $(<F) > $(@F).partial 2>&1
+! grep -E '$(ERRORS)' $(@D)/$(@F).partial
+mv $(@D)/$(@F).partial $@
 endef
 
 $(RUNS)/rf_offset_schematic/rf_offset_mc.log: rf_offset_mc.sp $(CELLS)/rf_pair.spice
@@ -101,3 +125,31 @@ $(RUNS)/rf_offset_extracted/rf_offset_mc.log: rf_offset_mc.sp $(RF_EXTRACT)/rf_p
 
 $(RUNS)/rf_offset_reduced/rf_offset_mc.log: rf_offset_mc.sp $(RF_EXTRACT)/rf_pair_reduced.spice
 	$(rf_offset_run)
+
+$(RUNS)/rf_offset_cards%/rf_offset_mc.log: rf_offset_mc.sp $(RF_EXTRACT)/rf_pair_cards%.spice
+	$(rf_offset_run)
+
+# the block's supply bench at tt on its extraction (made by benches/block), with the RF pair's gate groups as
+# one card and as k cards, timed as benches/block times it
+BLOCK_NETLIST := $(ROOT)/build/block/extraction/extracted/harmonic_mixer.spice
+BLOCK_GATES := mixing_stage_rgp,mixing_stage_rgn
+SUPPLY_CARDS := 1 4 8 16 32
+SUPPLY_CARDS_RUNS := $(foreach cards,$(SUPPLY_CARDS),$(RUNS)/supply_cards$(cards)/figures.txt)
+
+.PHONY: supply_cards
+
+supply_cards: $(SUPPLY_CARDS_RUNS)
+	@for cards in $(SUPPLY_CARDS); do \
+	  run=$(RUNS)/supply_cards$$cards; \
+	  printf 'supply_cards %-2s %s %s\n' $$cards "$$(grep -h '^idd_ma' $$run/figures.txt)" \
+	    "$$(awk '{ printf "cpu_s = %.2f", $$1 + $$2 }' $$run/time.txt)"; \
+	done
+
+$(RUNS)/supply_cards%/figures.txt: $(ROOT)/benches/block/supply.sp $(ROOT)/benches/block/corner_tt.inc $(BLOCK_NETLIST)
+	rm -rf $(@D) && mkdir -p $(@D)
+	sed 's/^\.param vdd = .*/.param vdd = 1.2/' $(word 2,$^) > $(@D)/header.inc
+	grep -qx '.param vdd = 1.2' $(@D)/header.inc
+	/usr/bin/time -o $(@D)/time.txt -f '%U %S' $(PY) $(ROOT)/benches/command.py --deck $< --header $(@D)/header.inc \
+		--netlist $(BLOCK_NETLIST) --dir $(abspath $(@D))/run --split-gates $(BLOCK_GATES) --cards $* \
+		> $(@D)/figures.partial 2> $(@D)/command.log || { cat $(@D)/command.log; exit 1; }
+	mv $(@D)/figures.partial $@

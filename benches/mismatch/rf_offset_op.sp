@@ -114,6 +114,9 @@ let width_finger = abs(s_w) * sigma_w_kit * fingers / w_card / gm_id
 let schematic = sqrt(2 * (vt_term^2 + beta_term^2 + length_term^2 + width_card^2))
 let extracted = sqrt(2 * (vt_term^2 + beta_term^2 + (length_term^2 + width_finger^2) / fingers))
 let reduced = sqrt(2 * (vt_term^2 + beta_term^2 + length_term^2 + width_finger^2))
+let cards4 = sqrt(2 * (vt_term^2 + beta_term^2 + (length_term^2 + width_finger^2) / 4))
+let cards8 = sqrt(2 * (vt_term^2 + beta_term^2 + (length_term^2 + width_finger^2) / 8))
+let cards16 = sqrt(2 * (vt_term^2 + beta_term^2 + (length_term^2 + width_finger^2) / 16))
 let pair_length_merged = sqrt(2) * length_term
 let pair_length_averaged = sqrt(2 / fingers) * length_term
 let reads_high = reduced / extracted
@@ -131,6 +134,7 @@ echo "rf_offset_op device vt $&vt_term beta $&beta_term length $&length_term wid
 echo "rf_offset_op pair length merged $&pair_length_merged averaged $&pair_length_averaged"
 echo "rf_offset_op hand sigma schematic $&schematic extracted $&extracted reduced $&reduced"
 echo "rf_offset_op hand reduced/extracted $&reads_high"
+echo "rf_offset_op hand sigma cards 4 $&cards4 cards 8 $&cards8 cards 16 $&cards16"
 .endc
 
 .end
