@@ -5,6 +5,7 @@ from pathlib import Path
 from . import pcells
 from .blocks import (bias, capacitors, cm_amp, comparators, enable, harmonic_gen, injection, mixer, mixing_stage, pairs,
                      resistors, sources, switches, tail_switches)
+from .blocks import offset_dac
 from .primitives import comparator, mirror, pair, switch, unit_array
 from .primitives.comparator import requirements as comparator_requirements
 from .primitives.pair import requirements as unit_requirements
@@ -49,6 +50,7 @@ BUILDERS = {
     "cm_amp": cm_amp.build_cell,
     "mixing_stage": mixing_stage.build_cell,
     "enable": enable.build_cell,
+    "offset_dac": offset_dac.build_cell,
     "harmonic_mixer": mixer.build_cell,
     "example_pair": example_pair,
     "example_mirror": example_mirror,
@@ -74,6 +76,7 @@ REQUIREMENTS = {
     "cm_amp": cm_amp.requirements,
     "mixing_stage": mixing_stage.requirements,
     "enable": enable.requirements,
+    "offset_dac": offset_dac.requirements,
     "harmonic_mixer": mixer.requirements,
     "example_pair": lambda: unit_requirements("sg13_lv_nmos", "4u", "0.13u"),
     "example_mirror": lambda: unit_requirements("sg13_lv_pmos", UNIT_W, UNIT_L),

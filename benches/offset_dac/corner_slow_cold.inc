@@ -1,0 +1,5 @@
+.lib cornerMOSlv.lib mos_ss
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
+.param vdd = 1.08
+.temp -40
