@@ -17,6 +17,12 @@ BYPASS_NET_schematic := harmonic_gen_S
 BYPASS_NET_extracted := harmonic_gen_s
 VIEW ?= schematic
 JOBS ?= 1
+# the RF pair's gates, whose merged groups the reduction writes as 8 cards each so that a mismatch run draws
+# their lengths apart (doc/reduction.rst, Split cards on the RF gates); the schematic has no merged groups
+CARDS ?= 8
+RF_GATES_extracted := mixing_stage_rgp,mixing_stage_rgn
+SPLIT_extracted := --split-gates $(RF_GATES_extracted) --cards $(CARDS)
+SPLIT_schematic :=
 
 # the post script of the conversion entry of signoff/mixer.toml, run in the project's root
 CONVERSION_POST := python3 benches/mixing/conversion.py --f-lo 1.225e9 --tones 2.454e9,2.456e9 --length 5e-7 \
@@ -25,7 +31,7 @@ CONVERSION_POST := python3 benches/mixing/conversion.py --f-lo 1.225e9 --tones 2
 SIMULATED_US_conversion := 1.57
 SIMULATED_US_supply := 0.0963265306122449
 
-.PHONY: conversion supply conversion_extracted supply_extracted cpu convergence supply_convergence iip3 step bypass clean
+.PHONY: conversion supply conversion_extracted supply_extracted cpu convergence supply_convergence iip3 step bypass raw_offset clean
 
 conversion: $(foreach corner,$(CORNERS),$(RUNS)/schematic/conversion/$(corner)/figures.txt)
 	$(PY) ../mixing/conversion.py --limits $(LIMITS) $(foreach run,$^,--corner $(notdir $(patsubst %/,%,$(dir $(run))))=$(run))
@@ -79,12 +85,12 @@ endef
 define view_rules
 $(RUNS)/$(1)/conversion/%/figures.txt: conversion.sp corner_%.inc $(NETLIST_$(1)) $(TRIM_LIB)
 	$$(fresh)
-	$$(call bench,conversion.sp,corner_$$*.inc,$(NETLIST_$(1)),--output if.txt --post '$$(CONVERSION_POST)')
+	$$(call bench,conversion.sp,corner_$$*.inc,$(NETLIST_$(1)),$(SPLIT_$(1)) --output if.txt --post '$$(CONVERSION_POST)')
 
 $(RUNS)/$(1)/supply/%/figures.txt: supply.sp corner_%.inc $(NETLIST_$(1))
 	$$(fresh)
 	$$(supply_header)
-	$$(call bench,supply.sp,$$(@D)/header.inc,$(NETLIST_$(1)))
+	$$(call bench,supply.sp,$$(@D)/header.inc,$(NETLIST_$(1)),$(SPLIT_$(1)))
 endef
 $(foreach view,$(VIEWS),$(eval $(call view_rules,$(view))))
 
@@ -144,6 +150,17 @@ $(BYPASS_RUN)/netlist.spice: drop_bypass.py $(NETLIST_$(VIEW))
 $(BYPASS_RUN)/slow_hot/figures.txt: conversion.sp corner_slow_hot.inc $(BYPASS_RUN)/netlist.spice $(TRIM_LIB)
 	$(fresh)
 	$(call bench,conversion.sp,corner_slow_hot.inc,$(BYPASS_RUN)/netlist.spice,--output if.txt --post '$(CONVERSION_POST)')
+
+# the raw IF offset over 50 fixed-seed samples at tt with every mismatch (all), only the NMOS's or the PMOS's
+# (nmos, pmos) or only the resistors' (resistors), with the RF pair's merged groups written as CARDS cards
+RAW_KINDS := all nmos pmos resistors
+RAW_RUNS := $(RUNS)/$(VIEW)/raw_offset_cards$(CARDS)
+raw_offset: $(foreach kind,$(RAW_KINDS),$(RAW_RUNS)/$(kind)/figures.txt)
+	@for run in $^; do printf '%-10s ' $$(basename $$(dirname $$run)); grep -h '^raw_offset_sigma_mv' $$run; done
+
+$(RAW_RUNS)/%/figures.txt: raw_offset.sp raw_offset_%.inc $(NETLIST_$(VIEW))
+	$(fresh)
+	$(call bench,raw_offset.sp,raw_offset_$*.inc,$(NETLIST_$(VIEW)),$(SPLIT_$(VIEW)))
 
 clean:
 	rm -rf $(RUNS)
