@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The mixer plan was reviewed twice before design work and once more after the harmonic generation release. The first review worked concrete cases with schematic probes on the kit's models and changed the plan. The second review worked cases by reading the plan and the specification only. This table keeps every finding that held for the plan, with the fix and the test or run that covers it. A finding whose part is not built yet has no covering run, and its row names the pending item (signoff/pending) that stands for it.
+The mixer plan was reviewed twice before design work, once more after the harmonic generation release and a fourth time after the reduced-netlist release. The first review worked concrete cases with schematic probes on the kit's models and changed the plan. The second review worked cases by reading the plan and the specification only. This table keeps every finding that held for the plan, with the fix and the test or run that covers it. A finding whose part is not built yet has no covering run, and its row names the pending item (signoff/pending) that stands for it.
 
 First review
 ------------
@@ -124,3 +124,33 @@ The plan changed after the harmonic generation release, so that benches simulate
      - low
      - Stated in the plan. The error reads the offset high and never passes a failing sample. It is measured once with at least 50 samples on a cheap cell. Leaving minimum-length fingers unmerged in mismatch runs was not taken, because it would cost about 1.7 times the time of each sample.
      - ``make -C benches/mismatch rf_offset``, 200 samples of rf_pair's input offset at tt (Reduced netlists, Mismatch): 2.75 mV sigma on the schematic, 1.34 mV on the unreduced extraction and 2.81 mV on the reduced one. The reduction reads 2.09 times high, more than the estimate, because the current's sensitivity to length is 2.64 at 0.13 um. The consequence for the offset DAC's span is carried by gisqr:bench:calibration.
+
+Fourth review
+-------------
+
+The reduced-netlist release measured what row 17 had estimated. The merged cards read rf_pair's input offset at 2.81 mV sigma against 1.34 mV on Magic's finger cards, so the raw IF offset on the calibration bench's netlist would have been about 16 mV sigma against the offset DAC's +/-46 mV span. The plan first widened the span and paid for the larger LSB with a comparator of 370 um2 per input device. The fourth review worked the offset calibration and the time budget by hand and with three small probes of the kit's models, and its three findings hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 18
+     - A comparator input device of 370 um2 presents 0.49 pF with its tail off, 2.9 pF in saturation and 4.5 pF in triode at 5 MHz. Switched at 50 MHz against 5 kohm and 1.3 pF on an IF node, it pulled the node to 0.49 V during evaluation and pushed it to 1.03 V after reset at every corner, and charge sharing scaled the IF difference at the decision by 0.43.
+     - high
+     - The IF comparator is an auto-zeroed preamplifier with small input devices, followed by the latch. Its residue after auto-zero is the budget's comparator term.
+     - Not covered yet. The auto-zeroed IF comparator is not signed off or placed in the block (gisqr:cell:comparator_if).
+   * - 19
+     - A trial level settles through the load and the IF node's capacitance (6.5 ns at tt, 6.8 ns at the high-resistance corner). An 8 LSB step before the second decision leaves 1.5 to 2.0 mV after 20 ns and about 7 mV after half a STROBE period, which takes about 8 % of samples past 5 mV.
+     - high
+     - Each offset decision waits a settling count of STROBE periods, the least in which an 8 LSB step settles within 0.1 mV at the high-resistance corner in the block's step response.
+     - Not covered yet. The controller's offset search, its settling count and the block's settling run are not built (gisqr:trim:controller, gisqr:bench:calibration).
+   * - 20
+     - The corner calibration needs the wait, both searches and two settled windows in each of two sequences with EN low between them (1.7 us). Leaving the RF pair on finger cards in the samples would add about 27 CPU minutes, which takes CI to 62 to 67 minutes on two cores.
+     - medium
+     - The reduction writes each merged group of the RF pair as k cards (k of at least 4), exact at nominal. The raw IF offset falls to about 10 mV sigma and the span to about +/-40 mV.
+     - ``make -C benches/mismatch rf_offset_cards`` (Reduced netlists, Split cards on the RF gates): rf_pair's input offset reads 1.76, 1.54 and 1.45 mV sigma with 4, 8 and 32 cards against 2.81 mV with one, and the tests of benches/reduce.py hold the split exact at nominal to 1e-6. The block's benches write 8 cards on each RF gate. ``make -C benches/block raw_offset VIEW=extracted CARDS=8`` gives a raw IF offset of 8.32 mV sigma over 50 samples at tt, and the offset DAC's span is +/-40.3 mV at tt (Offset calibration, Raw IF offset). The calibration bench and its CPU time are not built yet (gisqr:bench:calibration).

@@ -1,0 +1,183 @@
+Offset calibration
+==================
+
+The IF offset of the mixer is nulled once after reset, with RF off and LO on, so that the self-mixing residue is nulled together with the mismatch offset. The offset DAC steers a constant current between IFP and IFN, the IF comparator reads IFP against IFN, and the trim controller runs a 5-step binary search on the DAC code. The search is made in high gain. This page holds the DAC, the comparator and the raw offset that set the DAC's span, and the error budget of the calibration with each term measured so far. The offset search and the calibration bench are not built yet (gisqr:trim:controller and gisqr:bench:calibration in signoff/pending).
+
+Offset DAC
+----------
+
+offset_dac holds 64 equal NMOS sinks of two 2 um by 10 um fingers each, drawn as a 6-bit common-centroid unit array plus one sink. Each sink has an NMOS switch to IFP and one to IFN, sized with the sinks that it carries so that every switch drops the same voltage, and six inverters inside the cell make the complements of the digital inputs. The sinks copy a diode of 18 such units, which is fed from two IBIAS-gated fingers of 5 um by 1 um through a 4:1 PMOS mirror, so EN low turns the DAC off with the rest of the block.
+
+.. list-table:: Steering
+   :header-rows: 1
+
+   * - Input
+     - Sinks moved
+   * - OFSk = 1
+     - 2 x 2^k sinks from IFP to IFN
+   * - OFS_HALF = 1
+     - one sink from IFN to IFP
+   * - (always)
+     - one sink on IFP
+
+A sink on IFN lowers V(IFN), so the DAC's part of V(IFP) - V(IFN) is (code - 15.5) LSB with OFS_HALF low and (code - 16) LSB with OFS_HALF high, where one LSB is four sinks times the differential load per side. The total current is the same at every code, so the common-mode loop sees no step. The unit current is the ``unit_current`` key of [offset_dac] in specs/mixer_2g45.toml (0.228 uA at tt). The builder turns it into a whole number of diode units and refuses a value that is more than 1 % from one. The copy ratio from the IBIAS-gated fingers to a sink reads 1.64 times the ratio of the device sizes at tt, because the reference finger and the sinks sit at higher drain voltages than the devices that they copy. The builder carries that factor (``COPY_GAIN`` in gisqr/blocks/offset_dac.py), read from the schematic level bench, and it must be read again if the bias devices change.
+
+The cell passes drc, lvs and pex in ``signoff run`` (extracted with wire resistance, because the levels are DC currents of sinks that share their VSS wiring) and the guard and antenna checks. It measures 462 um by 182 um, most of it the sink array.
+
+``make -C benches/offset_dac levels`` ran every code with OFS_HALF low and high on the unreduced extraction at the four corners, with each IF pin held at 0.75 V by a 0 V source whose current was read. The levels below are the differential sink current times 2.9 kohm, the block's load per side in high gain at tt, at every corner. The hand value is four times the bit-0 sink's drain current in the schematic's operating point at the same corner (``make -C benches/offset_dac units``), times the same load, and the post script fails if the LSB lies outside 1 +/- 0.1 of it.
+
+.. list-table:: Offset DAC levels on the extracted cell, ``make -C benches/offset_dac table``
+   :header-rows: 1
+
+   * - Corner
+     - Unit current (uA)
+     - LSB (uA)
+     - LSB at 2.9 kohm (mV)
+     - Code 0 and 31 (mV)
+     - Largest step error (LSB)
+     - Half-LSB shift (LSB)
+     - LSB over hand value
+   * - tt
+     - 0.2275
+     - 0.8973
+     - 2.602
+     - -40.34, +40.33
+     - 0.0019
+     - 0.4997
+     - 0.986
+   * - slow_hot
+     - 0.2007
+     - 0.7939
+     - 2.302
+     - -35.69, +35.68
+     - 0.0012
+     - 0.4998
+     - 0.989
+   * - slow_cold
+     - 0.1829
+     - 0.7207
+     - 2.090
+     - -32.40, +32.40
+     - 0.0020
+     - 0.4997
+     - 0.985
+   * - fast_cold
+     - 0.2570
+     - 1.0087
+     - 2.925
+     - -45.34, +45.34
+     - 0.0026
+     - 0.4996
+     - 0.981
+
+Every largest step error falls at the major carry (code 15 to 16). The full-scale current drawn from the IF nodes is 11.5 to 16.1 uA and the cell's own supply current 14.3 to 17.8 uA over the corners, about 31 uA at tt against the 50 uA of the supply budget. Moving both IF pins from 0.75 V to 0.7 or 1.05 V moves an end level by at most 0.41 LSB (fast_cold, 1.05 V). The LSB current follows the IBIAS-gated reference finger, whose current moves with VDD, so it spans 0.72 to 1.01 uA over the corners before the load's own corner is counted.
+
+``make -C benches/offset_dac mismatch`` ran 200 samples at tt on the schematic (seed 20270). The step at the major carry has a sigma of 0.056 LSB, and the worst step of any sample is 0.152 LSB away from one LSB. The kit draws each bit's width and length once for its one card, so this reads the steps no better than the extraction would.
+
+``make -C benches/offset_dac capacitance`` drove IFP and IFN in antiphase at 1 MHz on the extracted cell at tt. IFP sees 306 fF at code 0 and 126 fF at code 31, and IFN 152 and 295 fF. The pin sees the drain wiring of the sinks that are switched to it through switches in weak inversion. That is more than the tens of fF that the IF comparator is held to, and it changes with the code.
+
+Raw IF offset
+-------------
+
+``make -C benches/block raw_offset VIEW=extracted CARDS=K`` (benches/block/raw_offset.sp) runs 50 fixed-seed mismatch samples (seed 20264) of the block's reduced extraction at tt, with TAIL forced at 31 (the code that the search chose at tt on the extraction), high gain, RF off with both pins at 50 ohm to VSS, LO on and the bench loads in place. Each sample settles 80 ns from its own operating point, as the supply bench does, and the IF differential DC is the mean of V(IFP) - V(IFN) over the next 20 LO periods. The deck also runs the nominal circuit and repeats the first sample, which gave the same offset to the last digit in every run. The runs were made on the extraction of commit ca0cc69, before the offset DAC and the IF comparator are in the block, so the DAC's own mismatch and its mid-code level are not in these figures. The kind selects the mismatch that is kept: all of it, only the NMOS devices', only the PMOS devices' or only the resistors'. K is the number of cards that the reduction writes for each RF gate (doc/reduction.rst, Split cards on the RF gates).
+
+.. list-table:: Raw IF offset at tt, 50 samples each
+   :header-rows: 1
+
+   * - Cards on each RF gate
+     - Mismatch kept
+     - Sigma (mV)
+     - Mean (mV)
+     - Range (mV)
+     - CPU per sample (s)
+   * - 1
+     - all
+     - 16.97
+     - 0.05
+     - -31.9 to 36.7
+     - 11.4
+   * - 1
+     - NMOS
+     - 17.72
+     - -0.33
+     - -41.5 to 37.8
+     - 11.0
+   * - 1
+     - PMOS
+     - 1.64
+     - 0.17
+     - -4.2 to 3.9
+     - 10.0
+   * - 1
+     - resistors
+     - 0.007
+     - 0.16
+     - 0.14 to 0.18
+     - 9.6
+   * - 4
+     - all
+     - 12.41
+     - 1.09
+     - -24.3 to 37.2
+     - 10.2
+   * - 4
+     - NMOS
+     - 11.78
+     - 4.87
+     - -16.4 to 26.2
+     - 12.4
+   * - 8
+     - all
+     - 8.32
+     - -0.93
+     - -21.2 to 15.1
+     - 10.3
+   * - 8
+     - NMOS
+     - 7.73
+     - -1.69
+     - -17.6 to 18.7
+     - 12.0
+   * - 8
+     - PMOS
+     - 1.64
+     - 0.17
+     - -4.2 to 3.9
+     - 12.1
+   * - 32
+     - all
+     - 8.43
+     - -0.97
+     - -23.1 to 21.5
+     - 13.1
+
+The CPU time per sample is the run's user and system time over its 52 transients, with one ngspice thread, while the runs shared the machine with others. The nominal circuit reads 0.15 to 0.18 mV in every run.
+
+The RF pair sets the raw offset. The PMOS devices (the load sources, the injection mirror and the bias) give 1.64 mV sigma on their own, which adds about 0.2 mV in quadrature to the NMOS figure, so no PMOS device needs a change for it. The resistors add nothing, because the load resistors carry no DC current (the load sources feed the RF pair, and the loads only carry the differential current). Split cards lower the sigma as the rf_pair study predicts: with the gain of 6.05 from the IF sigma over the rf_pair sigma at one card (16.97 over 2.81 mV), the rf_pair figures at 4, 8 and 32 cards (1.76, 1.54 and 1.45 mV) give 10.6, 9.3 and 8.8 mV against the 12.4, 8.3 and 8.4 mV above. Each pair lies within 20 %, which is about twice the sampling error of a 50-sample sigma (10 %). That gain of 6.05 also stands beside the plan's DC gain of the pair, 5.6 from a core probe with ideal loads.
+
+The block's benches write each RF gate as 8 cards (k = 8), the choice of the rf_pair study, which reads the RF pair's input offset 15 % above Magic's finger cards for 9 % more CPU time in the conversion bench. With it the raw IF offset is 8.32 mV sigma, and 4 sigma is 33.3 mV. The DAC's span is +/-40.3 mV at tt (unit current 0.228 uA, an LSB of 2.60 mV at 2.9 kohm), 4.85 sigma of that run and 4.3 sigma of the 9.3 mV that the rf_pair study predicts at 8 cards.
+
+Error budget
+------------
+
+.. list-table:: Offset after calibration in high gain, each term at its worst corner
+   :header-rows: 1
+
+   * - Term
+     - Budget
+     - Measured
+   * - half an LSB at the high-resistance corner
+     - 1.5 mV
+     - 1.46 mV at fast_cold with the fixed 2.9 kohm load (offset_dac level bench); the block's own load at the corner is not applied yet
+   * - comparator residue after auto-zero, 3.5 sigma
+     - 1.0 mV
+     - not measured yet
+   * - 2LO ripple at the decision
+     - 0.5 mV
+     - not measured (calibration bench)
+   * - settling of the last trial
+     - 0.1 mV
+     - not measured (settling run)
+   * - margin
+     - 1.9 mV
+     - 

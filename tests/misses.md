@@ -15,7 +15,7 @@ Test cases that fail and weaknesses found by probes or by reasoning stay listed 
 | the controller's hold on CMP_TAIL | CMP falls 0.05 to 0.21 ns after STROBE falls, on the same edge at which the controller samples it, while the testbench's plant model holds it 0.5 ns; no timing analysis was run | open |
 | an unknown comparator output in ngspice | the Verilator shim of d_cosim keeps an input's last value for an unknown level, so the controller's rule that a non-1 counts as 0 is held only in the Icarus testbench | open |
 | dummy cards of Magic's extraction | Magic writes the whole area of a shared diffusion onto one dummy card (as=122.67 pm2 and ps=1549 um on an LO pair dummy with both diffusions on S in harmonic_gen, 893 pm2 on a dummy tied to VSS) and as=0 ps=0 on some other dummies, for which the kit's MOS card computes default areas for both sides, ad included; whether S's junction area is counted twice was not checked (found by the S probe's capacitance sum, where the pair's two end dummies carry 160 fF); a find in signoff's extraction and the kit's card, which the project cannot mend | open, extraction |
-| mismatch on the reduced netlist | a merged group draws one length deviation for all its fingers, so the reduced extraction reads rf_pair's input offset sigma 2.09 times as high as Magic's finger cards (2.81 mV against 1.34 mV, 200 samples, `make -C benches/mismatch rf_offset`); the offset row's raw offset will then read about 16 mV sigma at the IF against the offset DAC's +/-46 mV span, so a calibration bench on the reduced netlist can fail samples that the layout would pass | open, until the calibration bench shows it (signoff/pending gisqr:bench:calibration) |
+| mismatch on the reduced netlist | a merged group draws one length deviation for all its fingers, so the reduced extraction read rf_pair's input offset sigma 2.09 times as high as Magic's finger cards (2.81 mV against 1.34 mV, 200 samples, `make -C benches/mismatch rf_offset`); the block's benches now write each RF gate as 8 cards, which reads 1.54 mV, still 15 % above the finger cards (`make -C benches/mismatch rf_offset_cards`), so the raw offset reads somewhat high; other merged groups (the load sources, the tail and bias arrays) still draw once per group | open, 15 % high for the RF pair |
 | the injection share at the lowest codes | the injection source gives 0.76 to 0.98 of the tail over codes 0 to 63 and the corners (`make -C benches/mixing share`); at fast_cold and code 0 the RF pair keeps 1.5 % of the tail (about 10 uA), while inj_mirror's ratio spreads by 2.2 % (1 sigma, 200 samples at 28 uA, `make -C benches/mismatch mirror_mc`), so a mismatch sample can starve the RF pair at the lowest codes; found by reasoning on the two runs, no mismatch run of the stage was made | open (signoff/pending gisqr:case:injection_share) |
 | the RF bias replica's PMOS source | the PMOS of bias that feeds the replica on VBRF has 0.12 to 0.21 V across it against a vdss of 0.20 to 0.26 V, in triode at all four corners (`make -C benches/mixing op` and `margin`), so the replica's current falls to 16.3 uA at slow_cold and X follows the supply: 0.44 to 0.71 V over the corners against the plan's near 0.5 V | open (signoff/pending gisqr:case:x_level) |
 | the IF common mode | VREF is a copy of IBIAS into 37.5 kohm, so the IF common mode follows the bias unit's drain voltage and the resistor corner: 0.73 to 1.04 V over the corners in the mixing stage's study against the plan's 0.75 V; at slow_cold it leaves a load source 39 mV of drain margin at the largest swing | open (signoff/pending gisqr:case:if_common_mode) |
@@ -24,3 +24,4 @@ Test cases that fail and weaknesses found by probes or by reasoning stay listed 
 | the IIP3 slope check | the IM3 product rises 2.53 dB per dB between -35 and -25 dBm on the block's schematic at tt (`make -C benches/block iip3`), outside 3 +/- 0.3, so the one-level IIP3 is not confirmed by the two-level one; the 4 and 6 MHz IF tones put second-order products on both IM3 bins, not checked as the cause | open (signoff/pending gisqr:bench:second_methods) |
 | the block with EN low | EN low pulls IBIAS to VSS but leaves PG free, so the load sources stay partly on: 53 uA from VDD at tt on the schematic with code 63, 20 uA of it IBIAS's own (found by a DC probe) | open (signoff/pending gisqr:bench:leakage) |
 | the kit's PCell library under concurrent KLayout processes | sg13g2_pycell_lib writes each preprocessed module to one fixed name in the temporary folder (such as via_stack_code_pre.py) and removes it after import, so KLayout processes started at once remove each other's files and SG13_dev comes up without those PCells (5 of 12 concurrent batches failed in a probe, and three .ci/run runs of commit e0258ee started 75 s apart failed in pytest with 'SG13_dev has no PCell of that name'); gisqr/pcells.py now gives each batch a temporary folder of its own (12 of 12 passed), while the kit's antenna runner and signoff's KLayout runs are not changed; a find in the kit, which the project cannot mend | open, kit |
+| the offset DAC's capacitance on the IF nodes | IFP sees 306 fF at code 0 and 126 fF at code 31 from offset_dac, IFN 152 and 295 fF (`make -C benches/offset_dac capacitance`, extracted cell at tt), through the drain wiring of the sinks switched to each pin; it changes the IF nodes' time constants with the code and was not yet measured on the block | open |
