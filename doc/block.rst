@@ -1,7 +1,7 @@
 Mixer block
 ===========
 
-harmonic_mixer is the whole mixer as far as it is built: harmonic_gen, which makes the 2LO current at X under the tail search, the injection source, the mixing stage, the 2 x 50 ohm RF termination at the RF pins and an enable switch. `gisqr.blocks.harmonic_mixer(spec='specs/mixer_2g45.toml')` runs the kit's PCells that the parameter file asks for and returns the block as a Cell, so that ``mix.gds('build/mixer.gds')`` and ``mix.spice('build/mixer.spice')`` write its layout and netlist. ``make`` writes the same views as build/harmonic_mixer.gds and .spice. ``mix.lef()`` raises NotImplementedError, because the LEF step is not built (gisqr:view:lef). The offset DAC and the IF comparator join the block with the calibration, so OFS[4:0], OFS_HALF and CMP_OFS are not ports yet.
+harmonic_mixer is the whole mixer as far as it is built: harmonic_gen, which makes the 2LO current at X under the tail search, the injection source, the mixing stage, the 2 x 50 ohm RF termination at the RF pins, an enable switch, and the offset DAC and the IF comparator of the offset calibration (doc/calibration.rst). `gisqr.blocks.harmonic_mixer(spec='specs/mixer_2g45.toml')` runs the kit's PCells that the parameter file asks for and returns the block as a Cell, so that ``mix.gds('build/mixer.gds')`` and ``mix.spice('build/mixer.spice')`` write its layout and netlist. ``make`` writes the same views as build/harmonic_mixer.gds and .spice. ``mix.lef()`` raises NotImplementedError, because the LEF step is not built (gisqr:view:lef).
 
 .. image:: ../build/harmonic_mixer.png
    :width: 700
@@ -33,16 +33,22 @@ Ports
    * - TAIL0 to TAIL5
      - tail DAC code, to harmonic_gen's bit switches and injection's reference bits
    * - STROBE
-     - tail comparator clock
+     - clock of both comparators
    * - CMP_TAIL
      - tail comparator decision
+   * - OFS0 to OFS4
+     - offset DAC code, VDD for a 1
+   * - OFS_HALF
+     - VDD lowers every offset DAC level by half an LSB and turns the IF comparator's preamplifier on
+   * - CMP_OFS
+     - IF comparator decision, VDD when IFP is above IFN at STROBE's rising edge
 
 Every port is a Metal4 track that starts at the block's left side.
 
 Floorplan
 ---------
 
-The block is built by gisqr/blocks/mixer.py in two rows that face one channel. The upper row holds the enable switch, term_res and harmonic_gen, each with its channel below it. The lower row holds the injection source turned by 180 degrees and the mixing stage mirrored about x, so that both their channels face up. Between the rows runs the block's own channel of Metal4 tracks, one for each port (3 um for VDD and VSS), in the order LO, supply, clock, code, EN, IBIAS, GAIN, VSS, RF and IF from the top. Each pin of the cells' channels reaches its block track on a Metal5 vertical at the nearest column that meets no other Metal5, with its own row drawn out on Metal4 to that column. VDD and VSS take a 2 um vertical at about every 100 um of their rows. harmonic_gen is placed so that its X stands exactly above the mixing stage's X track, and one 2 um Metal5 vertical joins them. The injection source's X lies on the same row as the mixing stage's X, which is drawn on to it. The enable switch stands at the left end, near the pins, because a first placement at the right end gave EN's 0.7 mm track an antenna ratio over the kit's limit (Ant.b on Metal4 and above, found by ``make check-antenna``). The lower row ends with the mixing stage, and the room to its right, beside the IF outputs, is left for the offset DAC and the IF comparator.
+The block is built by gisqr/blocks/mixer.py in two rows that face one channel. The upper row holds the enable switch, term_res, harmonic_gen and the offset DAC, each with its channel below it. The lower row holds the injection source turned by 180 degrees, the mixing stage mirrored about x and the IF comparator mirrored the same way, so that their channels face up. Between the rows runs the block's own channel of Metal4 tracks, one for each port (3 um for VDD and VSS), in the order LO, supply, clock, tail code, offset code, EN, IBIAS, GAIN, VSS, RF and IF from the top. Each pin of the cells' channels reaches its block track on a Metal5 vertical at the nearest column that meets no other Metal5, with its own row drawn out on Metal4 to that column. VDD and VSS take a 2 um vertical at about every 100 um of their rows. harmonic_gen is placed so that its X stands exactly above the mixing stage's X track, and one 2 um Metal5 vertical joins them. The injection source's X lies on the same row as the mixing stage's X, which is drawn on to it. The enable switch stands at the left end, near the pins, because a first placement at the right end gave EN's 0.7 mm track an antenna ratio over the kit's limit (Ant.b on Metal4 and above, found by ``make check-antenna``). The offset DAC stands to the right of harmonic_gen and the IF comparator to the right of the mixing stage, so that both reach the IF tracks with short verticals. The comparator's auto-zero reference (its CM port) is tied to IFN, so that one input plate never moves and the other moves by the IF difference only.
 
 The enable switch (gisqr/blocks/enable.py, the cell enable) is an NMOS of 2 fingers of 1 um by 0.13 um from IBIAS to VSS, driven by an inverter of EN of the gain switch's inverter size, each NMOS in its own substrate ring. EN low pulls IBIAS to VSS, which turns off every mirror that IBIAS feeds. The common-mode amplifier's output PG is not pulled up, so the load sources stay partly on. A DC probe of the block's schematic at tt with code 63 and EN low drew 53 uA from VDD, 20 uA of it the IBIAS source's own, against 2.22 mA with EN high. The leakage bench owns that figure (gisqr:bench:leakage).
 
@@ -100,6 +106,54 @@ The supply bench (benches/block/supply.sp) forces code 63 on the TAIL pins with 
      - 2.369
 
 The gain step (6.9 to 10.9 dB), the IIP3 (at least -10 dBm) and the supply current (at most 2.5 mA) are met at every corner, the closest being the step at slow_cold (1.41 dB above its lower bound), the IIP3 at slow_cold (6.94 dB) and the current at fast_cold (0.131 mA). The high-gain conversion gain misses its 8 dB at slow_hot by 0.55 dB and stays open in signoff/pending with that figure (mixer:spec:conversion_gain_high). The tail search ended at the same codes as on the schematic (31, 23, 27 and 31).
+
+With the offset DAC and the IF comparator
+-----------------------------------------
+
+The offset DAC and the IF comparator were placed in the block after the runs above. ``make -C benches/block conversion_extracted supply_extracted VIEW=extracted -j4``, pinned to cores 4 to 7 on the block's new extraction with each RF gate written as 8 cards, gave:
+
+.. list-table:: The block with the offset DAC and the IF comparator, reduced extraction
+   :header-rows: 1
+
+   * - Corner
+     - tail_code
+     - gain_high_db
+     - gain_step_db
+     - iip3_high_dbm
+     - iip3_low_dbm
+     - idd_ma
+   * - tt
+     - 31
+     - 9.17
+     - 8.90
+     - -2.02
+     - -3.09
+     - 2.308
+   * - slow_hot
+     - 23
+     - 7.35
+     - 9.34
+     - -2.16
+     - -2.77
+     - 2.213
+   * - slow_cold
+     - 27
+     - 11.37
+     - 8.25
+     - -3.45
+     - -4.82
+     - 2.173
+   * - fast_cold
+     - 31
+     - 10.59
+     - 9.13
+     - -2.76
+     - -3.37
+     - 2.411
+
+Against the same benches on the block without them (``make -C benches/block conversion_extracted`` at ed740d2, the settling and supply decks of this release), the new cells cost 0.10 dB of high-gain conversion gain at slow_hot (7.35 against 7.45 dB) and 0.09 to 0.12 dB at the other corners, through the capacitance that they put on the IF nodes. The search ends at the same codes. The gain step, the IIP3 and the supply current are still met at every corner, the closest being the step at slow_cold (1.35 dB above its lower bound) and the current at fast_cold (0.089 mA below 2.5 mA, 33 uA more than before, the DAC's reference branch and sinks). The high-gain gain at slow_hot stays open (mixer:spec:conversion_gain_high).
+
+The reduction of the new extraction holds 2027 kit MOS instances, drops 403 dummies and writes 1590 instances as 209 merged groups, against 1207, 215, 962 and 80 before. The conversion bench took 435 to 447 CPU s a corner (``make -C benches/block cpu``), about 60 % more than the 267 to 294 s without the new cells.
 
 Conversion gain at slow_hot
 ---------------------------

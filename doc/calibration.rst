@@ -1,7 +1,7 @@
 Offset calibration
 ==================
 
-The IF offset of the mixer is nulled once after reset, with RF off and LO on, so that the self-mixing residue is nulled together with the mismatch offset. The offset DAC steers a constant current between IFP and IFN, the IF comparator reads IFP against IFN, and the trim controller runs a 5-step binary search on the DAC code. The search is made in high gain. This page holds the DAC, the comparator and the raw offset that set the DAC's span, and the error budget of the calibration with each term measured so far. The offset search and the calibration bench are not built yet (gisqr:trim:controller and gisqr:bench:calibration in signoff/pending).
+The IF offset of the mixer is nulled once after reset, with RF off and LO on, so that the self-mixing residue is nulled together with the mismatch offset. The offset DAC steers a constant current between IFP and IFN, the IF comparator reads IFP against IFN, and the trim controller runs a 5-step binary search on the DAC code. The search is made in high gain. This page holds the DAC, the comparator, the raw offset that sets the DAC's span and the error budget of the calibration with each term measured so far. The offset search and the calibration bench are not built yet (gisqr:trim:controller and gisqr:bench:calibration in signoff/pending).
 
 Offset DAC
 ----------
@@ -74,7 +74,51 @@ Every largest step error falls at the major carry (code 15 to 16). The full-scal
 
 ``make -C benches/offset_dac mismatch`` ran 200 samples at tt on the schematic (seed 20270). The step at the major carry has a sigma of 0.056 LSB, and the worst step of any sample is 0.152 LSB away from one LSB. The kit draws each bit's width and length once for its one card, so this reads the steps no better than the extraction would.
 
-``make -C benches/offset_dac capacitance`` drove IFP and IFN in antiphase at 1 MHz on the extracted cell at tt. IFP sees 306 fF at code 0 and 126 fF at code 31, and IFN 152 and 295 fF. The pin sees the drain wiring of the sinks that are switched to it through switches in weak inversion. That is more than the tens of fF that the IF comparator is held to, and it changes with the code.
+``make -C benches/offset_dac capacitance`` drove IFP and IFN in antiphase at 1 MHz on the extracted cell at tt. IFP sees 306 fF at code 0 and 126 fF at code 31, and IFN 152 and 295 fF. The pin sees the drain wiring of the sinks that are switched to it through switches in weak inversion. That is more than the IF comparator's input, and it changes with the code.
+
+IF comparator
+-------------
+
+comparator_if is a preamplifier of two auto-zeroed stages followed by a StrongARM latch. Each stage is a common-centroid sg13_lv_nmos pair (4 fingers of 1.5 um by 0.5 um a device) with a PMOS diode and a cross-coupled PMOS load, and a tail whose gate is on ON, so the preamplifier draws no current outside the offset search (OFS_HALF, which the block ties to ON). A 100 fF cap_cmim stands in series with each input of each stage, and the offset of a stage is stored on them (input offset storage). A delay line of six inverters makes the phases from STROBE. While STROBE is high, the outer plates sit on CM and each stage's gates are joined to its inverting outputs. After STROBE falls, stage 1 is released, then stage 2, then the plates move to INP and INN, and the latch decides at STROBE's next rising edge. CMP is high when INP is above INN, from the decision until STROBE falls. In the block, INP and INN are IFP and IFN, CM is tied to IFN and CMP is CMP_OFS. The cell passes drc, lvs and pex in ``signoff run`` (extracted with capacitance only) and the guard and antenna checks, and it measures 467 um by 73 um.
+
+The figures below come from ``make -C benches/comparator_if decision capacitance kickback gain`` on the cell's reduced extraction and from its offset deck on the unreduced extraction (50 samples at tt in two workers of 25, seeds 20261 and 20262).
+
+.. list-table:: IF comparator alone, extracted cell
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+   * - gain of stage 1 at the decision
+     - 4.31
+     - 3.61
+   * - gain of the preamplifier at the decision
+     - 17.4
+     - 11.5
+   * - input capacitance in auto-zero, in compare, with ON low
+     - 5.5, 64.0, 5.5 fF
+     - 
+   * - decision time at 1 mV and 10 mV (slower of 0.73 and 1.04 V common mode)
+     - 1.34, 1.03 ns
+     - 2.22, 1.76 ns
+   * - offset with no mismatch
+     - -1.86 mV
+     - 
+   * - offset over 50 samples, mean and sigma
+     - -2.03 mV, 1.04 mV
+     - 
+   * - offset at 3.5 sigma
+     - 3.65 mV
+     - 
+   * - kickback through 5 kohm and 1.3 pF, input step and differential error at the next decision
+     - 0.13 mV, -0.03 mV
+     - 
+
+The capacitance in compare is checked against a hand figure of 36 fF (the ON-low value and the 100 fF cap in series with the pair's gate and its Miller share at a stage gain of 6), and the simulation reads 1.77 times that, inside a factor of 2. The offset deck moves by -2.03 mV when +2 mV is added to INP, which checks its sign and scale. The kickback's input step is checked against the charge that the same run pushes into an ideal source, decayed through the RC, which predicts 0.165 mV.
+
+The comparator does not meet its 1.0 mV budget term: the residue after auto-zero reads 1.04 mV sigma at tt, 3.65 mV at 3.5 sigma, and the systematic part of -1.86 mV adds to it, so an input of -1 mV decides high at tt and at slow_cold. A probe of the extracted cell shows a differential step of 0.67 mV on the stage-1 gates when stage 1 is released, which stage 1 still amplifies when stage 2 is released about 0.6 ns later, and unequal coupling between stage 1's gate and output tracks (1.83 fF against 0.93 fF) from the alternating floorplan. In 8-sample schematic runs the random part falls from 0.56 mV sigma to 0.14 mV when the three slow delay inverters are widened to 4 um, so the release timing sets it, not the latch. On the extraction that change left about 1.7 ns of compare time at slow_cold, where the preamplifier's gain fell to 1.4, so it was not kept. The comparator's term stays open (gisqr:case:comparator_residue in signoff/pending).
+
+``make -C benches/block kickback VIEW=extracted`` (benches/block/kickback.sp) runs the block at tt with the IF comparator on (OFS_HALF high), the offset DAC at mid code, TAIL at 31, RF off and LO on, once with STROBE clocking from 100 ns and once with it held low, and reads the difference of the two over the last two STROBE periods. Each IF node moves by up to 8.0 mV (IFP) and 8.2 mV (IFN), almost all of it common mode, about 1.5 ns after each rising edge of STROBE. The difference of the two nodes moves by up to 1.48 mV, and just before the decisions it reads 0.19 mV. The conversion bench runs with OFS_HALF low and the preamplifier off, and the block's conversion gain with the comparator in place is given in doc/block.rst.
 
 Raw IF offset
 -------------
@@ -155,7 +199,9 @@ The CPU time per sample is the run's user and system time over its 52 transients
 
 The RF pair sets the raw offset. The PMOS devices (the load sources, the injection mirror and the bias) give 1.64 mV sigma on their own, which adds about 0.2 mV in quadrature to the NMOS figure, so no PMOS device needs a change for it. The resistors add nothing, because the load resistors carry no DC current (the load sources feed the RF pair, and the loads only carry the differential current). Split cards lower the sigma as the rf_pair study predicts: with the gain of 6.05 from the IF sigma over the rf_pair sigma at one card (16.97 over 2.81 mV), the rf_pair figures at 4, 8 and 32 cards (1.76, 1.54 and 1.45 mV) give 10.6, 9.3 and 8.8 mV against the 12.4, 8.3 and 8.4 mV above. Each pair lies within 20 %, which is about twice the sampling error of a 50-sample sigma (10 %). That gain of 6.05 also stands beside the plan's DC gain of the pair, 5.6 from a core probe with ideal loads.
 
-The block's benches write each RF gate as 8 cards (k = 8), the choice of the rf_pair study, which reads the RF pair's input offset 15 % above Magic's finger cards for 9 % more CPU time in the conversion bench. With it the raw IF offset is 8.32 mV sigma, and 4 sigma is 33.3 mV. The DAC's span is +/-40.3 mV at tt (unit current 0.228 uA, an LSB of 2.60 mV at 2.9 kohm), 4.85 sigma of that run and 4.3 sigma of the 9.3 mV that the rf_pair study predicts at 8 cards.
+The block's benches write each RF gate as 8 cards (k = 8), the choice of the rf_pair study, which reads the RF pair's input offset 15 % above Magic's finger cards for 9 % more CPU time in the conversion bench. With it the raw IF offset is 8.32 mV sigma, and 4 sigma is 33.3 mV. The DAC's span was set from it to +/-40.3 mV at tt (unit current 0.228 uA, an LSB of 2.60 mV at 2.9 kohm), 4.85 sigma of that run and 4.3 sigma of the 9.3 mV that the rf_pair study predicts at 8 cards.
+
+The same study ran again on the block with the offset DAC and the IF comparator in place, the DAC at mid code (OFS = 16) and OFS_HALF low, as the raw offset is defined (``make -C benches/block raw_offset VIEW=extracted CARDS=8``, the ``all`` kind, 16.6 CPU s a sample). It gives 8.69 mV sigma, a mean of 2.96 mV, a range of -13.7 to +22.7 mV and a nominal offset of 1.40 mV. The nominal offset moved by 1.24 mV from the 0.16 mV without the DAC, which is the half LSB that code 16 adds, so the block's own LSB at tt is about 2.48 mV (a load of about 2.7 kohm per side for the DAC's 0.91 uA). The span on the block is then +/-38.4 mV, 4.4 sigma of this run.
 
 Error budget
 ------------
@@ -171,7 +217,7 @@ Error budget
      - 1.46 mV at fast_cold with the fixed 2.9 kohm load (offset_dac level bench); the block's own load at the corner is not applied yet
    * - comparator residue after auto-zero, 3.5 sigma
      - 1.0 mV
-     - not measured yet
+     - 3.65 mV at 3.5 sigma and -1.86 mV systematic on the comparator alone at tt (comparator_if offset deck), with 0.19 mV of the block's own decision kick at the decision (kickback run)
    * - 2LO ripple at the decision
      - 0.5 mV
      - not measured (calibration bench)

@@ -143,7 +143,7 @@ The reduced-netlist release measured what row 17 had estimated. The merged cards
      - A comparator input device of 370 um2 presents 0.49 pF with its tail off, 2.9 pF in saturation and 4.5 pF in triode at 5 MHz. Switched at 50 MHz against 5 kohm and 1.3 pF on an IF node, it pulled the node to 0.49 V during evaluation and pushed it to 1.03 V after reset at every corner, and charge sharing scaled the IF difference at the decision by 0.43.
      - high
      - The IF comparator is an auto-zeroed preamplifier with small input devices, followed by the latch. Its residue after auto-zero is the budget's comparator term.
-     - Not covered yet. The auto-zeroed IF comparator is not signed off or placed in the block (gisqr:cell:comparator_if).
+     - comparator_if is signed off and placed in the block (Offset calibration, IF comparator). Each input presents 5.5 fF in auto-zero and with the preamplifier off and 64 fF in compare on the extracted cell, and ``make -C benches/block kickback VIEW=extracted`` moves each IF node of the block by about 8 mV of common mode at a decision and the IF difference by 0.19 mV just before the next one. The conversion bench with the comparator in place loses 0.10 dB at slow_hot (doc/block.rst). The comparator's residue, 3.65 mV at 3.5 sigma, misses the budget's 1.0 mV term (gisqr:case:comparator_residue), and the calibration bench is not built (gisqr:bench:calibration).
    * - 19
      - A trial level settles through the load and the IF node's capacitance (6.5 ns at tt, 6.8 ns at the high-resistance corner). An 8 LSB step before the second decision leaves 1.5 to 2.0 mV after 20 ns and about 7 mV after half a STROBE period, which takes about 8 % of samples past 5 mV.
      - high

@@ -5,6 +5,7 @@ from pathlib import Path
 from . import pcells
 from .blocks import (bias, capacitors, cm_amp, comparators, enable, harmonic_gen, injection, mixer, mixing_stage, pairs,
                      resistors, sources, switches, tail_switches)
+from .blocks import comparator_if
 from .blocks import offset_dac
 from .primitives import comparator, mirror, pair, switch, unit_array
 from .primitives.comparator import requirements as comparator_requirements
@@ -44,6 +45,7 @@ BUILDERS = {
     "gain_switch": lambda: switches.build_cell("gain_switch"),
     "tail_switches": lambda: tail_switches.build_cell("tail_switches"),
     "cmp_tail": lambda: comparators.build_cell("cmp_tail"),
+    "comparator_if": comparator_if.build_cell,
     "harmonic_gen": harmonic_gen.build_cell,
     "injection": injection.build_cell,
     "bias": bias.build_cell,
@@ -70,6 +72,7 @@ REQUIREMENTS = {
     "gain_switch": lambda: switches.requirements("gain_switch"),
     "tail_switches": lambda: tail_switches.requirements("tail_switches"),
     "cmp_tail": lambda: comparators.requirements("cmp_tail"),
+    "comparator_if": comparator_if.requirements,
     "harmonic_gen": harmonic_gen.requirements,
     "injection": injection.requirements,
     "bias": bias.requirements,

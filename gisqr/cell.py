@@ -57,11 +57,16 @@ class Cell:
         self.pins.setdefault(name, []).append((metal, box))
         return box
 
-    def absorb(self, other, dx=0.0, dy=0.0, prefix="", trans=None):
+    def absorb(self, other, dx=0.0, dy=0.0, prefix="", trans=None, nets=None):
         """Copies another Cell's drawing, devices, netlist cards and declarations into
         this one, moved by (dx, dy) or placed by `trans` (a DCplxTrans), with `prefix` before
         every device name. Its pins and labels are left out, so the nets that are ports here
-        get their pins from this cell."""
+        get their pins from this cell. `nets` renames some of the other cell's ports, such as
+        a comparator's INP that joins IFP here."""
+        nets = dict(nets or {})
+        unknown = sorted(set(nets) - set(other.ports))
+        if unknown:
+            raise ValueError(f"nets: {', '.join(unknown)} are not ports of {other.name}")
         labels = {self.layout.layer(*number) for name, number in tech.layers().items()
                   if name.endswith((".pin", ".text"))}
         move = db.DCplxTrans(db.DVector(dx, dy)) if trans is None else trans
@@ -84,7 +89,7 @@ class Cell:
             if device is not None:
                 placed.set_property(DEVICE_PROPERTY, prefix + str(device))
         # the part's own inner nets take the prefix too, so that two parts never share one
-        inner = lambda net: net if net in other.ports or not prefix else prefix + net  # noqa: E731
+        inner = lambda net: nets.get(net, net) if net in other.ports or not prefix else prefix + net  # noqa: E731
         for card in other.subckt.cards:
             self.subckt.add(card.renamed(prefix + card.name, [inner(net) for net in card.nodes]) if prefix else card)
         self.rings += [dict(ring, encloses=[prefix + name for name in ring["encloses"]]) for ring in other.rings]

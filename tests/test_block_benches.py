@@ -13,7 +13,8 @@ import convergence  # noqa: E402
 import drop_bypass  # noqa: E402
 import step  # noqa: E402
 
-PORTS = "vdd 0 lop lon rfp rfn ifp ifn ibias en gain tail0 tail1 tail2 tail3 tail4 tail5 strobe cmp harmonic_mixer"
+PORTS = ("vdd 0 lop lon rfp rfn ifp ifn ibias en gain tail0 tail1 tail2 tail3 tail4 tail5 strobe cmp ofs0 ofs1 ofs2 ofs3 "
+         "ofs4 ofs_half cmp_ofs harmonic_mixer")
 
 
 def script(name, *arguments):
@@ -25,7 +26,7 @@ def printed(result):
     return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
 
 
-@pytest.mark.parametrize("deck", ["conversion.sp", "supply.sp", "step.sp"])
+@pytest.mark.parametrize("deck", ["conversion.sp", "supply.sp", "step.sp", "raw_offset.sp"])
 def test_the_decks_wire_the_block_in_its_port_order(deck):
     text = (BENCHES / deck).read_text()
     assert re.findall(r"^xdut (.*)$", text, re.M) == [PORTS]

@@ -16,7 +16,8 @@ def block(pcell_cache, tmp_path_factory):
 def test_ports_and_pins(block):
     mix, gds, spice = block
     assert mixer.PORTS == ["VDD", "VSS", "LOP", "LON", "RFP", "RFN", "IFP", "IFN", "IBIAS", "EN", "GAIN",
-                           "TAIL0", "TAIL1", "TAIL2", "TAIL3", "TAIL4", "TAIL5", "STROBE", "CMP_TAIL"]
+                           "TAIL0", "TAIL1", "TAIL2", "TAIL3", "TAIL4", "TAIL5", "STROBE", "CMP_TAIL",
+                           "OFS0", "OFS1", "OFS2", "OFS3", "OFS4", "OFS_HALF", "CMP_OFS"]
     assert netlist.subckt_ports(spice.read_text(), "harmonic_mixer") == mixer.PORTS
     assert labels(gds) == {}
     left = mix.bbox().left
@@ -57,13 +58,21 @@ def test_enable_pulls_ibias_down_through_an_inverter(block):
     assert enable.PORTS == ["EN", "IBIAS", "VDD", "VSS"]
 
 
-def test_nothing_lies_right_of_the_mixing_stage_in_its_row(block):
-    # the room beside the IF outputs that the offset DAC and the IF comparator take
-    mix, _, _ = block
-    stage = mix.places["mixing_stage"] * mix.parts["mixing_stage"].bbox()
-    for key in mixer.UPPER + mixer.LOWER:
-        box = mix.places[key] * mix.parts[key].bbox()
-        assert key in mixer.UPPER or box.right <= stage.right, key
+def test_the_offset_dac_and_the_if_comparator_sit_beside_the_if_outputs(block):
+    mix, _, spice = block
+    box = {key: mix.places[key] * mix.parts[key].bbox() for key in mix.parts}
+    assert box["offset_dac"].left > box["harmonic_gen"].right
+    assert box["comparator_if"].left > box["mixing_stage"].right
+    assert box["comparator_if"].top <= box["harmonic_gen"].bottom
+
+    # the comparator's ports join the block's nets, its auto-zero reference on IFN
+    nodes = {}
+    for words in (line.split() for line in spice.read_text().splitlines()):
+        if words and words[0].startswith("Xcomparator_if_"):
+            nodes.setdefault(words[0], set()).update(words[1:-1])
+    found = set().union(*nodes.values())
+    assert {"IFP", "IFN", "OFS_HALF", "CMP_OFS", "STROBE"} <= found
+    assert not {"INP", "INN", "CM", "ON", "CMP"} & found
 
 
 def test_lef_says_it_comes_later(block):

@@ -31,7 +31,7 @@ CONVERSION_POST := python3 benches/mixing/conversion.py --f-lo 1.225e9 --tones 2
 SIMULATED_US_conversion := 1.57
 SIMULATED_US_supply := 0.0963265306122449
 
-.PHONY: conversion supply conversion_extracted supply_extracted cpu convergence supply_convergence iip3 step bypass raw_offset clean
+.PHONY: conversion supply conversion_extracted supply_extracted cpu convergence supply_convergence iip3 step bypass raw_offset kickback clean
 
 conversion: $(foreach corner,$(CORNERS),$(RUNS)/schematic/conversion/$(corner)/figures.txt)
 	$(PY) ../mixing/conversion.py --limits $(LIMITS) $(foreach run,$^,--corner $(notdir $(patsubst %/,%,$(dir $(run))))=$(run))
@@ -85,12 +85,12 @@ endef
 define view_rules
 $(RUNS)/$(1)/conversion/%/figures.txt: conversion.sp corner_%.inc $(NETLIST_$(1)) $(TRIM_LIB)
 	$$(fresh)
-	$$(call bench,conversion.sp,corner_$$*.inc,$(NETLIST_$(1)),$(SPLIT_$(1)) --output if.txt --post '$$(CONVERSION_POST)')
+	$$(call bench,conversion.sp,corner_$$*.inc,$(NETLIST_$(1)),$$(SPLIT_$(1)) --output if.txt --post '$$(CONVERSION_POST)')
 
 $(RUNS)/$(1)/supply/%/figures.txt: supply.sp corner_%.inc $(NETLIST_$(1))
 	$$(fresh)
 	$$(supply_header)
-	$$(call bench,supply.sp,$$(@D)/header.inc,$(NETLIST_$(1)),$(SPLIT_$(1)))
+	$$(call bench,supply.sp,$$(@D)/header.inc,$(NETLIST_$(1)),$$(SPLIT_$(1)))
 endef
 $(foreach view,$(VIEWS),$(eval $(call view_rules,$(view))))
 
@@ -161,6 +161,13 @@ raw_offset: $(foreach kind,$(RAW_KINDS),$(RAW_RUNS)/$(kind)/figures.txt)
 $(RAW_RUNS)/%/figures.txt: raw_offset.sp raw_offset_%.inc $(NETLIST_$(VIEW))
 	$(fresh)
 	$(call bench,raw_offset.sp,raw_offset_$*.inc,$(NETLIST_$(VIEW)),$(SPLIT_$(VIEW)))
+
+# the IF nodes' disturbance from the comparators' decisions at tt, with the IF comparator's preamplifier on
+kickback: $(RUNS)/$(VIEW)/kickback/figures.txt
+
+$(RUNS)/$(VIEW)/kickback/figures.txt: kickback.sp corner_tt.inc $(NETLIST_$(VIEW))
+	$(fresh)
+	$(call bench,kickback.sp,corner_tt.inc,$(NETLIST_$(VIEW)),$(SPLIT_$(VIEW)))
 
 clean:
 	rm -rf $(RUNS)

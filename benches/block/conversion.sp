@@ -4,7 +4,7 @@ harmonic mixer block, conversion gain, gain step and IIP3 in both gain modes wit
 
 vsup vdd 0 {vdd}
 ibias vdd ibias 20u
-xdut vdd 0 lop lon rfp rfn ifp ifn ibias en gain tail0 tail1 tail2 tail3 tail4 tail5 strobe cmp harmonic_mixer
+xdut vdd 0 lop lon rfp rfn ifp ifn ibias en gain tail0 tail1 tail2 tail3 tail4 tail5 strobe cmp ofs0 ofs1 ofs2 ofs3 ofs4 ofs_half cmp_ofs harmonic_mixer
 
 * the LO from 100 ohm differential, -10 dBm (0.283 V peak open circuit)
 vlp lps 0 sin(0 0.1415 1.225g)
@@ -32,7 +32,6 @@ vclk clk 0 pulse(0 {vdd} 0 50p 50p 9.95n 20n)
 vreset reset_n 0 pwl(0 0 30n 0 30.05n {vdd})
 ven en 0 {vdd}
 vgain gain_req 0 pwl(0 {vdd} {low_at} {vdd} {low_at + 0.1n} 0)
-vofs cmp_ofs 0 0
 atrim_in [clk reset_n en cmp cmp_ofs gain_req] [d_clk d_reset_n d_en d_cmp_tail d_cmp_ofs d_gain_req] trim_to_digital
 atrim [d_clk d_reset_n d_en d_cmp_tail d_cmp_ofs d_gain_req]
 + [d_tail5 d_tail4 d_tail3 d_tail2 d_tail1 d_tail0 d_strobe d_ofs4 d_ofs3 d_ofs2 d_ofs1 d_ofs0 d_ofs_half d_gain d_tail_fail d_tail_done]

@@ -2,7 +2,7 @@ harmonic mixer block, raw IF offset over fixed-seed mismatch samples at tt, RF o
 
 vsup vdd 0 {vdd}
 ibias vdd ibias 20u
-xdut vdd 0 lop lon rfp rfn ifp ifn ibias en gain tail0 tail1 tail2 tail3 tail4 tail5 strobe cmp harmonic_mixer
+xdut vdd 0 lop lon rfp rfn ifp ifn ibias en gain tail0 tail1 tail2 tail3 tail4 tail5 strobe cmp ofs0 ofs1 ofs2 ofs3 ofs4 ofs_half cmp_ofs harmonic_mixer
 
 * the LO from 100 ohm differential, -10 dBm (0.283 V peak open circuit)
 vlp lps 0 sin(0 0.1415 1.225g)
@@ -31,6 +31,13 @@ vt3 tail3 0 {vdd}
 vt4 tail4 0 {vdd}
 vt5 tail5 0 0
 vstrobe strobe 0 0
+* the offset DAC at mid code, OFS_HALF low, which also keeps the IF comparator's preamplifier off
+vo0 ofs0 0 0
+vo1 ofs1 0 0
+vo2 ofs2 0 0
+vo3 ofs3 0 0
+vo4 ofs4 0 {vdd}
+voh ofs_half 0 0
 
 .csparam avt_n = {sg13g2_lv_nmos_delvto_mm}
 .csparam abeta_n = {sg13g2_lv_nmos_factuo_mm}

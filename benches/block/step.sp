@@ -6,7 +6,7 @@ harmonic mixer block, operating point in low gain for the gain step by hand
 
 vsup vdd 0 {vdd}
 ibias vdd ibias 20u
-xdut vdd 0 lop lon rfp rfn ifp ifn ibias en gain tail0 tail1 tail2 tail3 tail4 tail5 strobe cmp harmonic_mixer
+xdut vdd 0 lop lon rfp rfn ifp ifn ibias en gain tail0 tail1 tail2 tail3 tail4 tail5 strobe cmp ofs0 ofs1 ofs2 ofs3 ofs4 ofs_half cmp_ofs harmonic_mixer
 
 * LO and RF sources at DC, IF loads, the conversion run's code, low gain
 rlp lop 0 50
@@ -20,6 +20,13 @@ cl_ifn ifn 0 1p
 ven en 0 {vdd}
 vgain gain 0 0
 vstrobe strobe 0 0
+* the offset DAC at mid code, OFS_HALF low, which also keeps the IF comparator's preamplifier off
+vo0 ofs0 0 0
+vo1 ofs1 0 0
+vo2 ofs2 0 0
+vo3 ofs3 0 0
+vo4 ofs4 0 {vdd}
+voh ofs_half 0 0
 
 .control
 set num_threads=1

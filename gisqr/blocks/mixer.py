@@ -4,19 +4,25 @@ import klayout.db as db
 
 from .. import pcells, route, tech
 from ..cell import Cell
-from . import enable, harmonic_gen, injection, mixing_stage, resistors, specs
+from . import comparator_if, enable, harmonic_gen, injection, mixing_stage, offset_dac, resistors, specs
 
 NAME = "harmonic_mixer"
 TAILS = [f"TAIL{k}" for k in range(6)]
-PORTS = ["VDD", "VSS", "LOP", "LON", "RFP", "RFN", "IFP", "IFN", "IBIAS", "EN", "GAIN"] + TAILS + ["STROBE", "CMP_TAIL"]
+OFFSETS = [f"OFS{k}" for k in range(5)]
+PORTS = (["VDD", "VSS", "LOP", "LON", "RFP", "RFN", "IFP", "IFN", "IBIAS", "EN", "GAIN"] + TAILS + ["STROBE", "CMP_TAIL"]
+         + OFFSETS + ["OFS_HALF", "CMP_OFS"])
 # block tracks from the top down: the LO side first, the RF and IF outputs last, next to the mixing stage
-TRACKS = ["LOP", "LON", "VDD", "STROBE", "CMP_TAIL"] + TAILS + ["EN", "IBIAS", "GAIN", "VSS", "RFP", "RFN", "IFP", "IFN"]
+TRACKS = (["LOP", "LON", "VDD", "STROBE", "CMP_TAIL"] + TAILS + OFFSETS + ["OFS_HALF", "CMP_OFS", "EN", "IBIAS", "GAIN",
+          "VSS", "RFP", "RFN", "IFP", "IFN"])
 WIDE = {"VDD": 3.0, "VSS": 3.0}
 GAP = 3.0
 # the upper row holds the harmonic generation cell, the lower row the injection source and the mixing stage
 # turned over, so that the two rows' channels face the block's tracks and X joins them in one short vertical
-UPPER = ("enable", "term_res", "harmonic_gen")
-LOWER = ("injection", "mixing_stage")
+UPPER = ("enable", "term_res", "harmonic_gen", "offset_dac")
+LOWER = ("injection", "mixing_stage", "comparator_if")
+# the IF comparator's ports by the block's nets; its auto-zero reference is IFN, so that one plate never moves
+# and the other moves by the IF difference only
+COMPARATOR_NETS = {"INP": "IFP", "INN": "IFN", "CM": "IFN", "ON": "OFS_HALF", "CMP": "CMP_OFS"}
 SIGNAL, SUPPLY = 0.6, 2.0
 # supply verticals at about this pitch along each supply row
 SUPPLY_PITCH = 100.0
@@ -34,12 +40,15 @@ def parts(path=None):
     found["enable"] = enable.build_cell(path)
     found["injection"] = injection.build_cell(path)
     found["mixing_stage"] = mixing_stage.build_cell(path)
+    found["offset_dac"] = offset_dac.build_cell(path)
+    found["comparator_if"] = comparator_if.build_cell(path)
     return found
 
 
 def requirements(path=None):
     return (resistors.requirements("term_res", path) + harmonic_gen.requirements(path) + enable.requirements(path)
-            + injection.requirements(path) + mixing_stage.requirements(path))
+            + injection.requirements(path) + mixing_stage.requirements(path) + offset_dac.requirements(path)
+            + comparator_if.requirements(path))
 
 
 def pin_boxes(part, trans):
@@ -72,23 +81,34 @@ def build_cell(path=None):
     # the enable switch at the left end, near the pins, to keep EN's track short for the antenna rules
     enable_box = found["enable"].bbox()
     enable_x = term_x + term_box.left - GAP - enable_box.right
+    # the offset DAC at the right end of the upper row, its IF pins over the block's IF tracks
+    dac_box = found["offset_dac"].bbox()
+    dac_x = hg_x + hg_box.right + GAP - dac_box.left
     upper = {"term_res": db.DCplxTrans(db.DVector(term_x, -term_box.bottom)),
              "harmonic_gen": db.DCplxTrans(db.DVector(hg_x, -hg_box.bottom)),
-             "enable": db.DCplxTrans(db.DVector(enable_x, -enable_box.bottom))}
+             "enable": db.DCplxTrans(db.DVector(enable_x, -enable_box.bottom)),
+             "offset_dac": db.DCplxTrans(db.DVector(dac_x, -dac_box.bottom))}
 
     # block tracks under the upper row
     channel = route.Channel(cell, -GAP)
     for net in TRACKS:
         channel.track(net, WIDE.get(net))
     bottom = channel.track(TRACKS[-1])[0]
-    # the turned-over cells' channels face up, so their bottoms become their tops
+    # the turned-over cells' channels face up, so their bottoms become their tops; the IF comparator
+    # follows the mixing stage, turned over the same way
+    cmp_box = found["comparator_if"].bbox()
+    cmp_x = ms_x + ms_box.right + GAP - cmp_box.left
     dy = bottom - GAP + min(inj_box.bottom, ms_box.bottom)
     lower = {"injection": db.DCplxTrans(1.0, 180.0, False, db.DVector(inj_x, dy)),
-             "mixing_stage": db.DCplxTrans(1.0, 0.0, True, db.DVector(ms_x, dy))}
+             "mixing_stage": db.DCplxTrans(1.0, 0.0, True, db.DVector(ms_x, dy)),
+             "comparator_if": db.DCplxTrans(1.0, 0.0, True, db.DVector(cmp_x, bottom - GAP + cmp_box.bottom))}
     placed = {**upper, **lower}
+    renamed = {"comparator_if": COMPARATOR_NETS}
     for key in UPPER + LOWER:
-        cell.absorb(found[key], trans=placed[key], prefix=f"{key}_")
-    pins = {key: pin_boxes(found[key], placed[key]) for key in found}
+        cell.absorb(found[key], trans=placed[key], prefix=f"{key}_", nets=renamed.get(key))
+    # every pin by the block's net that it joins
+    pins = {key: [(renamed.get(key, {}).get(net, net), metal, box) for net, metal, box in pin_boxes(found[key], placed[key])]
+            for key in found}
 
     def pin(key, net, index=0):
         matches = [(metal, box) for name, metal, box in pins[key] if name == net]
@@ -101,10 +121,10 @@ def build_cell(path=None):
         shapes = db.Region(cell.top.begin_shapes_rec(metal5))
         return shapes.interacting(db.Region(column.to_itype(cell.layout.dbu))).is_empty()
 
-    def vertical(key, net, prefer, width, lo=None, hi=None):
+    def vertical(key, net, prefer, width, lo=None, hi=None, index=0):
         """A Metal5 vertical from a part's Metal4 row to the net's block track, at the x nearest `prefer` (within
         lo to hi, default the part's width) where it meets no other Metal5; the row is drawn out to it."""
-        _, box = pin(key, net)
+        _, box = pin(key, net, index)
         part = placed[key] * found[key].bbox()
         lo = part.left + width if lo is None else lo
         hi = part.right - width if hi is None else hi
@@ -161,12 +181,17 @@ def build_cell(path=None):
     # signals of the Metal4 rows
     for key, nets in (("harmonic_gen", ["LOP", "LON", "IBIAS", "STROBE", "CMP_TAIL"] + TAILS),
                       ("injection", TAILS + ["IBIAS"]),
-                      ("mixing_stage", ["RFP", "RFN", "IFP", "IFN", "GAIN", "IBIAS"])):
+                      ("mixing_stage", ["RFP", "RFN", "IFP", "IFN", "GAIN", "IBIAS"]),
+                      ("offset_dac", ["IFP", "IFN"] + OFFSETS + ["OFS_HALF", "IBIAS"]),
+                      ("comparator_if", ["STROBE", "OFS_HALF", "CMP_OFS"])):
         for net in nets:
             vertical(key, net, pin(key, net)[1].center().x, SIGNAL)
+    # the comparator's inputs and its reference, IFN twice, each a vertical of its own
+    for net, index in (("IFP", 0), ("IFN", 0), ("IFN", 1)):
+        vertical("comparator_if", net, pin("comparator_if", net, index)[1].center().x, SIGNAL, index=index)
 
     # supplies, a vertical at about every SUPPLY_PITCH along each row
-    for key in ("harmonic_gen", "injection", "mixing_stage"):
+    for key in ("harmonic_gen", "injection", "mixing_stage", "offset_dac", "comparator_if"):
         for net in ("VDD", "VSS"):
             _, box = pin(key, net)
             part = placed[key] * found[key].bbox()

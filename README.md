@@ -1,6 +1,6 @@
 # gisqr
 
-gisqr is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Every primitive returns a cell that holds its layout, its SPICE subcircuit and its labelled pins together. Devices are drawn by the kit's SG13_dev PCells and composed with klayout.db. The first block is a trimmed sub-harmonic (LO/2) direct-conversion mixer for a 2.45 GHz receiver. This release holds the library core, the pair, mirror, unit array, resistor, capacitor, switch and comparator primitives with their guard rings, two own layout checks (guard rings and dummies, antenna rules), the trim controller's tail search, and the mixer's cells `lo_pair`, `rf_pair`, `inj_mirror`, `tail_units`, the passive cells, `gain_switch`, `tail_switches`, `cmp_tail`, the harmonic generation cell `harmonic_gen`, whose second-harmonic ratio is the first row of the specification that a bench judges, the mixing stage's cells `injection`, `bias`, `cm_amp` and `mixing_stage` with the schematic study that sized them, and the first layout of the whole block, `harmonic_mixer`, with its conversion and supply benches on the extracted netlist.
+gisqr is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Every primitive returns a cell that holds its layout, its SPICE subcircuit and its labelled pins together. Devices are drawn by the kit's SG13_dev PCells and composed with klayout.db. The first block is a trimmed sub-harmonic (LO/2) direct-conversion mixer for a 2.45 GHz receiver. This release holds the library core, the pair, mirror, unit array, resistor, capacitor, switch and comparator primitives with their guard rings, two own layout checks (guard rings and dummies, antenna rules), the trim controller's tail search, and the mixer's cells `lo_pair`, `rf_pair`, `inj_mirror`, `tail_units`, the passive cells, `gain_switch`, `tail_switches`, `cmp_tail`, the harmonic generation cell `harmonic_gen`, whose second-harmonic ratio is the first row of the specification that a bench judges, the mixing stage's cells `injection`, `bias`, `cm_amp` and `mixing_stage` with the schematic study that sized them, and the first layout of the whole block, `harmonic_mixer`, with its conversion and supply benches on the extracted netlist, and the offset calibration's `offset_dac` and `comparator_if` placed in it (their offset search is not built yet).
 
 ## Set-up
 
@@ -206,13 +206,16 @@ injection, bias, cm_amp and mixing_stage are built by gisqr/blocks from the part
     mix = gisqr.blocks.harmonic_mixer(spec="specs/mixer_2g45.toml")
     mix.gds("build/mixer.gds"); mix.spice("build/mixer.spice")
 
-harmonic_mixer holds harmonic_gen, the injection source, the mixing stage, the RF termination and an enable switch; the offset DAC and the IF comparator are not in it yet. A missing parameter file, a missing table and a refused size stop with a message that names the file and the table. `mix.lef()` raises NotImplementedError until the LEF step exists. signoff runs the conversion and supply benches on its reduced extracted netlist (benches/block), and doc/block.rst gives its floorplan, its figures and the studies, which run outside CI:
+harmonic_mixer holds harmonic_gen, the injection source, the mixing stage, the RF termination, an enable switch, the offset DAC and the IF comparator. A missing parameter file, a missing table and a refused size stop with a message that names the file and the table. `mix.lef()` raises NotImplementedError until the LEF step exists. signoff runs the conversion and supply benches on its reduced extracted netlist (benches/block), and doc/block.rst gives its floorplan, its figures and the studies, which run outside CI:
 
     make -C benches/block conversion supply convergence step iip3 bypass
+    make -C benches/block raw_offset kickback VIEW=extracted
+    make -C benches/offset_dac levels table capacitance mismatch
+    make -C benches/comparator_if decision capacitance kickback gain offset
 
 ## Benches on reduced netlists
 
-Every bench of the specification is a command bench of signoff. `benches/command.py` reduces signoff's extracted netlist with `benches/reduce.py`, which writes each group of parallel kit MOS fingers as one instance with m and drops every MOS whose four terminals share one net, and runs the bench deck on the reduced copy with one ngspice thread, then its post script. The reduction makes no approximation, and the harmonic bench at tt gives the same figures to 6e-6 on the reduced and the unreduced extraction in 31 s against 410 s. In mismatch runs a merged group draws its length once, as the schematic's card does, so offsets read high against Magic's finger cards (2.09 times for rf_pair). doc/reduction.rst gives the rules, the refused inputs, the checks of the command and both comparisons. The same command runs a bench by hand:
+Every bench of the specification is a command bench of signoff. `benches/command.py` reduces signoff's extracted netlist with `benches/reduce.py`, which writes each group of parallel kit MOS fingers as one instance with m and drops every MOS whose four terminals share one net, and runs the bench deck on the reduced copy with one ngspice thread, then its post script. The reduction makes no approximation, and the harmonic bench at tt gives the same figures to 6e-6 on the reduced and the unreduced extraction in 31 s against 410 s. In mismatch runs a merged group draws its length once, as the schematic's card does, so offsets read high against Magic's finger cards (2.09 times for rf_pair); the block's benches therefore write each RF gate as 8 cards (`--split-gates`, `--cards`), which reads rf_pair's offset 15 % high. doc/reduction.rst gives the rules, the refused inputs, the checks of the command and both comparisons. The same command runs a bench by hand:
 
     python3 benches/command.py --deck benches/harmonic/harmonic.sp --header benches/harmonic/corner_tt.inc \
         --netlist build/harmonic_gen.spice --dir build/harmonic/hand_tt
@@ -252,7 +255,9 @@ Every ring and every dummy that a primitive draws is declared, and `Cell.gds(pat
 | bias | sg13_lv_nmos unit 4 x 5 um / 1 um on IBIAS, sg13_lv_pmos mirror 1 : 1 : 1 of 2 x 4 um / 1 um, replica of 8 RF fingers on VBRF over 25 kohm, 37.5 kohm for VREF | one row of parts over a routing channel | IBIAS VBRF VREF VDD VSS |
 | cm_amp | sg13_lv_nmos pair 2 x 2 um / 1 um a side, sg13_lv_pmos mirror load, 5 um / 1 um tail on IBIAS, two 0.3 pF cap_cmim from PG to the outputs | one row of parts over a routing channel | CM VREF PG IFP IFN IBIAS VDD VSS |
 | enable | sg13_lv_nmos 2 x 1 um / 0.13 um from IBIAS to VSS, driven by an inverter of EN | two substrate rings and a well ring | EN IBIAS VDD VSS |
-| harmonic_mixer | term_res, harmonic_gen, enable; injection and mixing_stage turned over | two rows facing one routing channel | VDD VSS LOP LON RFP RFN IFP IFN IBIAS EN GAIN TAIL0 ... TAIL5 STROBE CMP_TAIL |
+| harmonic_mixer | term_res, harmonic_gen, enable, offset_dac; injection, mixing_stage and comparator_if turned over | two rows facing one routing channel | VDD VSS LOP LON RFP RFN IFP IFN IBIAS EN GAIN TAIL0 ... TAIL5 STROBE CMP_TAIL OFS0 ... OFS4 OFS_HALF CMP_OFS |
+| offset_dac | 64 sg13_lv_nmos sinks of 2 x 2 um / 10 um (a 6-bit unit array and one more), NMOS switch pairs sized with their sinks, six inverters, a diode of 18 units fed from IBIAS through a 4 : 1 PMOS mirror | unit arrays and a row of switches over a routing channel | IFP IFN OFS0 ... OFS4 OFS_HALF IBIAS VDD VSS |
+| comparator_if | two auto-zeroed sg13_lv_nmos pair stages (4 x 1.5 um / 0.5 um) behind 100 fF cap_cmim, a StrongARM latch, a delay line | one row of parts over a routing channel | INP INN CM STROBE ON CMP VDD VSS |
 | mixing_stage | rf_pair, two rf_coupling, bias_res, PMOS load sources 2 x 48 fingers x 8 um / 1 um, load_res, shunt_res, gain_switch, an inverter, cm_amp, bias | one row of parts over a routing channel | X RFP RFN IFP IFN IBIAS GAIN VDD VSS |
 | example_mirror | sg13_lv_pmos, units of 2 fingers x 2 um / 1 um, 1 : 4 | the mirror call above | IN OUT S B |
 
