@@ -26,6 +26,30 @@ def read_lines(path, error):
     return lines
 
 
+def tagged_rows(path, tag, fields, error):
+    """The numbers of every line of a log that starts with `tag`, `fields` numbers a line; a short, garbled or
+    infinite line, or no such line at all, raises `error`."""
+    path = Path(path)
+    text = read_text(path, error)
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        try:
+            if len(words) != fields + 1:
+                raise ValueError
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise error(f"{path} line {number}: {line.strip()!r} is not {tag} and {fields} numbers") from None
+        if not all(math.isfinite(value) for value in values):
+            raise error(f"{path} line {number}: {line.strip()!r} is not finite")
+        rows.append(values)
+    if not rows:
+        raise error(f"{path}: no {tag} lines")
+    return rows
+
+
 def number(what, bound, low=0.0, strict=True):
     """An argparse type for a finite number above `low` (at least `low` where not strict); a word that is no
     number is refused as not `what`, a number out of range as not `bound`."""

@@ -36,25 +36,7 @@ class PostError(Exception):
 
 def read_lines(path, tag, fields):
     """The numbers of every line of a log that starts with `tag`, `fields` numbers a line."""
-    path = Path(path)
-    text = records.read_text(path, PostError)
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words or words[0] != tag:
-            continue
-        try:
-            if len(words) != fields + 1:
-                raise ValueError
-            values = [float(word) for word in words[1:]]
-        except ValueError:
-            raise PostError(f"{path} line {number}: {line.strip()!r} is not {tag} and {fields} numbers") from None
-        if not all(math.isfinite(value) for value in values):
-            raise PostError(f"{path} line {number}: {line.strip()!r} is not finite")
-        rows.append(values)
-    if not rows:
-        raise PostError(f"{path}: no {tag} lines")
-    return rows
+    return records.tagged_rows(path, tag, fields, PostError)
 
 
 def agrees(figure, second):
