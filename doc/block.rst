@@ -153,7 +153,7 @@ The offset DAC and the IF comparator were placed in the block after the runs abo
 
 Against the same benches on the block without them (``make -C benches/block conversion_extracted`` at ed740d2, the settling and supply decks of this release), the new cells cost 0.10 dB of high-gain conversion gain at slow_hot (7.35 against 7.45 dB) and 0.09 to 0.12 dB at the other corners, through the capacitance that they put on the IF nodes. The search ends at the same codes. The gain step, the IIP3 and the supply current are still met at every corner, the closest being the step at slow_cold (1.35 dB above its lower bound) and the current at fast_cold (0.089 mA below 2.5 mA, 33 uA more than before, the DAC's reference branch and sinks). The high-gain gain at slow_hot stays open (mixer:spec:conversion_gain_high).
 
-The reduction of the new extraction holds 2027 kit MOS instances, drops 403 dummies and writes 1590 instances as 209 merged groups, against 1207, 215, 962 and 80 before. The conversion bench took 435 to 447 CPU s a corner (``make -C benches/block cpu``), about 60 % more than the 267 to 294 s without the new cells.
+The block now measures 1113 um by 311 um, against 648 um by 238 um without the two cells, most of the growth being the offset DAC's sink array (doc/calibration.rst). The reduction of the new extraction holds 2027 kit MOS instances, drops 403 dummies and writes 1590 instances as 209 merged groups, against 1207, 215, 962 and 80 before. The conversion bench took 435 to 447 CPU s a corner (``make -C benches/block cpu``), about 60 % more than the 267 to 294 s without the new cells.
 
 Conversion gain at slow_hot
 ---------------------------
