@@ -153,3 +153,30 @@ Three runs of ``.ci/run`` on fresh clones of commit ed740d2, each placed beside 
      - 2022.1 s
 
 Each run reported 914 tests passed, in 260 to 274 s, and ended with SIGNOFF OPEN, with the spec check and the faults open as signoff/pending lists them. In signoff's own report the spec check took 680 to 700 s and the faults 178 to 190 s. The run stays inside the 60 minutes of the gate with about 40 minutes to spare, before the offset DAC, the IF comparator and the calibration bench are added.
+
+Offset DAC and IF comparator
+----------------------------
+
+This release adds offset_dac and comparator_if (24 signed-off cells) and places both in harmonic_mixer, writes each RF gate of the block's benches as 8 cards, and adds their tests. Three runs of ``.ci/run`` on fresh clones of commit b0b24dd, each placed beside a read-only copy of shared/ with HOME pointing at an empty folder, were started 80 s apart and ran at the same time, pinned to cores 0 and 1, 2 and 3, and 4 and 5. Each was timed by one call of a harness that reports the whole process (one counted run, no warm-up). A helper's comparator runs used cores 6 and 7 during them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of ``.ci/run`` (3 runs)
+     - Minimum
+     - Median
+     - Maximum
+   * - wall time
+     - 1655.6 s
+     - 1656.2 s (27 min 36 s)
+     - 1674.2 s
+   * - CPU time (user and system)
+     - 2814.4 s
+     - 2833.8 s (47.2 min)
+     - 2835.7 s
+
+Each run reported 1088 tests passed, in 349 to 365 s, and ended with SIGNOFF OPEN, with the spec check and the faults open as signoff/pending lists them. In signoff's own report the spec check took 1014 to 1021 s and the faults 185 to 210 s. Against the 20 min 22 s of the block's first release the run grew by 7.2 minutes: pytest by about 1.5 minutes, the spec check by 5.3 minutes and the rest by less. The two new cells make the block's reduced netlist larger (2027 kit MOS instances against 1207, 209 merged groups against 80), and the conversion bench took 435 to 447 CPU s a corner against 267 to 294 s before (doc/block.rst, With the offset DAC and the IF comparator), 29.4 CPU minutes at four corners against its line of 11. The supply bench took 15 to 20 CPU s a corner, 67 CPU s at four corners against its line of 60.
+
+The studies of this release ran outside CI. The raw offset study takes 10 to 13 CPU s a sample on the block without the two cells and 16.6 CPU s with them, about 14 CPU minutes for 50 samples (doc/calibration.rst). The offset DAC's level bench takes about 15 s a corner on its unreduced extraction. The IF comparator's offset deck took about 30 minutes on two cores for its 50 samples on the unreduced extraction.
+
+The supply bench is now past its line by about 10 %, at its convergence values (80 ns of settling, 20 LO periods, 16 points per LO period). It was not shortened further in this release. With the conversion bench at 29.4 CPU minutes, the recount under The mixer block grows by about 11 CPU minutes, and the calibration bench, which simulates the same block, will cost about 280 CPU s per simulated us, not the 180 s counted there.
