@@ -1,7 +1,7 @@
 Offset calibration
 ==================
 
-The IF offset of the mixer is nulled once after reset, with RF off and LO on, so that the self-mixing residue is nulled together with the mismatch offset. The offset DAC steers a constant current between IFP and IFN, the IF comparator reads IFP against IFN, and the trim controller runs a 5-step binary search on the DAC code. The search is made in high gain. This page holds the DAC, the comparator, the raw offset that sets the DAC's span and the error budget of the calibration with each term measured so far. The offset search and the calibration bench are not built yet (gisqr:trim:controller and gisqr:bench:calibration in signoff/pending).
+The IF offset of the mixer is nulled once after reset, with RF off and LO on, so that the self-mixing residue is nulled together with the mismatch offset. The offset DAC steers a constant current between IFP and IFN, the IF comparator reads IFP against IFN, and the trim controller runs a 5-step binary search on the DAC code. The search is made in high gain. The offset search and the calibration bench are not built yet (gisqr:trim:controller and gisqr:bench:calibration in signoff/pending).
 
 Offset DAC
 ----------
