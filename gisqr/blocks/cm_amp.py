@@ -41,11 +41,7 @@ def parameters(path=None):
                                                    "common_centroid", 2, None, True),
         ("tail_w", "tail_l"): lambda: check_sizes(NMOS, values["tail_w"], values["tail_l"], CmAmpError),
     }
-    for keys, check in checks.items():
-        try:
-            check()
-        except (CapacitorError, CmAmpError, MirrorError, PairError) as error:
-            raise CmAmpError(f"[{NAME}] {', '.join(keys)}: {error}") from None
+    specs.run_checks(NAME, checks, (CapacitorError, CmAmpError, MirrorError, PairError), CmAmpError)
     return values
 
 

@@ -70,11 +70,7 @@ def parameters(path=None):
         ("input_w_n", "input_w_p"): lambda: check_switch(values["input_w_n"], values["input_w_p"], "0.13u", 2, None),
         ("zero_w_n", "zero_w_p"): lambda: check_switch(values["zero_w_n"], values["zero_w_p"], "0.13u", 2, None),
     }
-    for keys, check in checks.items():
-        try:
-            check()
-        except (CapacitorError, ComparatorIfError, PairError, SwitchError) as error:
-            raise ComparatorIfError(f"[{NAME}] {', '.join(keys)}: {error}") from None
+    specs.run_checks(NAME, checks, (CapacitorError, ComparatorIfError, PairError, SwitchError), ComparatorIfError)
     return values
 
 

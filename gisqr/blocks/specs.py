@@ -72,3 +72,13 @@ def naming(table=None):
                 return function(*args, **kwargs)
         return run
     return wrap
+
+
+def run_checks(name, checks, caught, error):
+    """Runs each check of a table's values before anything is drawn; a refusal of the types in `caught` becomes
+    `error` naming the table and the keys that the check reads."""
+    for keys, check in checks.items():
+        try:
+            check()
+        except caught as problem:
+            raise error(f"[{name}] {', '.join(keys)}: {problem}") from None
