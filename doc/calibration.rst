@@ -118,6 +118,49 @@ The capacitance in compare is checked against a hand figure of 36 fF (the ON-low
 
 The comparator does not meet its 1.0 mV budget term: the residue after auto-zero reads 1.04 mV sigma at tt, 3.65 mV at 3.5 sigma, and the systematic part of -1.86 mV adds to it, so an input of -1 mV decides high at tt and at slow_cold. A probe of the extracted cell shows a differential step of 0.67 mV on the stage-1 gates when stage 1 is released, which stage 1 still amplifies when stage 2 is released about 0.6 ns later, and unequal coupling between stage 1's gate and output tracks (1.83 fF against 0.93 fF) from the alternating floorplan. In 8-sample schematic runs the random part falls from 0.56 mV sigma to 0.14 mV when the three slow delay inverters are widened to 4 um, so the release timing sets it, not the latch. On the extraction that change left about 1.7 ns of compare time at slow_cold, where the preamplifier's gain fell to 1.4, so it was not kept. The comparator's term stays open (gisqr:case:comparator_residue in signoff/pending).
 
+Three attempts were made on a copy of the project, each on the cell's capacitance-only extraction, which passed drc, lvs and pex in every case. The release step comes from the S1 track coupling 0.288 fF to G1N against 0.220 fF to G1P (the S1 track starts between the two stage-1 auto-zero switches, so only one gate vertical crosses it), and the same at stage 2. The unequal gate-to-output coupling comes from G1N running beside D1N for about 30 um against 13.5 um on the other side. The time between the two releases is set by the PMOS of the third delay inverter, not by ``close_l``. Figures of 16 samples are the first 16 of the 50-sample run, and the baseline gives sigma 1.06 mV and mean -1.79 mV over the same 16.
+
+.. list-table:: Attempts on the IF comparator's offset, extracted cell at tt unless named
+   :header-rows: 1
+
+   * - Attempt
+     - Samples
+     - Sigma, mean (mV)
+     - 3.5 sigma (mV)
+     - -1 mV decided high at
+     - Gain at the decision, slow_cold
+     - Compare time, slow_cold
+   * - as built
+     - 50
+     - 1.04, -2.03
+     - 3.65
+     - tt, slow_cold
+     - 11.5
+     - 6.2 ns
+   * - 1: the third delay inverter's PMOS 2.5 um long (release gap 2.1 ns at tt)
+     - 16
+     - 0.45, -1.82
+     - 1.59
+     - tt, slow_cold
+     - 8.1
+     - 4.5 ns
+   * - 2: the tracks of each matched pair drawn to equal spans, S1 and S2 carried past both switches
+     - 50
+     - 1.07, -0.83
+     - 3.74
+     - none
+     - 11.4
+     - 6.2 ns
+   * - 3: attempts 1 and 2 with the delay inverters 0.5 um long
+     - 16 (43)
+     - 0.38, -0.73 (0.62, -0.71)
+     - 1.32 (2.18)
+     - slow_cold, after 4.4 ns
+     - 10.3
+     - 5.7 ns
+
+Attempt 2 removes most of the systematic part (-0.67 mV with no mismatch, and every decision right at tt and slow_cold), and the longer release gap of attempt 1 halves the random part. Together (attempt 3) they give 2.18 mV at 3.5 sigma over 43 samples, the best figure so far but still twice the 1.0 mV term, and -1 mV still decides high at slow_cold, late, which was not explained. The 50-sample run of attempt 3 was stopped at 43 samples. None of the three was taken into the cell, because none meets the term, and the cell stays as built. A larger series capacitor (200 fF), wider delay inverters and the unequal coupling of STROBE to the latch's two sides were not tried.
+
 ``make -C benches/block kickback VIEW=extracted`` (benches/block/kickback.sp) runs the block at tt with the IF comparator on (OFS_HALF high), the offset DAC at mid code, TAIL at 31, RF off and LO on, once with STROBE clocking from 100 ns and once with it held low, and reads the difference of the two over the last two STROBE periods. Each IF node moves by up to 8.0 mV (IFP) and 8.2 mV (IFN), almost all of it common mode, about 1.5 ns after each rising edge of STROBE. The difference of the two nodes moves by up to 1.48 mV, and just before the decisions it reads 0.19 mV. The conversion bench runs with OFS_HALF low and the preamplifier off, and the block's conversion gain with the comparator in place is given in doc/block.rst.
 
 Raw IF offset
