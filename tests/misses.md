@@ -27,3 +27,4 @@ Test cases that fail and weaknesses found by probes or by reasoning stay listed 
 | the offset DAC's capacitance on the IF nodes | IFP sees 306 fF at code 0 and 126 fF at code 31 from offset_dac, IFN 152 and 295 fF (`make -C benches/offset_dac capacitance`, extracted cell at tt), through the drain wiring of the sinks switched to each pin; it changes the IF nodes' time constants with the code and was not yet measured on the block | open |
 | the IF comparator's offset | `make -C benches/comparator_if offset` prints 3.5 sigma = 3.65 mV over 50 samples at tt (sigma 1.04 mV, mean -2.03 mV, -1.86 mV with no mismatch) against the budget's 1.0 mV term, and its post script fails; the release timing of the two auto-zero stages and unequal track coupling at stage 1 set it (doc/calibration.rst, IF comparator) | open (signoff/pending gisqr:case:comparator_residue) |
 | the IF comparator at -1 mV | `make -C benches/comparator_if decision` decides -1 mV high at tt and slow_cold, because of the comparator's -1.86 mV systematic offset, and its post script fails; +/-10 mV decide right | open (signoff/pending gisqr:case:comparator_residue) |
+| the IF comparator's offset post script at a repeat within 1e-5 mV | on a modified copy of the cell, `post.py offset` refused a run because its known-offset line read -2.79688 mV against pass 1's -2.79687 mV, a rounding of the printed values that the script's comparison does not allow for; found by a design attempt, no test case written yet | open |
