@@ -91,7 +91,7 @@ class Cell:
         # the part's own inner nets take the prefix too, so that two parts never share one
         inner = lambda net: nets.get(net, net) if net in other.ports or not prefix else prefix + net  # noqa: E731
         for card in other.subckt.cards:
-            self.subckt.add(card.renamed(prefix + card.name, [inner(net) for net in card.nodes]) if prefix else card)
+            self.subckt.add(card.renamed(prefix + card.name, [inner(net) for net in card.nodes]) if prefix or nets else card)
         self.rings += [dict(ring, encloses=[prefix + name for name in ring["encloses"]]) for ring in other.rings]
         self.dummies += [dict(dummy, device=prefix + dummy["device"]) for dummy in other.dummies]
 

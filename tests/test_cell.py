@@ -52,3 +52,21 @@ def test_a_prefix_renames_cards_tags_and_declarations(pcell_cache):
     assert sorted(whole.devices()) == sorted(["A" + d for d in part.devices()] + ["B" + d for d in part.devices()])
     assert whole.rings[1]["encloses"] == ["B" + name for name in part.rings[0]["encloses"]]
     assert whole.dummies[-1]["device"] == "B" + part.dummies[-1]["device"]
+
+
+@pytest.mark.parametrize("prefix", ["", "A"])
+def test_nets_rename_ports_with_or_without_a_prefix(pcell_cache, prefix):
+    part = gisqr.mirror("sg13_lv_nmos", ratio=(1, 2), ports={"S": "VSS", "B": "VSS"}, name=f"renamed{prefix}")
+    whole = Cell(f"renamed_whole{prefix}", ["REF", "OUT", "VSS"])
+    whole.absorb(part, prefix=prefix, nets={"IN": "REF"})
+    nodes = {net for card in whole.subckt.cards for net in card.nodes}
+    assert "REF" in nodes and "IN" not in nodes
+    assert [card.name for card in whole.subckt.cards] == [prefix + card.name for card in part.subckt.cards]
+
+
+def test_nets_that_are_not_ports_are_refused(pcell_cache):
+    part = gisqr.mirror("sg13_lv_nmos", ratio=(1, 2), ports={"S": "VSS", "B": "VSS"}, name="unknown_net")
+    whole = Cell("unknown_net_whole", ["IN", "OUT", "VSS"])
+    with pytest.raises(ValueError, match="nets: NOPE are not ports of unknown_net"):
+        whole.absorb(part, nets={"NOPE": "IN"})
+
