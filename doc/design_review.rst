@@ -154,3 +154,21 @@ The reduced-netlist release measured what row 17 had estimated. The merged cards
      - medium
      - The reduction writes each merged group of the RF pair as k cards (k of at least 4), exact at nominal. The raw IF offset falls to about 10 mV sigma and the span to about +/-40 mV.
      - ``make -C benches/mismatch rf_offset_cards`` (Reduced netlists, Split cards on the RF gates): rf_pair's input offset reads 1.76, 1.54 and 1.45 mV sigma with 4, 8 and 32 cards against 2.81 mV with one, and the tests of benches/reduce.py hold the split exact at nominal to 1e-6. The block's benches write 8 cards on each RF gate. ``make -C benches/block raw_offset VIEW=extracted CARDS=8`` gives a raw IF offset of 8.32 mV sigma over 50 samples at tt, and the offset DAC's span is +/-40.3 mV at tt (Offset calibration, Raw IF offset). The calibration bench and its CPU time are not built yet (gisqr:bench:calibration).
+
+Findings after the block's first layout
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Crossings were listed as not run, though the block fails three. The ratio's margin was stated for the block, not harmonic_gen with X held.
+     - medium
+     - Both documents corrected.
+     - gisqr:study:crossings, Harmonic bench

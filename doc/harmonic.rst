@@ -291,7 +291,7 @@ benches/harmonic/harmonic.sp runs on signoff's extracted harmonic_gen (capacitan
      - 62.71
      - 39.09
 
-The harmonic_ratio row (at least 25 %) is met at every corner with 19 points to spare at slow_hot. The search ended two to seven codes lower than the crossing of the schematic study, and every end lies well inside the range. The extraction adds capacitance only (``parasitics = "c"`` for this cell in signoff/mixer.toml). With wire resistance every finger sits on nodes of its own, so the reduction merges nothing, and the bench had not finished one corner after 17 minutes. The via resistance on the S path is therefore not in the figure.
+On harmonic_gen alone, with X held at 0.5 V, the harmonic_ratio row (at least 25 %) is met at every corner with 19 points to spare at slow_hot. In the whole block X carries the mixing stage's own 2LO swing, and the ratio at the LO pair's drains is lower there. The bench does not measure the block's own ratio. The search ended two to seven codes lower than the crossing of the schematic study, and every end lies well inside the range. The extraction adds capacitance only (``parasitics = "c"`` for this cell in signoff/mixer.toml). With wire resistance every finger sits on nodes of its own, so the reduction merges nothing, and the bench had not finished one corner after 17 minutes. The via resistance on the S path is therefore not in the figure.
 
 The bench was run at tt once on the reduced and once on the unreduced extraction, with the same header and netlist (``signoff sim signoff/mixer.toml harmonic --corner tt``, then ``benches/command.py --unreduced`` on that run's header.spice and cells.spice, each pinned to one core). The search ended at code 29 in both runs, and every figure agrees far inside 0.1 %. Both runs printed the same figures to the bench's two decimals. The figures below were computed from both runs' records by a one-off script that calls ratio.py's read_record and second_harmonic, to more digits than the bench prints.
 

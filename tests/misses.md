@@ -20,7 +20,7 @@ Test cases that fail and weaknesses found by probes or by reasoning stay listed 
 | the RF bias replica's PMOS source | the PMOS of bias that feeds the replica on VBRF has 0.12 to 0.21 V across it against a vdss of 0.20 to 0.26 V, in triode at all four corners (`make -C benches/mixing op` and `margin`), so the replica's current falls to 16.3 uA at slow_cold and X follows the supply: 0.44 to 0.71 V over the corners against the plan's near 0.5 V | open (signoff/pending gisqr:case:x_level) |
 | the IF common mode | VREF is a copy of IBIAS into 37.5 kohm, so the IF common mode follows the bias unit's drain voltage and the resistor corner: 0.73 to 1.04 V over the corners in the mixing stage's study against the plan's 0.75 V; at slow_cold it leaves a load source 39 mV of drain margin at the largest swing | open (signoff/pending gisqr:case:if_common_mode) |
 | the RF core with wire resistance | extracted with wire resistance the RF core (lo_pair, rf_pair, load_res) gave 10.25 dB at tt against 10.12 dB with capacitance only (`make -C benches/mixing core`); a wire resistance that raises the gain was not explained, so the run bounds the cost of wire resistance only at this level | open |
-| the block's gain at slow_hot | on the block's reduced extracted netlist the high-gain conversion gain is 7.35 dB at slow_hot with the offset DAC and the IF comparator in place (7.45 dB before them) against the row's 8 dB (9.24 dB on the schematic); the wiring capacitance at X takes 0.88 dB of the 1.79 dB, and seven changes of the replica, load and RF pair sizes gave 6.85 to 7.69 dB (doc/block.rst, Conversion gain at slow_hot) | open (signoff/pending mixer:spec:conversion_gain_high) |
+| the block's gain at slow_hot | on the block's reduced extracted netlist the high-gain conversion gain is 7.35 dB at slow_hot with the offset DAC and the IF comparator in place (7.45 dB before them) against the row's 8 dB (9.24 dB on the schematic); the wiring capacitance at X takes 0.88 dB of the 1.79 dB, and seven changes of the replica, load and RF pair sizes gave 6.85 to 7.69 dB (doc/block.rst, Conversion gain at slow_hot); at crossings that the range allows the block also misses the gain at ff, 85 C, 1.32 V with res and cap bcs and at ss, 85 C, 1.08 V with res and cap wcs, and the gain step's 10.9 dB upper bound at ff, -40 C, 1.32 V with res and cap bcs; the rest of the crossings study is not run | open (signoff/pending mixer:spec:conversion_gain_high) |
 | the IIP3 slope check | the IM3 product rises 2.53 dB per dB between -35 and -25 dBm on the block's schematic at tt (`make -C benches/block iip3`), outside 3 +/- 0.3, so the one-level IIP3 is not confirmed by the two-level one; the 4 and 6 MHz IF tones put second-order products on both IM3 bins, not checked as the cause | open (signoff/pending gisqr:bench:second_methods) |
 | the block with EN low | EN low pulls IBIAS to VSS but leaves PG free, so the load sources stay partly on: 53 uA from VDD at tt on the schematic with code 63, 20 uA of it IBIAS's own (found by a DC probe) | open (signoff/pending gisqr:bench:leakage) |
 | the kit's PCell library under concurrent KLayout processes | sg13g2_pycell_lib writes each preprocessed module to one fixed name in the temporary folder (such as via_stack_code_pre.py) and removes it after import, so KLayout processes started at once remove each other's files and SG13_dev comes up without those PCells (5 of 12 concurrent batches failed in a probe, and three .ci/run runs of commit e0258ee started 75 s apart failed in pytest with 'SG13_dev has no PCell of that name'); gisqr/pcells.py now gives each batch a temporary folder of its own (12 of 12 passed), while the kit's antenna runner and signoff's KLayout runs are not changed; a find in the kit, which the project cannot mend | open, kit |
