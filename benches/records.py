@@ -102,24 +102,35 @@ def time_step(path, times, numbers, error, tolerance):
 def figure(path, text, name, error):
     """The value of the one line NAME = VALUE of a log's text; none, two or a value that is no finite number
     raises `error`."""
-    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    values = figures(path, text, name, error)
     if len(values) != 1:
         raise error(f"{path}: {len(values)} lines of {name}, not one")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise error(f"{path}: {name} = {values[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise error(f"{path}: {name} = {values[0]} is not finite")
-    return value
+    return values[0]
 
 
-def search(path, last, error):
-    """The tail code that the controller chose, from a bench's log; refused with `error` where the search
-    ended at an end code (0 or `last`), raised its flag, or left no code."""
+def figures(path, text, name, error):
+    """The values of every line NAME = VALUE of a log's text, in order; a value that is no finite number raises
+    `error`."""
+    values = []
+    for word in re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M):
+        try:
+            value = float(word)
+        except ValueError:
+            raise error(f"{path}: {name} = {word!r} is not a number") from None
+        if not math.isfinite(value):
+            raise error(f"{path}: {name} = {word} is not finite")
+        values.append(value)
+    return values
+
+
+def search(path, last, error, tag=None):
+    """The tail code that the controller chose, from a bench's log (tail_code and tail_fail, or tail_code_TAG and
+    tail_fail_TAG for a tagged search); refused with `error` where the search ended at an end code (0 or `last`),
+    raised its flag, or left no code."""
     text = read_text(path, error)
     found = {}
-    for name in ("tail_code", "tail_fail"):
+    suffix = f"_{tag}" if tag else ""
+    for name in (f"tail_code{suffix}", f"tail_fail{suffix}"):
         values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
         if len(values) != 1:
             raise error(f"{path}: {len(values)} lines of {name}, not one")
@@ -130,9 +141,10 @@ def search(path, last, error):
         if not math.isfinite(value) or value != int(value):
             raise error(f"{path}: {name} = {values[0]} is not a whole number")
         found[name] = int(value)
-    code, flag = found["tail_code"], found["tail_fail"]
+    code, flag = found[f"tail_code{suffix}"], found[f"tail_fail{suffix}"]
     if not 0 <= code <= last:
-        raise error(f"{path}: tail_code = {code} is outside 0 to {last}")
+        raise error(f"{path}: tail_code{suffix} = {code} is outside 0 to {last}")
     if flag or code in (0, last):
-        raise error(f"{path}: the tail search ended at code {code} (flag {flag}), an end of the range")
+        searched = f"the tail search {tag}" if tag else "the tail search"
+        raise error(f"{path}: {searched} ended at code {code} (flag {flag}), an end of the range")
     return code

@@ -36,8 +36,18 @@ def test_the_convergence_study_starts_from_the_bench_as_committed():
     committed = {**convergence.BENCH, **convergence.VARIANTS[convergence.COMMITTED]}
     assert convergence.deck(**committed) == (BENCHES / "conversion.sp").read_text()
     makefile = (BENCHES / "Makefile").read_text()
-    assert "--length 5e-7 \\\n\t--window high=5.2e-7 --window low=1.07e-6 --search run.log if.txt" in makefile
-    assert convergence.timeline(**committed) == pytest.approx((1e12 / 1.225e9 / 32, 520, 1020, 1070, 1570))
+    assert ("--window high=5.2e-7 --window low=1.07e-6 --window high:enable_again=2.27e-6 "
+            "--window high:late_en=5.6e-7@if_late.txt \\\n\t--search run.log --search-tag enable_again "
+            "--search-tag late_en if.txt") in makefile
+    config = (ROOT / "signoff" / "mixer.toml").read_text()
+    assert ("--window high=5.2e-7 --window low=1.07e-6 --window high:enable_again=2.27e-6 "
+            "--window high:late_en=5.6e-7@if_late.txt if.txt") in config
+    # the search after each release ends 430 ns later (16 periods, half a period and five decisions a period apart);
+    # each window follows its search by 60 ns, or by the next 50 ns step of the first run's record
+    assert convergence.timeline(**committed) == pytest.approx({
+        "step_ps": 1e12 / 1.225e9 / 32, "first_high": 520, "low_at": 1020, "low": 1070, "en_off": 1570,
+        "en_on": 1750, "first_code_at": 1520, "again": 2270, "first_stop": 2770, "late_high": 560,
+        "late_stop": 1060})
 
 
 def test_the_supply_study_starts_from_the_bench_as_committed():

@@ -254,7 +254,7 @@ def test_a_silent_output_has_no_level(tmp_path):
     ({"f_lo": "0"}, "'0' is not a positive frequency"),
     ({"length": "-5e-7"}, "'-5e-7' is not a positive length"),
     ({"windows": [("high", "1e-7us")]}, "'1e-7us' is not a time in s"),
-    ({"windows": [("2high", HIGH)]}, "is not MODE=START"),
+    ({"windows": [("2high", HIGH)]}, "is not MODE[:TAG]=START[@RECORD]"),
     ({"windows": []}, "at least one --window"),
 ], ids=["at-2lo", "one-if", "im3-at-dc", "im3-on-a-tone", "same-tone", "f-lo", "length", "start", "mode", "no-window"])
 def test_a_bad_plan_fails(tmp_path, arguments, complaint):
@@ -329,6 +329,77 @@ def test_a_good_search_does_not_pass_a_bad_record(tmp_path):
     assert "a header and no samples" in result.stderr and result.stdout == ""
 
 
+# sequences after the first: a tagged window on the same or another record, and a tagged search
+
+AGAIN = 1.3e-6
+
+
+def test_a_tagged_window_is_judged_under_its_modes_name(tmp_path):
+    levels = {HIGH: HIGH_LEVELS, LOW: LOW_LEVELS, AGAIN: LOW_LEVELS}
+    first = record(tmp_path / "first.txt", known(levels), end=1.9e-6)
+    second = record(tmp_path / "second.txt", known({HIGH: LOW_LEVELS}))
+    result = plan(first, windows=(("high", HIGH), ("low", LOW), ("high:again", AGAIN), ("high:late", f"{HIGH}@{second}")))
+    figures = printed(result)
+    gain_high, _, _ = hand(*HIGH_LEVELS)
+    gain_other, _, _ = hand(*LOW_LEVELS)
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == [
+        "gain_high_db", "gain_low_db", "gain_step_db", "iip3_high_dbm", "iip3_low_dbm", "pin_high_dbm", "pin_low_dbm",
+        "gain_high_again_db", "gain_high_db", "gain_high_late_db", "gain_high_db"]
+    values = [float(line.split(" = ")[1]) for line in lines if line.startswith("gain_high_db = ")]
+    assert values == pytest.approx([gain_high, gain_other, gain_other], abs=0.006)
+    assert figures["gain_high_again_db"] == pytest.approx(gain_other, abs=0.006)
+    assert figures["gain_high_late_db"] == pytest.approx(gain_other, abs=0.006)
+    assert figures["gain_step_db"] == pytest.approx(gain_high - gain_other, abs=0.006)
+
+
+@pytest.mark.parametrize("windows,complaint", [
+    ((("high", HIGH), ("high:", LOW)), "'high:=7e-07' is not MODE[:TAG]=START[@RECORD]"),
+    ((("high", HIGH), ("high:2nd", LOW)), "'high:2nd=7e-07' is not MODE[:TAG]=START[@RECORD]"),
+    ((("high", HIGH), ("high:again", f"{LOW}@")), "names no record after @"),
+    ((("high", HIGH), ("high:again", LOW), ("high:again", f"{HIGH}@other.txt")), "window high:again given twice"),
+    ((("high", HIGH), ("high:again", f"{LOW}@nokit.txt")), "nokit.txt: no such file"),
+], ids=["empty-tag", "bad-tag", "no-record", "twice", "missing-record"])
+def test_a_bad_tagged_window_fails(tmp_path, windows, complaint):
+    result = plan(record(tmp_path / "conversion.txt", known(LEVELS)), windows=windows)
+    assert result.returncode == 1
+    assert complaint in result.stderr and result.stdout == ""
+
+
+@pytest.mark.parametrize("code,flag,passes", [(1, 0, True), (62, 0, True), (0, 0, False), (63, 0, False), (31, 1, False)],
+                         ids=["1", "62", "0", "63", "flag"])
+def test_a_tagged_search_that_ended_at_an_end_code_fails(tmp_path, code, flag, passes):
+    log = tmp_path / "run.log"
+    log.write_text(f"tail_code = 30\ntail_fail = 0\ntail_code_late = {code}\ntail_fail_late = {flag}\n")
+    result = plan("--search", log, "--search-tag", "late", record(tmp_path / "conversion.txt", known(LEVELS)))
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert result.stdout.splitlines()[:2] == ["tail_code = 30", f"tail_code_late = {code}"]
+    else:
+        assert result.returncode == 1
+        assert f"the tail search late ended at code {code} (flag {flag}), an end of the range" in result.stderr
+        assert result.stdout == ""
+
+
+@pytest.mark.parametrize("text,complaint", [
+    ("tail_code = 30\ntail_fail = 0\n", "0 lines of tail_code_late, not one"),
+    ("tail_code = 30\ntail_fail = 0\ntail_code_late = 12\n", "0 lines of tail_fail_late, not one"),
+    ("tail_code = 30\ntail_fail = 0\ntail_code_late = 1x\ntail_fail_late = 0\n", "tail_code_late = '1x' is not a number"),
+], ids=["no-code", "no-flag", "garbled"])
+def test_a_tagged_search_missing_from_the_log_fails(tmp_path, text, complaint):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    result = plan("--search", log, "--search-tag", "late", record(tmp_path / "conversion.txt", known(LEVELS)))
+    assert result.returncode == 1
+    assert complaint in result.stderr and result.stdout == ""
+
+
+def test_a_search_tag_needs_the_log(tmp_path):
+    result = plan("--search-tag", "late", record(tmp_path / "conversion.txt", known(LEVELS)))
+    assert result.returncode == 1
+    assert "--search-tag needs --search" in result.stderr and result.stdout == ""
+
+
 def test_a_relative_search_log_is_read_in_the_signoff_run_folder(tmp_path):
     record(tmp_path / "conversion.txt", known(LEVELS))
     (tmp_path / "run.log").write_text("tail_code = 29\ntail_fail = 0\n")
@@ -397,6 +468,24 @@ def test_the_worst_corner_is_the_least_margin(tmp_path, figure, first, second, m
     assert len(lines) == 9
 
 
+@pytest.mark.parametrize("figure,values,margin", [
+    ("gain_high_db", (9.30, 8.05), 0.05),
+    ("gain_step_db", (10.85, 7.20), 0.05),
+    ("gain_step_db", (7.00, 10.50), 0.10),
+], ids=["min", "two-sided-high", "two-sided-low"])
+@pytest.mark.parametrize("swapped", [False, True], ids=["a-b", "b-a"])
+def test_a_figure_printed_twice_is_judged_by_its_worse_value(tmp_path, figure, values, margin, swapped):
+    values = values[::-1] if swapped else values
+    arguments = corners(tmp_path, {"A": {figure: values[0]}})
+    path = tmp_path / "A.log"
+    path.write_text(path.read_text() + f"{figure} = {values[1]:.2f}\n")
+    result = run(*arguments)
+    assert result.returncode == 0, result.stderr
+    worse = min(values, key=lambda value: min(value - 6.9, 10.9 - value) if figure == "gain_step_db" else value - 8)
+    assert f"margin_{figure}_A = {margin:.2f}" in result.stdout.splitlines()
+    assert f"worst_{figure} = A {worse:.2f} {margin:.2f}" in result.stdout.splitlines()
+
+
 def test_the_project_limits_give_the_three_conversion_rows(tmp_path):
     logs = {"tt": 10.2, "slow_hot": 8.6}
     arguments = ["--limits", ROOT / "signoff" / "mixer.limits.toml"]
@@ -412,11 +501,12 @@ def test_the_project_limits_give_the_three_conversion_rows(tmp_path):
 
 
 @pytest.mark.parametrize("change,complaint", [
-    (lambda text: text.replace("gain_step_db = 8.90\n", ""), "B.log: 0 lines of gain_step_db, not one"),
-    (lambda text: text + "gain_step_db = 8.80\n", "B.log: 2 lines of gain_step_db, not one"),
+    (lambda text: text.replace("gain_step_db = 8.90\n", ""), "B.log: no line of gain_step_db"),
     (lambda text: text.replace("= 8.90", "= 8.9x"), "B.log: gain_step_db = '8.9x' is not a number"),
+    (lambda text: text + "gain_step_db = 8.9x\n", "B.log: gain_step_db = '8.9x' is not a number"),
+    (lambda text: text + "gain_step_db = nan\n", "B.log: gain_step_db = nan is not finite"),
     (None, "B.log: no such file"),
-], ids=["lacking", "twice", "garbled", "missing"])
+], ids=["lacking", "garbled", "garbled-second", "nan-second", "missing"])
 def test_a_bad_corner_file_fails(tmp_path, change, complaint):
     arguments = corners(tmp_path, {"A": {}, "B": {}})
     path = tmp_path / "B.log"

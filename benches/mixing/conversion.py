@@ -231,9 +231,15 @@ def summary(limits, corners):
     for name, low, high in rows:
         margins = {}
         for corner, path in corners.items():
-            value = records.figure(path, texts[corner], name, ConversionError)
-            sides = ([value - low] if low is not None else []) + ([high - value] if high is not None else [])
-            margins[corner] = (value, min(sides))
+            # a figure printed more than once (one for each sequence of the bench) is judged by its worst value
+            values = records.figures(path, texts[corner], name, ConversionError)
+            if not values:
+                raise ConversionError(f"{path}: no line of {name}")
+            found = []
+            for value in values:
+                sides = ([value - low] if low is not None else []) + ([high - value] if high is not None else [])
+                found.append((value, min(sides)))
+            margins[corner] = min(found, key=lambda pair: pair[1])
             lines.append(f"margin_{name}_{corner} = {margins[corner][1]:.2f}")
         worst = min(margins, key=lambda corner: margins[corner][1])
         value, margin = margins[worst]
@@ -241,36 +247,57 @@ def summary(limits, corners):
     return lines
 
 
-def conversion(args):
+def window_options(arguments, record):
+    """{record: {window name: start}} from --window MODE[:TAG]=START[@RECORD] options; a window without a record
+    lies on `record`."""
     windows = {}
-    for argument in args.window:
+    for argument in arguments:
         name, separator, text = argument.partition("=")
-        if not separator or not NAME.fullmatch(name):
-            raise ConversionError(f"--window {argument!r} is not MODE=START")
+        mode, _, tag = name.partition(":")
+        if not separator or not NAME.fullmatch(mode) or (":" in name and not NAME.fullmatch(tag)):
+            raise ConversionError(f"--window {argument!r} is not MODE[:TAG]=START[@RECORD]")
+        text, at, path = text.partition("@")
+        if at and not path:
+            raise ConversionError(f"--window {argument!r} names no record after @")
         try:
             start = float(text)
         except ValueError:
             raise ConversionError(f"--window {argument!r}: {text!r} is not a time in s") from None
         if not math.isfinite(start):
             raise ConversionError(f"--window {argument!r}: {text!r} is not a time in s")
-        if name in windows:
+        if any(name in named for named in windows.values()):
             raise ConversionError(f"window {name} given twice")
-        windows[name] = start
+        windows.setdefault(path or record, {})[name] = start
+    return windows
 
+
+def conversion(args):
     lines = []
     if args.search is not None:
-        code = records.search(records.locate(args.search), args.last_code, ConversionError)
-        lines.append(f"tail_code = {code}")
+        log = records.locate(args.search)
+        lines.append(f"tail_code = {records.search(log, args.last_code, ConversionError)}")
+        for tag in args.search_tag:
+            lines.append(f"tail_code_{tag} = {records.search(log, args.last_code, ConversionError, tag)}")
+    elif args.search_tag:
+        raise ConversionError("--search-tag needs --search")
 
-    path = records.locate(args.record)
-    levels = measure(path, args.f_lo, args.tones, args.length, windows)
-    results = {name: figures(path, name, level, args.least_backoff) for name, level in levels.items()}
+    results = {}
+    for record, windows in window_options(args.window, args.record).items():
+        path = records.locate(record)
+        levels = measure(path, args.f_lo, args.tones, args.length, windows)
+        results.update({name: figures(path, name, level, args.least_backoff) for name, level in levels.items()})
 
-    lines += [f"gain_{name}_db = {gain:.2f}" for name, (gain, _, _) in results.items()]
-    if "high" in results and "low" in results:
-        lines.append(f"gain_step_db = {results['high'][0] - results['low'][0]:.2f}")
-    lines += [f"iip3_{name}_dbm = {iip3:.2f}" for name, (_, _, iip3) in results.items()]
-    lines += [f"pin_{name}_dbm = {pin:.2f}" for name, (_, pin, _) in results.items()]
+    # a tagged window's gain is printed under its mode's name too, so that the mode's row judges it
+    plain = {name: result for name, result in results.items() if ":" not in name}
+    tagged = {name: result for name, result in results.items() if ":" in name}
+    lines += [f"gain_{name}_db = {gain:.2f}" for name, (gain, _, _) in plain.items()]
+    if "high" in plain and "low" in plain:
+        lines.append(f"gain_step_db = {plain['high'][0] - plain['low'][0]:.2f}")
+    lines += [f"iip3_{name}_dbm = {iip3:.2f}" for name, (_, _, iip3) in plain.items()]
+    lines += [f"pin_{name}_dbm = {pin:.2f}" for name, (_, pin, _) in plain.items()]
+    for name, (gain, _, _) in tagged.items():
+        mode, _, tag = name.partition(":")
+        lines += [f"gain_{mode}_{tag}_db = {gain:.2f}", f"gain_{mode}_db = {gain:.2f}"]
     return lines
 
 
@@ -311,12 +338,16 @@ def main(argv=None):
     parser.add_argument("--f-lo", type=frequency, help="LO frequency in Hz")
     parser.add_argument("--tones", type=tone_pair, metavar="F1,F2", help="the two RF tones in Hz")
     parser.add_argument("--length", type=duration, help="length of every window in s")
-    parser.add_argument("--window", action="append", default=[], metavar="MODE=START",
-                        help="a gain mode's window and its start in s (high and low give the gain step)")
+    parser.add_argument("--window", action="append", default=[], metavar="MODE[:TAG]=START[@RECORD]",
+                        help="a gain mode's window and its start in s, on RECORD or the positional record; high and "
+                             "low without a tag give the gain step, a tagged window's gain is printed under its "
+                             "mode's name and its own")
     parser.add_argument("--least-backoff", type=backoff, default=10.0,
                         help="least distance in dB of the input level below the IIP3 (default 10)")
     parser.add_argument("--search", metavar="LOG",
                         help="the bench's log, whose tail search must end inside the code range; its code is printed")
+    parser.add_argument("--search-tag", action="append", default=[], metavar="TAG",
+                        help="a further search of the log, printed as tail_code_TAG and tail_fail_TAG (may be repeated)")
     parser.add_argument("--last-code", type=int, default=63, help="the highest tail code (default 63)")
     parser.add_argument("--limits", metavar="TOML", help="limits file, for the summary of corners")
     parser.add_argument("--corner", action="append", default=[], metavar="NAME=FILE",
@@ -336,7 +367,8 @@ def main(argv=None):
         if args.record is None:
             parser.error("no RECORD given")
     else:
-        if args.record is not None or args.window or args.f_lo or args.tones or args.length or args.search:
+        if args.record is not None or args.window or args.f_lo or args.tones or args.length or args.search \
+                or args.search_tag:
             parser.error("--limits takes --corner files, not a record, its windows, its tone plan or its log")
         if not args.corner:
             parser.error("--limits needs at least one --corner NAME=FILE")
