@@ -39,10 +39,12 @@ def test_the_devices_take_the_spec_sizes_and_nets(cell_files):
     nodes, w_nm, l_nm, ng = cards["unit_MU"]
     assert nodes == ["PBR", "IBIAS", "VSS", "VSS"]
     assert (w_nm / ng, l_nm, ng) == (tech.to_nm(values["unit_w"]), tech.to_nm(values["unit_l"]), values["unit_fingers"])
-    for name, out in (("mirror_M0", "PBR"), ("mirror_M1", "VBRF"), ("mirror_M2", "VREF")):
+    for name, out, units in (("mirror_M0", "PBR", 1), ("mirror_M1", "VBRF", values["replica_units"]),
+                             ("mirror_M2", "VREF", 1)):
         nodes, w_nm, l_nm, ng = cards[name]
         assert nodes == [out, "PBR", "VDD", "VDD"], name
         assert (w_nm / ng, l_nm) == (tech.to_nm(values["pmos_w"]), tech.to_nm(values["pmos_l"])), name
+        assert ng == 2 * units, name
 
 
 def test_the_replica_matches_the_rf_finger(cell_files):
@@ -70,6 +72,8 @@ def test_a_missing_key_is_refused_by_name(monkeypatch, tmp_path, key):
 BAD = [
     (("unit_fingers", "3"), "unit_fingers: 3 is odd"),
     (("replica_fingers", "8.0"), "replica_fingers: 8.0 must be a whole number"),
+    (("replica_units", "0"), "replica_units: 0"),
+    (("replica_units", "2.5"), "replica_units: 2.5 must be a whole number"),
     (("unit_w", '"0.2u"'), "unit_w: 0.2u is under 0.3u"),
     (("pmos_l", '"0.1u"'), "pmos_l: 0.1u is under the kit's minimum"),
     (("replica_w", '"11u"'), "replica_w: 11u is over the kit's maximum"),

@@ -17,10 +17,12 @@ SCENARIOS = (
     "comparator stuck at 0: TAIL 0 TAIL_FAIL 1",
     "comparator X: TAIL 0 TAIL_FAIL 1",
     "late EN, released with EN low: 40 periods with no STROBE (0 rises)",
-    "late EN, first rise: first trial code 32 on rising edge 16",
+    "late EN, first rise: first trial code 32 set on rising edge 3 after the release (TAIL 32, flags 00 there, nothing earlier)",
+    "late EN, first rise: code 32 held until the first STROBE 720.0 ns after the release, 6 decisions by rising edge 57",
     "late EN, first rise: TAIL 21 TAIL_FAIL 0",
     "late EN, dropped: 30 periods with no STROBE (0 rises)",
-    "late EN, raised again: first trial code 32 on rising edge 16",
+    "late EN, raised again: first trial code 32 set on rising edge 3 after the release (TAIL 32, flags 00 there, nothing earlier)",
+    "late EN, raised again: code 32 held until the first STROBE 720.0 ns after the release",
     "late EN, raised again: TAIL 44 TAIL_FAIL 0",
     "flag kept, EN low: 10 periods with no STROBE (0 rises), TAIL 63 TAIL_DONE 1 TAIL_FAIL 1",
     "flag kept, raised again: TAIL 30 TAIL_FAIL 0",
@@ -119,13 +121,16 @@ def test_every_check_of_the_testbench_passes(testbench):
         flag = int(threshold in (0, 63))
         assert f"PASS threshold {threshold}: TAIL {threshold} TAIL_FAIL {flag} TAIL_DONE 1 after 6 decisions, " \
                f"expected TAIL {threshold} TAIL_FAIL {flag}" in lines
-        assert any(line.startswith(f"PASS threshold {threshold}: first trial code 32 on rising edge 16 after the release "
-                                   "(TAIL 32 there), first STROBE 320.0 ns after it, 6 decisions") for line in lines)
+        assert f"PASS threshold {threshold}: first trial code 32 set on rising edge 3 after the release (TAIL 32, " \
+               "flags 00 there, nothing earlier)" in lines
+        assert f"PASS threshold {threshold}: code 32 held until the first STROBE 720.0 ns after the release, 6 decisions " \
+               "by rising edge 57 (nothing in the wait)" in lines
     for scenario in SCENARIOS:
         assert any(line.startswith(f"PASS {scenario}") for line in lines), scenario
     for label in MONITORS:
-        assert any(line.startswith(f"PASS {label}: STROBE pulses 10 ns") for line in lines), label
-    assert passed == 237
+        assert any(line.startswith(f"PASS {label}: STROBE pulses 10 ns") and "codes settled 70.0 ns before each decision" in line
+                   for line in lines), label
+    assert passed == 311
 
 
 def test_a_plant_threshold_mismatch_fails(testbench):
@@ -157,9 +162,9 @@ tail_done = 1
 ofs_code = 16
 ofs_half = 0
 gain = 1
-strobe_first        =  6.225700e-07
-strobe_sixth        =  7.225700e-07
-done_at             =  7.325700e-07
+strobe_first        =  1.022570e-06
+strobe_sixth        =  1.422570e-06
+done_at             =  1.432570e-06
 """
 
 
@@ -185,7 +190,8 @@ def test_the_smoke_deck_ends_at_the_threshold(library, tmp_path, threshold, flag
     assert (values["tail_code"], values["tail_fail"], values["tail_done"]) == (threshold, flag, 1)
     assert (values["ofs_code"], values["ofs_half"], values["gain"]) == (16, 0, 1)
 
-    # EN rises at 300 ns, the 16th rising edge after it is at 610 ns; the bridges and d_cosim add under 5 ns
-    assert 620e-9 < values["strobe_first"] < 625e-9
-    assert values["strobe_sixth"] - values["strobe_first"] == pytest.approx(100e-9, abs=0.1e-9)
+    # EN rises at 300 ns, on a falling edge, and the first STROBE rises 36 periods later; the bridges and d_cosim
+    # add under 5 ns; each later decision comes four periods after the one before
+    assert 1020e-9 < values["strobe_first"] < 1025e-9
+    assert values["strobe_sixth"] - values["strobe_first"] == pytest.approx(400e-9, abs=0.1e-9)
     assert values["done_at"] - values["strobe_sixth"] == pytest.approx(10e-9, abs=0.1e-9)

@@ -38,7 +38,7 @@ acmp [d_valid] [cmp_tail] trim_to_analog
 
 .control
 set num_threads=1
-tran 0.5n 1u 0 0.5n
+tran 0.5n 1.5u 0 0.5n
 let last = length(time) - 1
 let code = 32 * (v(tail5)[last] gt 0.6) + 16 * (v(tail4)[last] gt 0.6) + 8 * (v(tail3)[last] gt 0.6) + 4 * (v(tail2)[last] gt 0.6) + 2 * (v(tail1)[last] gt 0.6) + (v(tail0)[last] gt 0.6)
 let offset = 16 * (v(ofs4)[last] gt 0.6) + 8 * (v(ofs3)[last] gt 0.6) + 4 * (v(ofs2)[last] gt 0.6) + 2 * (v(ofs1)[last] gt 0.6) + (v(ofs0)[last] gt 0.6)

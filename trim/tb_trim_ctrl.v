@@ -7,7 +7,9 @@ module tb_trim_ctrl;
     localparam real HALF = PERIOD / 2.0;
     localparam real DECIDE_DELAY = 2.0;
     localparam real RESET_DELAY = 0.5;
-    localparam integer START_PERIODS = 16;
+    localparam integer START_PERIODS = 36;
+    localparam integer SETTLE_PERIODS = 3;
+    localparam integer PRESET_EDGE = 3;
     localparam integer DECISIONS = 6;
     localparam integer HOLD_PERIODS = 12;
 
@@ -79,7 +81,7 @@ module tb_trim_ctrl;
         strobe_rises = strobe_rises + 1;
         if ($realtime - strobe_fall_time < HALF || EN !== 1'b1 || RESET_N !== 1'b1)
             timing_errors = timing_errors + 1;
-        if ($realtime - tail_change_time < HALF)
+        if ($realtime - tail_change_time < SETTLE_PERIODS * PERIOD + HALF)
             settle_errors = settle_errors + 1;
         strobe_rise_time = $realtime;
     end
@@ -140,8 +142,8 @@ module tb_trim_ctrl;
 
     task check_monitors(input [8*40-1:0] label, input integer runts);
         begin
-            $sformat(text, "%0s: STROBE pulses 10 ns, no STROBE with EN or RESET_N low, codes settled 10 ns before each decision and still while STROBE high, CMP_TAIL 0 or 1 when sampled, GAIN = GAIN_REQ, OFS = 16, OFS_HALF = 0 (timing %0d, runt %0d of %0d, settle %0d, sample %0d, ports %0d)",
-                label, timing_errors, runt_pulses, runts, settle_errors, sample_errors, port_errors);
+            $sformat(text, "%0s: STROBE pulses 10 ns, no STROBE with EN or RESET_N low, codes settled %0.1f ns before each decision and still while STROBE high, CMP_TAIL 0 or 1 when sampled, GAIN = GAIN_REQ, OFS = 16, OFS_HALF = 0 (timing %0d, runt %0d of %0d, settle %0d, sample %0d, ports %0d)",
+                label, SETTLE_PERIODS * PERIOD + HALF, timing_errors, runt_pulses, runts, settle_errors, sample_errors, port_errors);
             check(timing_errors == 0 && runt_pulses == runts && settle_errors == 0 && sample_errors == 0 && port_errors == 0);
             clear_monitors;
         end
@@ -160,14 +162,16 @@ module tb_trim_ctrl;
     task search(input [8*40-1:0] label, input integer expected, input expected_fail);
         realtime released_at;
         reg [5:0] tail_before;
-        reg [5:0] start_tail;
         reg done_before;
         reg fail_before;
         reg early;
+        reg moved;
         reg late;
+        reg preset_right;
         reg started_right;
         reg held;
         integer edges;
+        integer last_edge;
         begin
             released_at = $realtime;
             strobe_rises = 0;
@@ -175,8 +179,9 @@ module tb_trim_ctrl;
             done_before = TAIL_DONE;
             fail_before = TAIL_FAIL;
             early = 1'b0;
+            moved = 1'b0;
             late = 1'b0;
-            for (edges = 1; edges < START_PERIODS; edges = edges + 1) begin
+            for (edges = 1; edges < PRESET_EDGE; edges = edges + 1) begin
                 @(posedge CLK);
                 #1;
                 if (TAIL !== tail_before || TAIL_DONE !== done_before || TAIL_FAIL !== fail_before || strobe_rises != 0)
@@ -184,9 +189,18 @@ module tb_trim_ctrl;
             end
             @(posedge CLK);
             #1;
-            start_tail = TAIL;
-            started_right = !early && TAIL === 6'd32 && TAIL_DONE === 1'b0 && TAIL_FAIL === 1'b0 && strobe_rises == 0;
-            for (edges = 1; edges < DECISIONS; edges = edges + 1) begin
+            preset_right = !early && TAIL === 6'd32 && TAIL_DONE === 1'b0 && TAIL_FAIL === 1'b0 && strobe_rises == 0;
+            $sformat(text, "%0s: first trial code 32 set on rising edge %0d after the release (TAIL %0d, flags %b%b there, %0s)",
+                label, PRESET_EDGE, TAIL, TAIL_DONE, TAIL_FAIL, early ? "code or flags moved early" : "nothing earlier");
+            check(preset_right);
+            for (edges = PRESET_EDGE + 1; edges <= START_PERIODS; edges = edges + 1) begin
+                @(posedge CLK);
+                #1;
+                if (TAIL !== 6'd32 || TAIL_DONE !== 1'b0 || strobe_rises != 0)
+                    moved = 1'b1;
+            end
+            last_edge = START_PERIODS + 1 + (DECISIONS - 1) * (SETTLE_PERIODS + 1);
+            for (edges = START_PERIODS + 1; edges < last_edge; edges = edges + 1) begin
                 @(posedge CLK);
                 #1;
                 if (TAIL_DONE !== 1'b0)
@@ -194,10 +208,9 @@ module tb_trim_ctrl;
             end
             @(posedge CLK);
             #1;
-            started_right = started_right && strobe_rises == DECISIONS && first_strobe_time == released_at + START_PERIODS * PERIOD;
-            $sformat(text, "%0s: first trial code 32 on rising edge %0d after the release (TAIL %0d there), first STROBE %0.1f ns after it, %0d decisions (%0s)",
-                label, START_PERIODS, start_tail, first_strobe_time - released_at, strobe_rises,
-                early ? "code or flags moved early" : "nothing earlier");
+            started_right = !moved && strobe_rises == DECISIONS && first_strobe_time == released_at + START_PERIODS * PERIOD;
+            $sformat(text, "%0s: code 32 held until the first STROBE %0.1f ns after the release, %0d decisions by rising edge %0d (%0s)",
+                label, first_strobe_time - released_at, strobe_rises, last_edge, moved ? "code, flags or STROBE moved in the wait" : "nothing in the wait");
             check(started_right);
             $sformat(text, "%0s: TAIL %0d TAIL_FAIL %b TAIL_DONE %b after %0d decisions, expected TAIL %0d TAIL_FAIL %b",
                 label, TAIL, TAIL_FAIL, TAIL_DONE, DECISIONS, expected, expected_fail);
@@ -309,7 +322,7 @@ module tb_trim_ctrl;
             threshold = 50;
             EN = 1'b1;
             RESET_N = 1'b1;
-            repeat (START_PERIODS + 2) @(posedge CLK);
+            repeat (START_PERIODS + 1 + SETTLE_PERIODS) @(posedge CLK);
             if (cut == 0)
                 #(HALF / 2.0) EN = 1'b0;
             else

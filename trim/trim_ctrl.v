@@ -19,13 +19,17 @@ module trim_ctrl (
     output reg        TAIL_DONE
 );
 
-    // the first trial code is set on the 16th rising edge after the release; the two
-    // synchronizer stages and the start edge itself take three of those periods
-    localparam [4:0] START_PERIODS = 5'd16;
-    localparam [4:0] WAIT_COUNT = START_PERIODS - 5'd3;
+    // the first trial code (32) is set at the third rising edge after the release, once the
+    // release synchronizer has passed it, and its STROBE rises START_PERIODS periods after the
+    // release, so the block's bias settles from EN with the first trial code already in place;
+    // each later trial code is held SETTLE_PERIODS whole periods before its STROBE, because a
+    // code step disturbs S and the replica for several periods
+    localparam [6:0] START_PERIODS = 7'd36;
+    localparam [6:0] SETTLE_PERIODS = 7'd3;
+    localparam [6:0] FIRST_HOLD = START_PERIODS - 7'd3;
 
     reg [1:0] ready_sync;
-    reg [4:0] wait_count;
+    reg [6:0] hold;
     reg       started;
     reg       searching;
     reg [5:0] trial_bit;
@@ -33,15 +37,17 @@ module trim_ctrl (
 
     // EN low stops the search at once like a reset, so no decision is made with the block
     // off; TAIL and the flags are cleared by RESET_N only and keep the last search's values
+    // until the next search starts
     wire run_n = RESET_N & EN;
     wire ready = ready_sync[1];
-    wire start = ready & ~started & (wait_count == WAIT_COUNT);
+    wire start = ready & ~started;
+    wire decide = searching & strobe_gate;
+    wire [6:0] target = trial_bit[5] ? FIRST_HOLD : SETTLE_PERIODS;
 
-    // STROBE is high in the low half of CLK. A trial code set at a rising edge settles for
-    // half a period until STROBE rises, and the decision is sampled at the next rising edge,
-    // where STROBE falls; it holds past that edge because STROBE lags CLK through this gate
-    // and the comparator takes its own delay to reset. strobe_gate changes just after a rising
-    // edge, when ~CLK is already low; at synthesis this gate goes to a clock-gating cell
+    // STROBE is high in the low half of CLK. The decision is sampled at the rising edge where
+    // STROBE falls; it holds past that edge because STROBE lags CLK through this gate and the
+    // comparator takes its own delay to reset. strobe_gate changes just after a rising edge,
+    // when ~CLK is already low; at synthesis this gate goes to a clock-gating cell
     // (sg13g2_lgcp_1 on the inverted CLK) so that the order holds and STROBE cannot glitch.
     assign STROBE = strobe_gate & ~CLK;
 
@@ -55,7 +61,7 @@ module trim_ctrl (
     // search sequence
     always @(posedge CLK or negedge run_n)
         if (!run_n) begin
-            wait_count <= 5'd0;
+            hold <= 7'd0;
             started <= 1'b0;
             searching <= 1'b0;
             trial_bit <= 6'd0;
@@ -64,15 +70,17 @@ module trim_ctrl (
             started <= 1'b1;
             searching <= 1'b1;
             trial_bit <= 6'b100000;
-            strobe_gate <= 1'b1;
-        end else if (ready & ~started) begin
-            wait_count <= wait_count + 5'd1;
-        end else if (searching) begin
+            hold <= 7'd0;
+        end else if (decide) begin
+            strobe_gate <= 1'b0;
+            hold <= 7'd0;
             trial_bit <= trial_bit >> 1;
-            if (trial_bit[0]) begin
+            if (trial_bit[0])
                 searching <= 1'b0;
-                strobe_gate <= 1'b0;
-            end
+        end else if (searching) begin
+            hold <= hold + 7'd1;
+            if (hold + 7'd1 == target)
+                strobe_gate <= 1'b1;
         end
 
     // tail code and flags
@@ -85,7 +93,7 @@ module trim_ctrl (
             TAIL <= 6'b100000;
             TAIL_DONE <= 1'b0;
             TAIL_FAIL <= 1'b0;
-        end else if (searching) begin
+        end else if (decide) begin
             // anything but a clean 1 (X in simulation) clears the bit under trial
             if (CMP_TAIL == 1'b1) begin
                 TAIL <= TAIL | (trial_bit >> 1);

@@ -26,13 +26,13 @@ SPLIT_schematic :=
 
 # the post script of the conversion entry of signoff/mixer.toml, run in the project's root
 CONVERSION_POST := python3 benches/mixing/conversion.py --f-lo 1.225e9 --tones 2.454e9,2.456e9 --length 5e-7 \
-	--window high=5.2e-7 --window low=1.07e-6 --window high:enable_again=2.27e-6 --window high:late_en=5.6e-7@if_late.txt \
+	--window high=1.22e-6 --window low=1.77e-6 --window high:enable_again=3.67e-6 --window high:late_en=1.26e-6@if_late.txt \
 	--search run.log --search-tag enable_again --search-tag late_en if.txt
 # the simulated time of each deck, for its CPU time per simulated us
-SIMULATED_US_conversion := 3.83
+SIMULATED_US_conversion := 5.93
 SIMULATED_US_supply := 0.0963265306122449
 
-.PHONY: conversion supply conversion_extracted supply_extracted cpu convergence supply_convergence iip3 step bypass raw_offset kickback clean
+.PHONY: conversion supply conversion_extracted supply_extracted cpu convergence supply_convergence iip3 step bypass raw_offset kickback startup crossing codestep clean
 
 conversion: $(foreach corner,$(CORNERS),$(RUNS)/schematic/conversion/$(corner)/figures.txt)
 	$(PY) ../mixing/conversion.py --limits $(LIMITS) $(foreach run,$^,--corner $(notdir $(patsubst %/,%,$(dir $(run))))=$(run))
@@ -169,6 +169,35 @@ kickback: $(RUNS)/$(VIEW)/kickback/figures.txt
 $(RUNS)/$(VIEW)/kickback/figures.txt: kickback.sp corner_tt.inc $(NETLIST_$(VIEW))
 	$(fresh)
 	$(call bench,kickback.sp,corner_tt.inc,$(NETLIST_$(VIEW)),$(SPLIT_$(VIEW)))
+
+# the bias's start-up: with EN raised 20 ns after the supply is in its range and the first trial code forced, each
+# node's settling within 1 mV in STROBE periods and the start count that it gives; then a tail search with reset
+# released as the supply reaches its range
+STARTUP_POST := python3 benches/block/startup.py --f-lo 1.225e9 --enable 30e-9 nodes.txt
+startup: $(foreach corner,$(CORNERS),$(RUNS)/$(VIEW)/startup/$(corner)/figures.txt)
+	@for run in $^; do printf '%-10s ' $$(basename $$(dirname $$run)); \
+		grep -hE '^(settle_periods_worst|start_periods|tail_code|tail_fail) = ' $$run | tr '\n' ' '; echo; done
+
+$(RUNS)/$(VIEW)/startup/%/figures.txt: startup.sp startup.py corner_%.inc $(NETLIST_$(VIEW)) $(TRIM_LIB)
+	$(fresh)
+	$(call bench,startup.sp,corner_$*.inc,$(NETLIST_$(VIEW)),$(SPLIT_$(VIEW)) --output nodes.txt --post '$(STARTUP_POST)')
+
+# SF less REP at codes 16 to 60 in steps of 4 with the LO on, from which the settled crossing of the tail search
+# is read
+crossing: $(foreach corner,$(CORNERS),$(RUNS)/$(VIEW)/crossing/$(corner)/figures.txt)
+	@for run in $^; do printf '%-10s ' $$(basename $$(dirname $$run)); grep -h '^sf_rep_mv_code' $$run | tr '\n' ' '; echo; done
+
+$(RUNS)/$(VIEW)/crossing/%/figures.txt: crossing.sp corner_%.inc $(NETLIST_$(VIEW))
+	$(fresh)
+	$(call bench,crossing.sp,corner_$*.inc,$(NETLIST_$(VIEW)),$(SPLIT_$(VIEW)))
+
+# SF less REP 10 ns and 70 ns after each code step of a search's path (0, 32, 48, 40, 36, 34, 35) and its final value
+codestep: $(foreach corner,$(CORNERS),$(RUNS)/$(VIEW)/codestep/$(corner)/figures.txt)
+	@for run in $^; do echo $$(basename $$(dirname $$run)); grep -h '^sf_rep_mv' $$run; done
+
+$(RUNS)/$(VIEW)/codestep/%/figures.txt: codestep.sp corner_%.inc $(NETLIST_$(VIEW))
+	$(fresh)
+	$(call bench,codestep.sp,corner_$*.inc,$(NETLIST_$(VIEW)),$(SPLIT_$(VIEW)))
 
 clean:
 	rm -rf $(RUNS)

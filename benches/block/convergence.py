@@ -15,10 +15,10 @@ F_LO = 1.225e9
 TONES = "2.454e9,2.456e9"
 # the reference of the convergence run: 32 points a LO period, 120 ns to settle in high gain, 100 ns in low gain,
 # 0.5 us windows; conversion.sp runs the halved settling (COMMITTED), which the run found to move no figure by a
-# tenth of its margin. search_ns is the controller's own: from a release to its last decision, 16 periods of wait,
-# half a period and five decisions one period apart, 20 ns each.
+# tenth of its margin. search_ns is the controller's own: from a release to its last decision, 36 periods of wait,
+# half a period and five decisions four periods apart, 20 ns each.
 COMMITTED = "settle_half"
-BENCH = {"points": 32, "search_ns": 430, "settle_high_ns": 120, "settle_low_ns": 100, "window_ns": 500}
+BENCH = {"points": 32, "search_ns": 1130, "settle_high_ns": 120, "settle_low_ns": 100, "window_ns": 500}
 VARIANTS = {
     "bench": {},
     "settle_half": {"settle_high_ns": 60, "settle_low_ns": 50},

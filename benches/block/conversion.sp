@@ -1,8 +1,8 @@
 harmonic mixer block, conversion gain, gain step and IIP3 in both gain modes with the tail search in the loop
 .param prf = -25
-.param low_at = 1.02u
-.param en_off = 1.57u
-.param en_on = 1.75u
+.param low_at = 1.72u
+.param en_off = 2.27u
+.param en_on = 2.45u
 * 0 for the first run (reset released with EN high, then EN lowered and raised), 1 for the second (supply ramped
 * with EN low, reset released, then EN raised)
 .param late = 0
@@ -74,18 +74,18 @@ set numdgt=15
 set wr_singlescale
 set wr_vecnames
 
-* first run: the search after reset ends at 460 ns; 60 ns to settle, a 0.5 us window in high gain from 0.52 us,
-* GAIN_REQ low at 1.02 us, 50 ns to settle and a 0.5 us window in low gain from 1.07 us; EN low from 1570 to 1750 ns,
-* the search after EN rose ends at 2180 ns, and a 0.5 us window in high gain from 2.27 us; the step is 1/32 of the
-* LO period and 1/19600 of a window. Second run: the search after EN rose ends at 500 ns, and a 0.5 us window in
-* high gain from 0.56 us. A control variable set to a number is substituted with six digits, so each is a string.
+* first run: the search after reset ends at 1160 ns; 60 ns to settle, a 0.5 us window in high gain from 1.22 us,
+* GAIN_REQ low at 1.72 us, 50 ns to settle and a 0.5 us window in low gain from 1.77 us; EN low from 2270 to 2450 ns,
+* the search after EN rose ends at 3580 ns, and a 0.5 us window in high gain from 3.67 us; the step is 1/32 of the
+* LO period and 1/19600 of a window. Second run: the search after EN rose ends at 1200 ns, and a 0.5 us window in
+* high gain from 1.26 us. A control variable set to a number is substituted with six digits, so each is a string.
 set step = "25.510204081632654p"
-set first_high = "0.52u"
-set first_code_at = "1.52u"
-set first_cm_to = "1.57u"
-set first_stop = "2.77u"
-set late_high = "0.56u"
-set late_stop = "1.06u"
+set first_high = "1.22u"
+set first_code_at = "2.22u"
+set first_cm_to = "2.27u"
+set first_stop = "4.17u"
+set late_high = "1.26u"
+set late_stop = "1.76u"
 
 tran $step $first_stop $first_high $step
 meas tran code_first find v(code) at=$first_code_at

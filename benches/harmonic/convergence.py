@@ -11,20 +11,20 @@ import command  # noqa: E402
 
 DECK = HERE / "harmonic.sp"
 F_LO = 1.225e9
-# the bench as committed: 32 points a LO period, the record from 540 ns, 40 periods, 60 ns at each end code
-BENCH = {"points": 32, "start_ns": 540, "periods": 40, "settle_ns": 60}
+# the bench as committed: 32 points a LO period, the record from 1240 ns, 40 periods, 60 ns at each end code
+BENCH = {"points": 32, "start_ns": 1240, "periods": 40, "settle_ns": 60}
 VARIANTS = {
     "bench": {},
     "step_64": {"points": 64},
     "step_128": {"points": 128},
-    "start_500": {"start_ns": 500},
-    "start_620": {"start_ns": 620},
+    "start_1200": {"start_ns": 1200},
+    "start_1320": {"start_ns": 1320},
     "periods_20": {"periods": 20},
     "periods_80": {"periods": 80},
     "settle_30": {"settle_ns": 30},
     "settle_120": {"settle_ns": 120},
 }
-MAIN = re.compile(r"^tran \S+ \S+ 540n \S+$", re.M)
+MAIN = re.compile(r"^tran \S+ \S+ 1240n \S+$", re.M)
 END = re.compile(r"^tran \S+ \S+ 60n \S+$", re.M)
 FIGURES = ("tail_code", "ratio_pct", "ratio_code0_pct", "ratio_code63_pct")
 

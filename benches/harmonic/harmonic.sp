@@ -44,10 +44,10 @@ set numdgt=15
 set wr_singlescale
 set wr_vecnames
 
-* the search ends near 460 ns; 80 ns to settle, then 40 whole LO periods at 32 points each; a time
+* the search ends at 1160 ns; 80 ns to settle, then 40 whole LO periods at 32 points each; a time
 * step of 1/32 of the LO period reads the ratio about 0.7 % low (square-law pair), and four times
 * finer steps took the extracted cell past 10 minutes at one corner
-tran 25.510204081632654p 572.6530612244898n 540n 25.510204081632654p
+tran 25.510204081632654p 1272.6530612244899n 1240n 25.510204081632654p
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
 let code = 32 * (v(c5)[last] gt half) + 16 * (v(c4)[last] gt half) + 8 * (v(c3)[last] gt half) + 4 * (v(c2)[last] gt half) + 2 * (v(c1)[last] gt half) + (v(c0)[last] gt half)

@@ -13,7 +13,8 @@ from . import pairs, row, specs
 
 NAME = "bias"
 PORTS = ["IBIAS", "VBRF", "VREF", "VDD", "VSS"]
-REQUIRED = ("unit_w", "unit_l", "unit_fingers", "pmos_w", "pmos_l", "replica_w", "replica_fingers", "x_res", "ref_res")
+REQUIRED = ("unit_w", "unit_l", "unit_fingers", "pmos_w", "pmos_l", "replica_units", "replica_w", "replica_fingers",
+            "x_res", "ref_res")
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 PMOS_FINGERS = 2
@@ -34,6 +35,7 @@ def parameters(path=None):
 
 def check(values, replica_l):
     """Refuses a bad [bias] table before anything is drawn, naming the key."""
+    check_whole("replica_units", values["replica_units"], BiasError)
     for key in ("unit_fingers", "replica_fingers"):
         check_whole(key, values[key], BiasError, least=2)
         if values[key] % 2:
@@ -79,7 +81,7 @@ def parts(path=None):
     values = parameters(path)
     found = {}
     found["unit"] = unit(values["unit_w"], values["unit_l"], values["unit_fingers"])
-    found["mirror"] = mirror(PMOS, ratio=(1, 1, 1), w=values["pmos_w"], l=values["pmos_l"], fingers=PMOS_FINGERS,
+    found["mirror"] = mirror(PMOS, ratio=(1, values["replica_units"], 1), w=values["pmos_w"], l=values["pmos_l"], fingers=PMOS_FINGERS,
                              guard="nwell_ring", name="mirror",
                              ports={"IN": "PBR", "OUT1": "VBRF", "OUT2": "VREF", "S": "VDD", "B": "VDD"})
     found["replica"] = replica(values["replica_w"], rf_length(path), values["replica_fingers"])

@@ -204,7 +204,7 @@ def build_cell(path=None):
                    middle + 0.3)
     centre = pair_box.center().x
     drop("bias_res", "VBRF")
-    rise("bias_res", "VSS", centre - 2.0)
+    rise("bias_res", "VSS", pin("bias_res", "VSS")[1].right - 1.0)
 
     # RF pair, its drains dropped at equal distances from its centre
     for side in (-1, 1):

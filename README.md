@@ -209,7 +209,7 @@ injection, bias, cm_amp and mixing_stage are built by gisqr/blocks from the part
 harmonic_mixer holds harmonic_gen, the injection source, the mixing stage, the RF termination, an enable switch, the offset DAC and the IF comparator. A missing parameter file, a missing table and a refused size stop with a message that names the file and the table. `mix.lef()` raises NotImplementedError until the LEF step exists. signoff runs the conversion and supply benches on its reduced extracted netlist (benches/block), and doc/block.rst gives its floorplan, its figures and the studies, which run outside CI:
 
     make -C benches/block conversion supply convergence step iip3 bypass
-    make -C benches/block raw_offset kickback VIEW=extracted
+    make -C benches/block raw_offset kickback startup crossing codestep VIEW=extracted
     make -C benches/offset_dac levels table capacitance mismatch
     make -C benches/comparator_if decision capacitance kickback gain offset
 
@@ -242,7 +242,7 @@ Every ring and every dummy that a primitive draws is declared, and `Cell.gds(pat
 | tail_units | sg13_lv_nmos, units of 4 fingers x 5 um / 1 um, 6 bits | unit array, 7 x 9, dummy ring | TBIAS VSS D0 ... D5 |
 | load_res | rppd, 2 x 32 kohm, 8 segments each of 1 um x 15.295 um | resistor pair, ABBA, dummies, substrate ring | IFP CM IFN VSS |
 | shunt_res | rppd, 2 x 1.40 kohm, 2 segments each of 1 um x 2.45 um | resistor pair, ABBA, dummies, substrate ring | IFP SHP IFN SHN VSS |
-| bias_res | rppd, 2 x 10 kohm, 4 segments each of 1 um x 9.46 um | resistor pair, ABBA, dummies, substrate ring | GP VB GN VSS |
+| bias_res | rppd, 2 x 2.5 kohm, 2 segments each of 1 um x 4.595 um | resistor pair, ABBA, dummies, substrate ring | GP VB GN VSS |
 | term_res | rppd, 2 x 50 ohm, 1 segment each of 10 um x 1.655 um | resistor pair, AB, substrate ring, B ends on the ring | RFP RFN VSS |
 | bypass_cap | cap_cmim, 12 units of 24.895 um, 11.2 pF | capacitor, 3 x 4 | S VSS |
 | lo_coupling | cap_cmim, 2 units of 25.77 um, 2.0 pF | capacitor, 1 x 2 | LOG LO |
@@ -252,7 +252,7 @@ Every ring and every dummy that a primitive draws is declared, and `Cell.gds(pat
 | cmp_tail | sg13_lv_pmos input pair 4 x 4 um / 1 um, NMOS loads, NMOS StrongARM latch, 25 devices | comparator, substrate ring, well ring, pair ring | SF REP STROBE CMP VDD VSS |
 | harmonic_gen | lo_pair, tail_units, tail_switches, the base and reference mirror, the replica finger and its bias, bypass, LO coupling, RC filter, cmp_tail | one row of parts over a routing channel | X LOP LON IBIAS TAIL0 ... TAIL5 STROBE CMP_TAIL VDD VSS |
 | injection | inj_mirror, a reference DAC of sg13_lv_nmos at 1 um (base and bits 5 to 3 of 5 um fingers, bits 2 to 0 of 3, 1.7 and 0.9 um) with a 2 x 1 um / 0.13 um switch a bit | one row of parts over a routing channel | IBIAS TAIL0 ... TAIL5 X VDD VSS |
-| bias | sg13_lv_nmos unit 4 x 5 um / 1 um on IBIAS, sg13_lv_pmos mirror 1 : 1 : 1 of 2 x 4 um / 1 um, replica of 8 RF fingers on VBRF over 25 kohm, 37.5 kohm for VREF | one row of parts over a routing channel | IBIAS VBRF VREF VDD VSS |
+| bias | sg13_lv_nmos unit 4 x 5 um / 1 um on IBIAS, sg13_lv_pmos mirror 1 : 4 : 1 of 2 x 4 um / 1 um, replica of 32 RF fingers on VBRF over 6.25 kohm, 37.5 kohm for VREF | one row of parts over a routing channel | IBIAS VBRF VREF VDD VSS |
 | cm_amp | sg13_lv_nmos pair 2 x 2 um / 1 um a side, sg13_lv_pmos mirror load, 5 um / 1 um tail on IBIAS, two 0.3 pF cap_cmim from PG to the outputs | one row of parts over a routing channel | CM VREF PG IFP IFN IBIAS VDD VSS |
 | enable | sg13_lv_nmos 2 x 1 um / 0.13 um from IBIAS to VSS, driven by an inverter of EN | two substrate rings and a well ring | EN IBIAS VDD VSS |
 | harmonic_mixer | term_res, harmonic_gen, enable, offset_dac; injection, mixing_stage and comparator_if turned over | two rows facing one routing channel | VDD VSS LOP LON RFP RFN IFP IFN IBIAS EN GAIN TAIL0 ... TAIL5 STROBE CMP_TAIL OFS0 ... OFS4 OFS_HALF CMP_OFS |
