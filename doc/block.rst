@@ -62,7 +62,9 @@ Both LVS faults of the pairs are planted in the block as well. lo_device_widened
 Benches
 -------
 
-Both benches are command benches of signoff on the block's reduced extracted netlist. The conversion bench (benches/block/conversion.sp) runs the trim controller through d_cosim from reset, released at 30 ns with EN high, and the tail search ends near 460 ns. The LO comes from 100 ohm differential at -10 dBm. Two RF tones at 2.454 and 2.456 GHz (2LO + 4 MHz and + 6 MHz) come from 100 ohm differential at -25 dBm each, into the block's own termination. Each IF output has 10 kohm || 1 pF to VSS. High gain is requested until 1.02 us, and each mode is read in a 0.5 us window of whole tone periods, from 0.52 and 1.07 us, with a step of 1/32 of the LO period. benches/mixing/conversion.py reads the log and the record. It fails a run whose log has no searched code, whose search raised its flag, did not finish or ended at code 0 or 63 (``--search``, tests/test_conversion_post.py), and a run whose input level lies less than 10 dB below the intercept it computes. It prints tail_code, gain_high_db, gain_low_db, gain_step_db, iip3_high_dbm and iip3_low_dbm.
+Both benches are command benches of signoff on the block's reduced extracted netlist. The conversion bench (benches/block/conversion.sp) runs the trim controller through d_cosim and makes three searches, each followed by a window in high gain, in two ngspice runs. The first run starts from the operating point with EN high and releases reset at 30 ns, and its search ends at 1160 ns. High gain is requested until 1.72 us, and each mode is read in a 0.5 us window from 1.22 and 1.77 us. EN is then lowered from 2270 to 2450 ns, the search after it rose ends at 3580 ns, and high gain is read again from 3.67 us. The second run ramps the supply in 10 ns with EN low, releases reset at 30 ns and raises EN at 70 ns, and its search ends at 1200 ns, with high gain read from 1.26 us. The LO comes from 100 ohm differential at -10 dBm. Two RF tones at 2.454 and 2.456 GHz (2LO + 4 MHz and + 6 MHz) come from 100 ohm differential at -25 dBm each, into the block's own termination. Each IF output has 10 kohm || 1 pF to VSS. Every window holds whole tone periods, with a step of 1/32 of the LO period, and the bench uses ngspice's KLU solver. After reset, d_cosim does not drive again an output that has not changed since the first run, so the second run drives OFS, OFS_HALF and GAIN from the deck at the values that the controller holds there.
+
+benches/mixing/conversion.py reads the log and both records. It fails a run whose log has no searched code for any of the three searches, or whose search raised its flag, did not finish or ended at code 0 or 63 (``--search`` and ``--search-tag``, tests/test_conversion_post.py), and a run whose input level lies less than 10 dB below the intercept it computes. It prints tail_code, gain_high_db, gain_low_db, gain_step_db, iip3_high_dbm and iip3_low_dbm of the first window pair, and for the window after EN rose again and the late-EN window gain_high_enable_again_db and gain_high_late_en_db. It prints each of these two gains as gain_high_db as well, so the high-gain row judges all three.
 
 The supply bench (benches/block/supply.sp) forces code 63 on the TAIL pins with no controller, EN and GAIN high, the RF pins to ground through 50 ohm each and the IF bench loads in place, and prints idd_ma, the mean current of the supply that feeds both VDD and the 20 uA IBIAS source, over 20 LO periods after 80 ns, with a step of 1/16 of the LO period (the settling, window and step come from the supply convergence run, Convergence). The supply row is held at 1.2 V at every corner.
 
@@ -154,6 +156,52 @@ The offset DAC and the IF comparator were placed in the block after the runs abo
 Against the same benches on the block without them (``make -C benches/block conversion_extracted`` at ed740d2, the settling and supply decks of this release), the new cells cost 0.10 dB of high-gain conversion gain at slow_hot (7.35 against 7.45 dB) and 0.09 to 0.12 dB at the other corners, through the capacitance that they put on the IF nodes. The search ends at the same codes. The gain step, the IIP3 and the supply current are still met at every corner, the closest being the step at slow_cold (1.35 dB above its lower bound) and the current at fast_cold (0.089 mA below 2.5 mA, 33 uA more than before, the DAC's reference branch and sinks). The high-gain gain at slow_hot stays open (mixer:spec:conversion_gain_high).
 
 The block now measures 1113 um by 311 um, against 648 um by 238 um without the two cells, most of the growth being the offset DAC's sink array (doc/calibration.rst). The reduction of the new extraction holds 2027 kit MOS instances, drops 403 dummies and writes 1590 instances as 209 merged groups, against 1207, 215, 962 and 80 before. The conversion bench took 435 to 447 CPU s a corner (``make -C benches/block cpu``), about 60 % more than the 267 to 294 s without the new cells.
+
+Searches after EN rises
+-----------------------
+
+The conversion bench's searches after EN rises found a fault in the block of the section above: after a late EN its search ended at codes 3, 1, 0 (with its flag) and 7 (tt, slow_hot, slow_cold, fast_cold), and the high-gain gain fell to 6.36, 5.08 and 7.48 dB at tt, slow_hot and fast_cold. The bias had not settled when the search started (doc/harmonic.rst, Tail search). The RF bias replica now runs at four units over a quarter of x_res, the gate bias resistors are 2.5 kohm, and the controller waits 36 periods and holds each later trial code 70 ns. ``make -C benches/block conversion_extracted supply_extracted VIEW=extracted -j4``, unpinned with eight ngspice runs at once, on the layout of aeb9dd0 with each RF gate written as 8 cards, gave:
+
+.. list-table:: Conversion and supply benches on the block's reduced extraction, layout of aeb9dd0
+   :header-rows: 1
+
+   * - Corner
+     - tail_code (each search)
+     - gain_high_db (each window)
+     - gain_step_db
+     - iip3_high_dbm
+     - iip3_low_dbm
+     - idd_ma
+   * - tt
+     - 34
+     - 9.54
+     - 8.91
+     - -2.14
+     - -2.85
+     - 2.371
+   * - slow_hot
+     - 23
+     - 7.61
+     - 9.59
+     - -2.11
+     - -2.85
+     - 2.277
+   * - slow_cold
+     - 29
+     - 11.82
+     - 8.46
+     - -3.29
+     - -4.24
+     - 2.228
+   * - fast_cold
+     - 48
+     - 11.58
+     - 8.47
+     - -2.80
+     - -2.98
+     - 2.474
+
+At every corner the three searches (after reset, after EN was lowered and raised, after the late EN) ended at one code, and the three high-gain windows gave one figure to the bench's two decimals. The gain step, the IIP3 and the supply current are met at every corner, the closest being the step at slow_hot (1.31 dB below its upper bound), the IIP3 at slow_cold (6.71 dB) and the current at fast_cold (26 uA under 2.5 mA, 63 uA more than before, the replica's three more units). The high-gain gain at slow_hot, 7.61 dB against 7.35 dB before, stays open (mixer:spec:conversion_gain_high). At fast_cold the search now ends at code 48 where it ended at 31, because its first trial was decided on an unsettled S before (the settled crossing lies near code 47 there), and the gain there rose by 0.99 dB. The IF common mode is unchanged at 0.725 V at slow_hot. The conversion bench took 2532 to 2677 CPU s a corner in these runs (``make -C benches/block cpu``), with all eight cores busy.
 
 Conversion gain at slow_hot
 ---------------------------

@@ -79,7 +79,7 @@ The five cases of the second review all hold for the plan as written. They were 
    * - 4
      - The controller starts both searches after reset with no link to EN. With EN raised after reset the decisions are made with every branch off, the codes end at their limits, and the offset DAC alone adds about 46 mV. Nothing starts a new search.
      - The controller takes EN and starts the searches a fixed count of STROBE periods after reset is released with EN high. The calibration bench includes a late-EN sequence.
-     - For the tail search: the controller's Icarus testbench runs the late-EN sequence (reset released with EN low, EN raised, then dropped and raised with a new threshold) and holds the start 16 STROBE periods after each rising EN (``make -C trim sim``, tests/test_trim.py). The offset search and the calibration bench are not built (gisqr:case:search_after_enable, gisqr:trim:controller, gisqr:bench:calibration).
+     - For the tail search: the controller's Icarus testbench runs the late-EN sequence (reset released with EN low, EN raised, then dropped and raised with a new threshold) and holds the first decision 36 STROBE periods after each rising EN (``make -C trim sim``, tests/test_trim.py). The conversion bench searches after reset, after EN is lowered and raised and after a late EN, and all three searches end at the same code at every corner (doc/block.rst). The offset search and the calibration bench are not built (gisqr:case:search_after_enable, gisqr:trim:controller, gisqr:bench:calibration).
    * - 5
      - The 2LO current at X couples equally through both gate-source capacitances to RFP and RFN. A bench that reads the RF pins into one 100 ohm differential source cancels this common-mode leakage, so the isolation row reads high whatever the leakage is (an estimate of 32 dB against 55 dB).
      - The leakage bench drives RFP and RFN from separate 50 ohm sources to VSS and adds the 2LO power delivered to both pins.
@@ -172,3 +172,8 @@ Findings after the block's first layout
      - medium
      - Both documents corrected.
      - gisqr:study:crossings, Harmonic bench
+   * - P2
+     - After a late EN the search decided on a settling bias, ending at codes 0 to 7.
+     - high
+     - Replica at four units, 2.5 kohm gate resistors, a 36-period wait, 70 ns before each decision.
+     - Conversion bench, three searches

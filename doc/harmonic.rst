@@ -237,30 +237,60 @@ The offset's 3.5 sigma (6.5 mV) is several codes of S less REP, about 1 mV a cod
 Tail search
 -----------
 
-The tail search is part of the trim controller (trim/trim_ctrl.v). It starts 16 CLK periods after RESET_N is released with EN high, and again 16 periods after each rising EN, and makes one decision per period. It is a 6-bit successive approximation for the highest code at which CMP_TAIL is 1: each trial sets the next bit, and a decision of 0 clears it again. A search that ends at code 0 or 63 raises TAIL_FAIL, which holds until the next search starts. The offset search of a later release has its ports already (OFS held at 16, OFS_HALF at 0, GAIN equal to GAIN_REQ).
+The tail search is part of the trim controller (trim/trim_ctrl.v). It is a 6-bit successive approximation for the highest code at which CMP_TAIL is 1: each trial sets the next bit, and a decision of 0 clears it again. It runs after RESET_N is released with EN high, and again each time EN rises. At the third rising CLK edge after the release, once the release synchronizer has passed it, TAIL takes the first trial code (32) and the flags are cleared. The first decision is made 36 periods after the release, and each later trial code is held three whole periods before its decision, so the search ends 56.5 periods (1130 ns) after the release. A search that ends at code 0 or 63 raises TAIL_FAIL, which holds until the next search starts. The offset search of a later release has its ports already (OFS held at 16, OFS_HALF at 0, GAIN equal to GAIN_REQ).
 
 .. list-table::
    :header-rows: 1
 
-   * - Time from a rising CLK edge
+   * - Time from the rising CLK edge that sets a trial code
      - Event
    * - 0
-     - CMP_TAIL is sampled, TAIL takes the next trial code, STROBE falls and the comparator resets
-   * - 0 to 10 ns
-     - the code settles
-   * - 10 ns
+     - TAIL takes the trial code; STROBE is low and the comparator is reset
+   * - 0 to 70 ns
+     - S, X, VB and REP settle from the code step (33.5 periods for the first trial code)
+   * - 70 ns
      - CLK falls, STROBE rises and the comparator decides
-   * - 10 ns plus the decision time
-     - CMP_TAIL is valid until STROBE falls at 20 ns
+   * - 70 ns plus the decision time
+     - CMP_TAIL is valid until STROBE falls at 80 ns, where it is sampled and the next trial code is set
 
-STROBE is CLK inverted and gated by a flop, so it runs only during a search. While EN is low no decision is made and TAIL keeps the last result. The Icarus testbench (``make -C trim sim``, 237 checks) drives a plant model of the comparator and holds the result for every threshold from 0 to 63, the start count of 16 periods, the late-EN sequence (reset released with EN low, EN raised, then dropped and raised with a new threshold), stuck comparators at 1 and at 0 and an unknown comparator output, each of which ends at an end code with the flag. In ngspice the controller runs through d_cosim from a Verilator build that ``make -C trim`` makes with vlnggen, and tests/test_trim.py runs a short deck with a behavioural comparator at three thresholds.
+STROBE is CLK inverted and gated by a flop, so it runs only for the decisions. While EN is low no decision is made and TAIL keeps the last result. The Icarus testbench (``make -C trim sim``, 311 checks) drives a plant model of the comparator and holds the result for every threshold from 0 to 63, the first trial code on the third edge, the first decision 36 periods after the release, 70 ns of settling before every decision, the late-EN sequence (reset released with EN low, EN raised, then dropped and raised with a new threshold), stuck comparators at 1 and at 0 and an unknown comparator output, each of which ends at an end code with the flag. In ngspice the controller runs through d_cosim from a Verilator build that ``make -C trim`` makes with vlnggen, and tests/test_trim.py runs a short deck with a behavioural comparator at three thresholds.
 
-Note that each trial code has half a period (10 ns) to settle before the decision. The filter's time constant with the comparator's input is about 2.9 ns.
+The wait is set by the block's start-up. When EN rises, IBIAS charges the gates of the tail DAC, and VBRF charges both RF couplings through the gate bias resistors, so every bias node of the block starts from VSS. ``make -C benches/block startup VIEW=extracted`` ramps the supply in 10 ns with EN low, raises EN 20 ns later with TAIL at 32 and STROBE low, and gives each node's settling within 1 mV of its final value, as a mean over whole LO periods, in STROBE periods after EN rose (benches/block/startup.py). The last node is the common-mode amplifier's output PG at every corner, and the start count is that figure rounded up, plus one:
+
+.. list-table:: Start-up after EN rises, reduced extracted block, ``make -C benches/block startup VIEW=extracted``
+   :header-rows: 1
+
+   * - Corner
+     - Last node within 1 mV (periods)
+     - Start count
+     - Search after a supply ramp
+   * - tt
+     - 29.60
+     - 31
+     - 34
+   * - slow_hot
+     - 31.72
+     - 33
+     - 23
+   * - slow_cold
+     - 34.42
+     - 36
+     - 29
+   * - fast_cold
+     - 27.15
+     - 29
+     - 48
+
+The controller waits 36 periods after reset and after EN rises alike, the start count at slow_cold. VBRF and the RF gates settle within 26 periods at every corner, IBIAS within 18, and SF and REP, which the comparator reads, within 24. The same run then ramps the supply in 10 ns with EN high and releases RESET_N as the supply reaches its range, and the search ends at the codes of the last column, the codes of the conversion bench's searches after reset, after EN rises again and after the late EN at each corner (doc/block.rst). RESET_N may therefore be released as soon as the supply is in its range.
+
+Each search ends within one code of the settled crossing. ``make -C benches/block crossing VIEW=extracted`` reads SF less REP at codes 16 to 60 in steps of 4 with the LO on, 160 ns a code, and its sign changes between codes 32 and 36 at tt (+2.48 and -1.73 mV), 20 and 24 at slow_hot (+3.50 and -1.64 mV), 28 and 32 at slow_cold (+1.25 and -2.96 mV) and 44 and 48 at fast_cold (+3.47 and -0.25 mV). Linear interpolation puts the highest code with SF above REP at 34, 22, 29 and 47, against the searched 34, 23, 29 and 48. In the block X follows the mixing stage (0.70 V at fast_cold), so the crossings differ from those of harmonic_gen with X held at 0.5 V (Harmonic bench).
+
+A code step disturbs S and REP for several periods, through the DAC's gate line IBIAS, which the steps of the unit drains kick, and through VB. ``make -C benches/block codestep VIEW=extracted`` steps the code along a search's path (0, 32, 48, 40, 36, 34, 35, each held 160 ns) and reads SF less REP 10 ns and 70 ns after each step against its mean over the last 20 ns of the code. At fast_cold the step from 32 to 48 reads 12.2 mV below the final value after 10 ns, which would decide that trial wrong, and 0.29 mV above it after 70 ns. After 70 ns every step of 16 codes or fewer is within 0.36 mV of its final value at every corner, the first step from code 0 within 0.93 mV (slow_hot). The first trial code is set during the wait, so the later trial codes only settle 70 ns.
 
 Harmonic bench
 --------------
 
-benches/harmonic/harmonic.sp runs on signoff's extracted harmonic_gen (capacitance only, see below) at every corner of the specification. It is a command bench: ``benches/command.py`` reduces the extracted netlist, so that each group of parallel fingers is one instance with m, runs the deck on the reduced copy with one ngspice thread and runs the post script (Reduced netlists). The LO comes from 100 ohm differential through the cell's own coupling network, X is held at 0.5 V through a 0 V source, IBIAS is fed 20 uA, and the controller runs through d_cosim from reset, released at 30 ns with EN high. The search ends near 460 ns, and the record of 40 whole LO periods starts at 540 ns. Two further runs force the code to 0 and to 63 (B-sources between the controller and the cell's TAIL pins, switched by alterparam and reset) and record 40 periods after 60 ns. The post script reads the three records and the log, prints ratio_pct, ratio_code0_pct and ratio_code63_pct, and fails when the search ended at code 0 or 63, raised its flag or did not finish, or when a record is not a whole number of LO periods. The command fails on any ngspice error, a failed measure, a d_cosim library that did not load (as on a checkout whose controller was not built), or a record that was not written.
+benches/harmonic/harmonic.sp runs on signoff's extracted harmonic_gen (capacitance only, see below) at every corner of the specification. It is a command bench: ``benches/command.py`` reduces the extracted netlist, so that each group of parallel fingers is one instance with m, runs the deck on the reduced copy with one ngspice thread and runs the post script (Reduced netlists). The LO comes from 100 ohm differential through the cell's own coupling network, X is held at 0.5 V through a 0 V source, IBIAS is fed 20 uA, and the controller runs through d_cosim from reset, released at 30 ns with EN high. The search ends at 1160 ns, and the record of 40 whole LO periods starts at 1240 ns. Two further runs force the code to 0 and to 63 (B-sources between the controller and the cell's TAIL pins, switched by alterparam and reset) and record 40 periods after 60 ns. The post script reads the three records and the log, prints ratio_pct, ratio_code0_pct and ratio_code63_pct, and fails when the search ended at code 0 or 63, raised its flag or did not finish, or when a record is not a whole number of LO periods. The command fails on any ngspice error, a failed measure, a d_cosim library that did not load (as on a checkout whose controller was not built), or a record that was not written.
 
 .. list-table:: signoff in ``.ci/run`` on commit 1e687be (reduced extracted netlist), the same figures as on the unreduced netlist at commit d410294
    :header-rows: 1

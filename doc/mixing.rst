@@ -43,7 +43,7 @@ Parts
      - two rf_coupling (4.0 pF each)
      - RFP to RGP, RFN to RGN
    * - gate bias
-     - bias_res (10 kohm per gate) from RGP and RGN to VBRF
+     - bias_res (2.5 kohm per gate) from RGP and RGN to VBRF
      - RGP, RGN, VBRF
    * - load sources
      - load_sources, sg13_lv_pmos 2 x 48 fingers x 8 um / 1 um, common centroid, gates and sources joined
@@ -140,7 +140,7 @@ RF bias and common-mode reference
    * - VDD, VSS
      - supply
 
-An NMOS unit of the DAC's size (4 fingers of 5 um by 1 um) on IBIAS sinks about 20 uA from a PMOS mirror (1 : 1 : 1, 2 fingers of 4 um by 1 um a device). One output feeds the replica: 8 RF fingers (4 um by 0.13 um, the RF pair's finger), diode-connected on VBRF, with their source on x_res (25 kohm, 8 segments of 1 um x 11.89 um). With the replica at the RF pair's current density, X sits at the replica's source, 20 uA x 25 kohm = 0.5 V. The other output feeds ref_res (37.5 kohm, 10 segments of 1 um x 14.325 um), which gives VREF = 0.75 V at 20 uA.
+An NMOS unit of the DAC's size (4 fingers of 5 um by 1 um) on IBIAS sinks about 20 uA from a PMOS mirror (1 : 4 : 1, 2 fingers of 4 um by 1 um a unit). The output of four units feeds the replica: 32 RF fingers (4 um by 0.13 um, the RF pair's finger), diode-connected on VBRF, with their source on x_res (6.25 kohm, 4 segments of 1 um x 5.81 um). With the replica at the RF pair's current density, X sits at the replica's source, 80 uA x 6.25 kohm = 0.5 V. The other output feeds ref_res (37.5 kohm, 10 segments of 1 um x 14.325 um), which gives VREF = 0.75 V at 20 uA. The replica ran at one unit over 25 kohm, with 10 kohm gate bias resistors, until the tail search after EN rose was found to decide before VBRF had settled (doc/harmonic.rst, Tail search). Four units over a quarter of the resistance give the same levels from a node of a quarter of the impedance, and VBRF, with both RF couplings on it, now settles within 26 STROBE periods after EN rises at every corner. The study, the operating-point table and the sizing runs below were run with the earlier replica and resistors.
 
 The levels that the study reads (means over its whole run) are not these, and the plan's "near 0.5 V at every corner" for X and 0.75 V for the outputs do not hold:
 
@@ -264,7 +264,7 @@ The phase margin is 74 to 78 degrees against the 45 degrees asked, in both modes
 The study
 ---------
 
-The study runs harmonic_gen, injection and mixing_stage together on their schematics (``make -C benches/mixing study``, benches/mixing/study.sp, one ngspice run with one thread a corner). The trim controller runs in the loop through d_cosim and searches the tail code after reset is released at 30 ns; the search ends near 460 ns. The LO comes from 100 ohm differential at -10 dBm and the RF from 100 ohm differential through term_res and the RF coupling, two tones at 2.454 and 2.456 GHz (2LO + 4 MHz and + 6 MHz), -25 dBm each at the pins. Each IF output has 10 kohm || 1 pF. High gain is requested until 1.08 us, and each mode is read in a coherent 0.5 us window (from 0.58 and 1.18 us), with a step of 1/32 of the LO period. benches/mixing/conversion.py takes the FFT of each window: the gain from the IF tones at 4 and 6 MHz against the RF tones at the pins, the IIP3 from the IM3 products at 2 and 8 MHz, and the step from the two modes; it refuses a run whose intercept is less than 10 dB above the input power.
+The study runs harmonic_gen, injection and mixing_stage together on their schematics (``make -C benches/mixing study``, benches/mixing/study.sp, one ngspice run with one thread a corner). The trim controller runs in the loop through d_cosim and searches the tail code after reset is released at 30 ns; the search ends at 1160 ns. The LO comes from 100 ohm differential at -10 dBm and the RF from 100 ohm differential through term_res and the RF coupling, two tones at 2.454 and 2.456 GHz (2LO + 4 MHz and + 6 MHz), -25 dBm each at the pins. Each IF output has 10 kohm || 1 pF. High gain is requested until 1.78 us, and each mode is read in a coherent 0.5 us window (from 1.28 and 1.88 us), with a step of 1/32 of the LO period. The figures of this page were run with the controller's earlier timing, whose search ended near 460 ns, with windows from 0.58 and 1.18 us. benches/mixing/conversion.py takes the FFT of each window: the gain from the IF tones at 4 and 6 MHz against the RF tones at the pins, the IIP3 from the IM3 products at 2 and 8 MHz, and the step from the two modes; it refuses a run whose intercept is less than 10 dB above the input power.
 
 .. list-table:: Conversion, ``make -C benches/mixing study``, with the margin against each row of the specification
    :header-rows: 1

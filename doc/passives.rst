@@ -41,10 +41,10 @@ with rsh 260 ohm per square in the typical section of the kit's corner library (
      - 10.32 x 6.31
      - IFP SHP IFN SHN VSS
    * - bias_res
-     - 10 kohm per gate
-     - 2 x 4 x 1 um x 9.46 um
+     - 2.5 kohm per gate
+     - 2 x 2 x 1 um x 4.595 um
      - common centroid, dummies
-     - 15.76 x 13.84
+     - 10.32 x 8.46
      - GP VB GN VB VSS
    * - term_res
      - 50 ohm per pin

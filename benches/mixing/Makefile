@@ -6,7 +6,7 @@ CORNERS := tt slow_hot slow_cold fast_cold
 MODES := high low
 LIMITS := $(ROOT)/signoff/mixer.limits.toml
 # the windows of study.sp, on its time axis
-WINDOWS := --window high=5.8e-7 --window low=1.18e-6
+WINDOWS := --window high=1.28e-6 --window low=1.88e-6
 TONES := --f-lo 1.225e9 --tones 2.454e9,2.456e9 --length 5e-7
 
 STUDY_RUNS := $(foreach corner,$(CORNERS),$(RUNS)/study/$(corner)/figures.txt)

@@ -39,7 +39,7 @@ clp_ifn ifn 0 1p
 vclk clk 0 pulse(0 {vdd} 0 50p 50p 9.95n 20n)
 vreset reset_n 0 pwl(0 0 30n 0 30.05n {vdd})
 ven en 0 {vdd}
-vgain gain_req 0 pwl(0 {vdd} 1.08u {vdd} 1.0801u 0)
+vgain gain_req 0 pwl(0 {vdd} 1.78u {vdd} 1.7801u 0)
 vofs cmp_ofs 0 0
 atrim_in [clk reset_n en cmp cmp_ofs gain_req] [d_clk d_reset_n d_en d_cmp_tail d_cmp_ofs d_gain_req] trim_to_digital
 atrim [d_clk d_reset_n d_en d_cmp_tail d_cmp_ofs d_gain_req]
@@ -57,9 +57,9 @@ set numdgt=15
 set wr_singlescale
 set wr_vecnames
 
-* the search ends near 460 ns; 120 ns to settle, a 0.5 us window in high gain, GAIN_REQ low at 1.08 us,
+* the search ends at 1160 ns; 120 ns to settle, a 0.5 us window in high gain, GAIN_REQ low at 1.78 us,
 * 100 ns to settle and a 0.5 us window in low gain; the step is 1/32 of the LO period and 1/19600 of a window
-tran 25.510204081632654p 1.68u 0.58u 25.510204081632654p
+tran 25.510204081632654p 2.38u 1.28u 25.510204081632654p
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
 let code = 32 * (v(tail5)[last] gt half) + 16 * (v(tail4)[last] gt half) + 8 * (v(tail3)[last] gt half) + 4 * (v(tail2)[last] gt half) + 2 * (v(tail1)[last] gt half) + (v(tail0)[last] gt half)
