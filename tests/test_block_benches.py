@@ -36,18 +36,16 @@ def test_the_convergence_study_starts_from_the_bench_as_committed():
     committed = {**convergence.BENCH, **convergence.VARIANTS[convergence.COMMITTED]}
     assert convergence.deck(**committed) == (BENCHES / "conversion.sp").read_text()
     makefile = (BENCHES / "Makefile").read_text()
-    assert ("--window high=1.22e-6 --window low=1.77e-6 --window high:enable_again=3.67e-6 "
-            "--window high:late_en=1.26e-6@if_late.txt \\\n\t--search run.log --search-tag enable_again "
-            "--search-tag late_en if.txt") in makefile
+    assert ("--window high=1.22e-6 --window low=1.77e-6 --window high:enable_again=3.67e-6 --search run.log "
+            "--search-tag enable_again \\\n\tif.txt") in makefile
     config = (ROOT / "signoff" / "mixer.toml").read_text()
-    assert ("--window high=1.22e-6 --window low=1.77e-6 --window high:enable_again=3.67e-6 "
-            "--window high:late_en=1.26e-6@if_late.txt if.txt") in config
+    assert ("--window high=1.22e-6 --window low=1.77e-6 --window high:enable_again=3.67e-6 if.txt") in config
     # the search after each release ends 1130 ns later (36 periods, half a period and five decisions four periods
-    # apart); each window follows its search by 60 ns, or by the next 50 ns step of the first run's record
+    # apart); each window follows its search by 60 ns, or by the next 50 ns step of the record
     assert convergence.timeline(**committed) == pytest.approx({
         "step_ps": 1e12 / 1.225e9 / 32, "first_high": 1220, "low_at": 1720, "low": 1770, "en_off": 2270,
-        "en_on": 2450, "first_code_at": 2220, "again": 3670, "first_stop": 4170, "late_high": 1260,
-        "late_stop": 1760})
+        "reset_low": 2310, "reset_high": 2350, "en_on": 2470, "first_code_at": 2220, "again": 3670,
+        "first_stop": 4170})
 
 
 def test_the_controller_and_the_study_agree_on_the_search():

@@ -26,10 +26,10 @@ SPLIT_schematic :=
 
 # the post script of the conversion entry of signoff/mixer.toml, run in the project's root
 CONVERSION_POST := python3 benches/mixing/conversion.py --f-lo 1.225e9 --tones 2.454e9,2.456e9 --length 5e-7 \
-	--window high=1.22e-6 --window low=1.77e-6 --window high:enable_again=3.67e-6 --window high:late_en=1.26e-6@if_late.txt \
-	--search run.log --search-tag enable_again --search-tag late_en if.txt
+	--window high=1.22e-6 --window low=1.77e-6 --window high:enable_again=3.67e-6 --search run.log --search-tag enable_again \
+	if.txt
 # the simulated time of each deck, for its CPU time per simulated us
-SIMULATED_US_conversion := 5.93
+SIMULATED_US_conversion := 4.17
 SIMULATED_US_supply := 0.0963265306122449
 
 .PHONY: conversion supply conversion_extracted supply_extracted cpu convergence supply_convergence iip3 step bypass raw_offset kickback startup crossing codestep clean
@@ -86,7 +86,7 @@ endef
 define view_rules
 $(RUNS)/$(1)/conversion/%/figures.txt: conversion.sp corner_%.inc $(NETLIST_$(1)) $(TRIM_LIB)
 	$$(fresh)
-	$$(call bench,conversion.sp,corner_$$*.inc,$(NETLIST_$(1)),$$(SPLIT_$(1)) --output if.txt --output if_late.txt --post '$$(CONVERSION_POST)')
+	$$(call bench,conversion.sp,corner_$$*.inc,$(NETLIST_$(1)),$$(SPLIT_$(1)) --output if.txt --post '$$(CONVERSION_POST)')
 
 $(RUNS)/$(1)/supply/%/figures.txt: supply.sp corner_%.inc $(NETLIST_$(1))
 	$$(fresh)
@@ -118,7 +118,7 @@ $(IIP3_OTHER): conversion.sp corner_tt.inc $(NETLIST_$(VIEW)) $(TRIM_LIB)
 	$(fresh)
 	sed 's/^\.param prf = -25$$/.param prf = $(IIP3_LEVEL)/' conversion.sp > $(@D)/conversion.sp
 	grep -qx '.param prf = $(IIP3_LEVEL)' $(@D)/conversion.sp
-	$(call bench,$(@D)/conversion.sp,corner_tt.inc,$(NETLIST_$(VIEW)),--output if.txt --output if_late.txt --post '$(CONVERSION_POST)')
+	$(call bench,$(@D)/conversion.sp,corner_tt.inc,$(NETLIST_$(VIEW)),--output if.txt --post '$(CONVERSION_POST)')
 
 # the step at tt against the resistor ratio by hand, with the output conductances of the RF pair, the load
 # sources and the gain switch from the operating point in low gain at the bench's code; the devices are read
@@ -150,7 +150,7 @@ $(BYPASS_RUN)/netlist.spice: drop_bypass.py $(NETLIST_$(VIEW))
 
 $(BYPASS_RUN)/slow_hot/figures.txt: conversion.sp corner_slow_hot.inc $(BYPASS_RUN)/netlist.spice $(TRIM_LIB)
 	$(fresh)
-	$(call bench,conversion.sp,corner_slow_hot.inc,$(BYPASS_RUN)/netlist.spice,--output if.txt --output if_late.txt --post '$(CONVERSION_POST)')
+	$(call bench,conversion.sp,corner_slow_hot.inc,$(BYPASS_RUN)/netlist.spice,--output if.txt --post '$(CONVERSION_POST)')
 
 # the raw IF offset over 50 fixed-seed samples at tt with every mismatch (all), only the NMOS's or the PMOS's
 # (nmos, pmos) or only the resistors' (resistors), with the RF pair's merged groups written as CARDS cards

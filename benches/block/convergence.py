@@ -26,22 +26,16 @@ VARIANTS = {
     "step_half": {"points": 64},
     "window_1us": {"window_ns": 1000},
 }
-# reset is released at 30 ns in both runs; the second raises EN at 70 ns, the first drops EN after its low-gain
-# window for 180 ns; releases fall on falling CLK edges (10 ns plus whole periods), and a later window of the
-# first run starts a whole number of 50 ns after its first, so that both fall on the record's samples
-RELEASE_NS, LATE_EN_NS, EN_LOW_NS, PERIOD_NS, GRID_NS = 30, 70, 180, 20, 50
-SETTINGS = {"low_at": re.compile(r"^\.param low_at = \S+$", re.M),
-            "en_off": re.compile(r"^\.param en_off = \S+$", re.M),
-            "en_on": re.compile(r"^\.param en_on = \S+$", re.M),
-            "step": re.compile(r"^set step = \S+$", re.M),
-            "first_high": re.compile(r"^set first_high = \S+$", re.M),
-            "first_code_at": re.compile(r"^set first_code_at = \S+$", re.M),
-            "first_cm_to": re.compile(r"^set first_cm_to = \S+$", re.M),
-            "first_stop": re.compile(r"^set first_stop = \S+$", re.M),
-            "late_high": re.compile(r"^set late_high = \S+$", re.M),
-            "late_stop": re.compile(r"^set late_stop = \S+$", re.M)}
-FIGURES = ("tail_code", "tail_code_enable_again", "tail_code_late_en", "gain_high_db", "gain_low_db", "gain_step_db",
-           "iip3_high_dbm", "iip3_low_dbm", "gain_high_enable_again_db", "gain_high_late_en_db")
+# reset is released at 30 ns; after the low-gain window EN falls on the next falling CLK edge (10 ns plus whole
+# periods) for 200 ns, with reset low from 40 to 80 ns into it; the window after EN rose starts a whole number of
+# 50 ns after the first window, so that both fall on the record's samples
+RELEASE_NS, EN_LOW_NS, RESET_AT_NS, RESET_NS, PERIOD_NS, GRID_NS = 30, 200, 40, 40, 20, 50
+PARAMS = ("low_at", "en_off", "reset_low", "reset_high", "en_on")
+SETTINGS = {name: re.compile(rf"^\.param {name} = \S+$", re.M) for name in PARAMS}
+SETTINGS.update({name: re.compile(rf"^set {name} = \S+$", re.M)
+                 for name in ("step", "first_high", "first_code_at", "first_cm_to", "first_stop")})
+FIGURES = ("tail_code", "tail_code_enable_again", "gain_high_db", "gain_low_db", "gain_step_db", "iip3_high_dbm",
+           "iip3_low_dbm", "gain_high_enable_again_db")
 # the reference of the supply bench's run: 32 points a LO period, 80 ns to settle from the operating point, then
 # the mean over 40 whole LO periods; its variants halve and double each. supply.sp now takes the mean over the
 # halved window with the doubled step (SUPPLY_COMMITTED), which moved idd_ma by less than a tenth of its margin at
@@ -65,33 +59,30 @@ SUPPLY_FIGURES = ("idd_ma",)
 
 
 def timeline(points, search_ns, settle_high_ns, settle_low_ns, window_ns):
-    """Step in ps and every time of the deck's two runs in ns, by the deck's own setting names."""
+    """Step in ps and every time of the deck in ns, by the deck's own setting names."""
     high = RELEASE_NS + search_ns + settle_high_ns
     low_at = high + window_ns
     low = low_at + settle_low_ns
     en_off = 10 + PERIOD_NS * math.ceil((low + window_ns - 10) / PERIOD_NS)
     en_on = en_off + EN_LOW_NS
     again = high + GRID_NS * math.ceil((en_on + search_ns + settle_high_ns - high) / GRID_NS)
-    late_high = LATE_EN_NS + search_ns + settle_high_ns
     return {"step_ps": 1e12 / F_LO / points, "first_high": high, "low_at": low_at, "low": low, "en_off": en_off,
-            "en_on": en_on, "first_code_at": en_off - GRID_NS, "again": again, "first_stop": again + window_ns,
-            "late_high": late_high, "late_stop": late_high + window_ns}
+            "reset_low": en_off + RESET_AT_NS, "reset_high": en_off + RESET_AT_NS + RESET_NS, "en_on": en_on,
+            "first_code_at": en_off - GRID_NS, "again": again, "first_stop": again + window_ns}
 
 
 def deck(**values):
-    """conversion.sp with its two runs' times set to the given timeline."""
+    """conversion.sp with its times set to the given timeline."""
     text = DECK.read_text()
     if any(len(pattern.findall(text)) != 1 for pattern in SETTINGS.values()):
-        raise SystemExit(f"{DECK}: the runs' times are not where this study expects them")
+        raise SystemExit(f"{DECK}: the run's times are not where this study expects them")
     times = timeline(**values)
-    lines = {name: f"{times[name] / 1000:g}u" for name in ("low_at", "en_off", "en_on", "first_high", "first_code_at",
-                                                          "first_stop", "late_high", "late_stop")}
+    lines = {name: f"{times[name] / 1000:g}u" for name in PARAMS + ("first_high", "first_code_at", "first_stop")}
     lines["first_cm_to"] = f"{times['en_off'] / 1000:g}u"
     lines["step"] = f"{times['step_ps']!r}p"
     # a control variable set to a number is substituted with six digits, so the deck sets strings
     for name, pattern in SETTINGS.items():
-        line = f".param {name} = {lines[name]}" if name in ("low_at", "en_off", "en_on") else f'set {name} = "{lines[name]}"'
-        text = pattern.sub(line, text)
+        text = pattern.sub(f".param {name} = {lines[name]}" if name in PARAMS else f'set {name} = "{lines[name]}"', text)
     return text
 
 
@@ -111,8 +102,7 @@ def post(values):
     return (f"{sys.executable} benches/mixing/conversion.py --f-lo {F_LO} --tones {TONES} "
             f"--length {values['window_ns']:g}e-9 --window high={times['first_high']:g}e-9 "
             f"--window low={times['low']:g}e-9 --window high:enable_again={times['again']:g}e-9 "
-            f"--window high:late_en={times['late_high']:g}e-9@if_late.txt "
-            f"--search run.log --search-tag enable_again --search-tag late_en if.txt")
+            f"--search run.log --search-tag enable_again if.txt")
 
 
 def timed(name, folder, deck_name, text, header, netlist, wanted, further=()):
@@ -131,9 +121,8 @@ def timed(name, folder, deck_name, text, header, netlist, wanted, further=()):
 def run(name, folder, header, netlist):
     values = dict(BENCH, **VARIANTS[name])
     found, seconds = timed(name, folder, "conversion.sp", deck(**values), header, netlist, FIGURES,
-                           ("--output", "if.txt", "--output", "if_late.txt", "--post", post(values)))
-    times = timeline(**values)
-    return name, found, seconds, (times["first_stop"] + times["late_stop"]) / 1000
+                           ("--output", "if.txt", "--post", post(values)))
+    return name, found, seconds, timeline(**values)["first_stop"] / 1000
 
 
 def run_supply(name, folder, header, netlist):
@@ -163,7 +152,7 @@ def main(argv=None):
     if args.bench == "conversion":
         if deck(**{**BENCH, **VARIANTS[COMMITTED]}) != DECK.read_text():
             raise SystemExit(f"{DECK}: its timeline is no longer the study's own copy; mend BENCH or COMMITTED")
-        runner, variants, figures, labels = run, VARIANTS, FIGURES, 3
+        runner, variants, figures, labels = run, VARIANTS, FIGURES, 2
     else:
         if supply_deck(**{**SUPPLY, **SUPPLY_VARIANTS[SUPPLY_COMMITTED]}) != SUPPLY_DECK.read_text():
             raise SystemExit(f"{SUPPLY_DECK}: its timeline is no longer the study's own copy; mend SUPPLY or "

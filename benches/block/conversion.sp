@@ -2,13 +2,11 @@ harmonic mixer block, conversion gain, gain step and IIP3 in both gain modes wit
 .param prf = -25
 .param low_at = 1.72u
 .param en_off = 2.27u
-.param en_on = 2.45u
-* 0 for the first run (reset released with EN high, then EN lowered and raised), 1 for the second (supply ramped
-* with EN low, reset released, then EN raised)
-.param late = 0
-.param vdd_start = {late > 0 ? 0 : vdd}
+.param reset_low = 2.31u
+.param reset_high = 2.35u
+.param en_on = 2.47u
 
-vsup vdd 0 pwl(0 {vdd_start} 10n {vdd})
+vsup vdd 0 pwl(0 0 10n {vdd})
 ibias vdd ibias 20u
 xdut vdd 0 lop lon rfp rfn ifp ifn ibias en gain tail0 tail1 tail2 tail3 tail4 tail5 strobe cmp ofs0 ofs1 ofs2 ofs3 ofs4 ofs_half cmp_ofs harmonic_mixer
 
@@ -33,34 +31,22 @@ cl_ifp ifp 0 1p
 rl_ifn ifn 0 10k
 cl_ifn ifn 0 1p
 
-* controller; the first run releases reset at 30 ns with EN high, requests low gain from low_at until EN falls at
-* en_off, and raises EN again at en_on; the second releases reset at 30 ns with EN low and raises EN at 70 ns
+* controller: the supply ramps in 10 ns with EN high and reset is released at 30 ns; high gain is requested until
+* low_at and again from en_off; EN is low from en_off to en_on, and reset is pulsed low while EN is low, so that EN
+* rises after reset
 vclk clk 0 pulse(0 {vdd} 0 50p 50p 9.95n 20n)
-vreset reset_n 0 pwl(0 0 30n 0 30.05n {vdd})
-ven_first en_first 0 pwl(0 {vdd} {en_off} {vdd} {en_off + 0.05n} 0 {en_on} 0 {en_on + 0.05n} {vdd})
-ven_late en_late 0 pwl(0 0 70n 0 70.05n {vdd})
-ben en 0 v = {late} > 0 ? v(en_late) : v(en_first)
-vgain gain_first 0 pwl(0 {vdd} {low_at} {vdd} {low_at + 0.1n} 0 {en_off} 0 {en_off + 0.1n} {vdd})
-bgain gain_req 0 v = {late} > 0 ? {vdd} : v(gain_first)
+vreset reset_n 0 pwl(0 0 30n 0 30.05n {vdd} {reset_low} {vdd} {reset_low + 0.05n} 0 {reset_high} 0 {reset_high + 0.05n} {vdd})
+ven en 0 pwl(0 {vdd} {en_off} {vdd} {en_off + 0.05n} 0 {en_on} 0 {en_on + 0.05n} {vdd})
+vgain gain_req 0 pwl(0 {vdd} {low_at} {vdd} {low_at + 0.1n} 0 {en_off} 0 {en_off + 0.1n} {vdd})
 atrim_in [clk reset_n en cmp cmp_ofs gain_req] [d_clk d_reset_n d_en d_cmp_tail d_cmp_ofs d_gain_req] trim_to_digital
 atrim [d_clk d_reset_n d_en d_cmp_tail d_cmp_ofs d_gain_req]
 + [d_tail5 d_tail4 d_tail3 d_tail2 d_tail1 d_tail0 d_strobe d_ofs4 d_ofs3 d_ofs2 d_ofs1 d_ofs0 d_ofs_half d_gain d_tail_fail d_tail_done]
 + trim_ctrl
 atrim_out [d_tail5 d_tail4 d_tail3 d_tail2 d_tail1 d_tail0 d_strobe d_ofs4 d_ofs3 d_ofs2 d_ofs1 d_ofs0 d_ofs_half d_gain d_tail_fail d_tail_done]
-+ [tail5 tail4 tail3 tail2 tail1 tail0 strobe c_ofs4 c_ofs3 c_ofs2 c_ofs1 c_ofs0 c_ofs_half c_gain tail_fail tail_done] trim_to_analog
++ [tail5 tail4 tail3 tail2 tail1 tail0 strobe ofs4 ofs3 ofs2 ofs1 ofs0 ofs_half gain tail_fail tail_done] trim_to_analog
 .model trim_ctrl d_cosim simulation="$ROOT/build/trim/trim_ctrl.so"
 .model trim_to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model trim_to_analog dac_bridge out_low=0 out_high={vdd}
-
-* after reset, d_cosim does not drive again an output that has not changed since the first run, so the second
-* run drives OFS, OFS_HALF and GAIN at the values that the controller holds there (16, 0 and high gain)
-bofs4 ofs4 0 v = {late} > 0 ? {vdd} : v(c_ofs4)
-bofs3 ofs3 0 v = {late} > 0 ? 0 : v(c_ofs3)
-bofs2 ofs2 0 v = {late} > 0 ? 0 : v(c_ofs2)
-bofs1 ofs1 0 v = {late} > 0 ? 0 : v(c_ofs1)
-bofs0 ofs0 0 v = {late} > 0 ? 0 : v(c_ofs0)
-bofs_half ofs_half 0 v = {late} > 0 ? 0 : v(c_ofs_half)
-bgain_pin gain 0 v = {late} > 0 ? {vdd} : v(c_gain)
 
 * the searched code, and 1 or more for a search that raised its flag or did not finish
 bcode code 0 v = 32 * (v(tail5) > {vdd / 2} ? 1 : 0) + 16 * (v(tail4) > {vdd / 2} ? 1 : 0) + 8 * (v(tail3) > {vdd / 2} ? 1 : 0) + 4 * (v(tail2) > {vdd / 2} ? 1 : 0) + 2 * (v(tail1) > {vdd / 2} ? 1 : 0) + (v(tail0) > {vdd / 2} ? 1 : 0)
@@ -74,18 +60,16 @@ set numdgt=15
 set wr_singlescale
 set wr_vecnames
 
-* first run: the search after reset ends at 1160 ns; 60 ns to settle, a 0.5 us window in high gain from 1.22 us,
-* GAIN_REQ low at 1.72 us, 50 ns to settle and a 0.5 us window in low gain from 1.77 us; EN low from 2270 to 2450 ns,
-* the search after EN rose ends at 3580 ns, and a 0.5 us window in high gain from 3.67 us; the step is 1/32 of the
-* LO period and 1/19600 of a window. Second run: the search after EN rose ends at 1200 ns, and a 0.5 us window in
-* high gain from 1.26 us. A control variable set to a number is substituted with six digits, so each is a string.
+* the search after reset ends at 1160 ns; 60 ns to settle, a 0.5 us window in high gain from 1.22 us, GAIN_REQ
+* low at 1.72 us, 50 ns to settle and a 0.5 us window in low gain from 1.77 us; EN low from 2270 to 2470 ns with
+* reset low from 2310 to 2350 ns, the search after EN rose ends at 3600 ns, and a 0.5 us window in high gain from
+* 3.67 us; the step is 1/32 of the LO period and 1/19600 of a window. A control variable set to a number is
+* substituted with six digits, so each is a string.
 set step = "25.510204081632654p"
 set first_high = "1.22u"
 set first_code_at = "2.22u"
 set first_cm_to = "2.27u"
 set first_stop = "4.17u"
-set late_high = "1.26u"
-set late_stop = "1.76u"
 
 tran $step $first_stop $first_high $step
 meas tran code_first find v(code) at=$first_code_at
@@ -102,18 +86,5 @@ linearize
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 wrdata if.txt vif vrf
-
-* second run: the supply ramps in 10 ns with EN low, reset is released at 30 ns and EN rises at 70 ns
-alterparam late = 1
-reset
-tran $step $late_stop $late_high $step
-meas tran code_late find v(code) at=$late_stop
-meas tran flag_late find v(flag) at=$late_stop
-echo tail_code_late_en = $&code_late
-echo tail_fail_late_en = $&flag_late
-linearize
-let vif = v(ifp) - v(ifn)
-let vrf = v(rfp) - v(rfn)
-wrdata if_late.txt vif vrf
 .endc
 .end

@@ -28,4 +28,4 @@ Test cases that fail and weaknesses found by probes or by reasoning stay listed 
 | the IF comparator's offset | `make -C benches/comparator_if offset` prints 3.5 sigma = 3.65 mV over 50 samples at tt (sigma 1.04 mV, mean -2.03 mV, -1.86 mV with no mismatch) against the budget's 1.0 mV term, and its post script fails; the release timing of the two auto-zero stages and unequal track coupling at stage 1 set it (doc/calibration.rst, IF comparator) | open (signoff/pending gisqr:case:comparator_residue) |
 | the IF comparator at -1 mV | `make -C benches/comparator_if decision` decides -1 mV high at tt and slow_cold, because of the comparator's -1.86 mV systematic offset, and its post script fails; +/-10 mV decide right | open (signoff/pending gisqr:case:comparator_residue) |
 | the IF comparator's offset post script at a repeat within 1e-5 mV | on a modified copy of the cell, `post.py offset` refused a run because its known-offset line read -2.79688 mV against pass 1's -2.79687 mV, a rounding of the printed values that the script's comparison does not allow for; found by a design attempt, no test case written yet | open |
-| controller outputs after ngspice's reset | in a second run after `reset`, a d_cosim output that does not change (OFS, OFS_HALF and GAIN, which the controller holds during a search) stays at the dac_bridge's 0 instead of the value that the model holds, found when the conversion bench's late-EN window read the low-gain figure (0.63 dB at tt); the bench therefore drives those three pins from the deck in its second run, so that run does not exercise GAIN following GAIN_REQ; a find in ngspice's d_cosim, which the project cannot mend | open, tool |
+| controller outputs after ngspice's reset | in a second run after `reset`, a d_cosim output that does not change (OFS, OFS_HALF and GAIN, which the controller holds during a search) stays at the dac_bridge's 0 instead of the value that the model holds, found when a two-run version of the conversion bench (ce482cc) read the low-gain figure in its second run's high-gain window (0.63 dB at tt) and worked round there by driving those pins from the deck; the conversion bench now makes one run, and no bench reads the controller's outputs after a reset; a find in ngspice's d_cosim, which the project cannot mend | open, tool |
