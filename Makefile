@@ -7,7 +7,7 @@ SOURCES := $(shell find gisqr -name '*.py') specs/mixer_2g45.toml
 # a copy of the project (signoff's fault runs) must import its own gisqr, not the editable install's
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all test signoff pending check-guards check-antenna trim check-trim clean
+.PHONY: all test signoff pending check-guards check-antenna check-rules trim check-trim clean
 
 all: $(BUILD)/.views
 
@@ -24,6 +24,7 @@ test: all trim
 	$(PY) -m pytest -q tests
 	$(MAKE) check-guards
 	$(MAKE) check-antenna
+	$(MAKE) check-rules
 	signoff run signoff/mixer.toml
 
 # both judge what build/ holds now, so a damaged view is seen, never rebuilt first
@@ -32,6 +33,9 @@ check-guards:
 
 check-antenna:
 	$(PY) -m gisqr.checks.antenna signoff/mixer.toml --out $(BUILD)/antenna
+
+check-rules:
+	$(PY) -m gisqr.checks.rules signoff/mixer.toml
 
 # the controller's lint, its Icarus testbench and its ngspice library (build/trim/trim_ctrl.so)
 trim:

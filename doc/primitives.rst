@@ -44,7 +44,7 @@ Unit array
 .. image:: ../build/tail_units.png
    :width: 600
 
-The grid has an odd number of rows and of columns, so bit 0 takes the centre slot. The spare slots hold dummy units at the ends of the outer rows. Every other bit receives mirrored pairs of slots from the centre outwards, so its centroid lies on the centre, and the bits take the pairs in turn by their placed share, which spreads each bit over the whole array rather than in a band. Rows of units share one channel depth and lie on an even pitch. A ring of dummy units surrounds the array. Each row's strips drop in Metal1 to their own Metal2 track in the channel below the row, so no track runs over a device.
+The grid has an odd number of rows and of columns, so bit 0 takes the centre slot. The spare slots hold dummy units at the ends of the outer rows. Every other bit receives mirrored pairs of slots from the centre outwards, so its centroid lies on the centre, and the bits take the pairs in turn by their placed share, which spreads each bit over the whole array rather than in a band. Rows of units share one channel depth and lie on an even pitch, except where a tie strip crosses the array. The kit's latch-up rules (LU.a, LU.b) keep every part of a device's Activ within 20 um of a tie, so where the ring alone leaves a row farther than 19 um from it, the fewest strips that bring every row within 19 um cross the array between rows, in gaps mirrored through the middle row, which keeps the rows symmetric about the centre; tail_units has two, after its third and its sixth row. A ring of dummy units surrounds the array. Each row's strips drop in Metal1 to their own Metal2 track in the channel below the row, so no track runs over a device.
 
 tail_units is the switched part of the tail DAC: 63 units of 15.87 uA give the plan's 1.0 mA between the lowest and the highest code, on a grid of 7 rows by 9 columns. The unit is 4 fingers of 5 um by 1 um (sg13_lv_nmos, W = 20 um). It runs near weak inversion, so that its saturation voltage stays well under the 0.2 V at node S at every corner and leaves room for the bit switch. The first unit drawn, 2 fingers of 5 um (W = 10 um), had a vdss of 0.165 V at slow_hot in the same unit_op run, which left 35 mV for the switch, and the unit was widened for that reason.
 

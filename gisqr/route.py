@@ -39,6 +39,23 @@ def cut_array(cell, cut, x1, y1, x2, y2, size, space):
     return columns * rows
 
 
+def space_beside(level, *widths):
+    """The least space on metal `level` (1 to 5, 6 for TopMetal1) between two lines that run side by side for
+    more than the rules' run, either of them `widths` wide: a line at least M1_e_w (Metal1) or Mn_e_w wide needs
+    M1_e or Mn_e, and one at least M1_f_w or Mn_f_w wide needs M1_f or Mn_f (rules M1.e, M1.f, Mn.e, Mn.f)."""
+    if level == 6:
+        return tech.rule("TM1_b")
+    if level not in (1, 2, 3, 4, 5):
+        raise ValueError(f"level: {level!r} is not a metal from 1 to 6")
+    prefix = "M1" if level == 1 else "Mn"
+    widest = max(widths, default=0.0)
+    if widest >= tech.rule(f"{prefix}_f_w") - 1e-9:
+        return tech.rule(f"{prefix}_f")
+    if widest >= tech.rule(f"{prefix}_e_w") - 1e-9:
+        return tech.rule(f"{prefix}_e")
+    return tech.rule(f"{prefix}_b")
+
+
 def metal(level):
     """Layer name of metal `level`, 1 to 5, and 6 for TopMetal1."""
     return "TopMetal1" if level == 6 else f"Metal{level}"
@@ -161,9 +178,10 @@ class Channel:
         span[0], span[1] = min(span[0], x1), max(span[1], x2)
 
     def meets(self, net, level, x1, x2):
-        """The net of another vertical on the same metal that one from x1 to x2 would meet, or None."""
-        space = {1: tech.rule("M1_b"), 6: tech.rule("TM1_b")}.get(level, tech.rule("Mn_b"))
+        """The net of another vertical on the same metal that one from x1 to x2 would meet, or None. Verticals
+        run side by side down to the tracks, so the space between two of them follows the wider one."""
         for other, level_other, a, b in self.verticals:
+            space = space_beside(level, x2 - x1, b - a)
             if other != net and level_other == level and a < x2 + space and x1 < b + space:
                 return other
         return None

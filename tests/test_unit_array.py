@@ -151,3 +151,57 @@ def test_widest_and_longest_units_are_accepted(built):
     for arguments in (dict(w="10u", l="0.13u"), dict(w="0.3u", l="10u"), dict(w="1u", l="0.5u", fingers=6)):
         cell, gds, spice = built(lambda: gisqr.unit_array("sg13_lv_nmos", bits=2, **arguments))
         assert compare(gds, spice) == []
+
+
+def activ_holes(gds):
+    """Holes of the merged Activ of the top cell's own shapes: the ring's inside, cut once by each tie strip."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    activ = db.Region(top.shapes(layout.layer(*tech.layer("Activ.drawing")))).merged()
+    return sum(polygon.holes() for polygon in activ.each())
+
+
+def test_tail_units_get_tie_strips_that_keep_every_part_within_the_latch_up_distance(built):
+    from gisqr.checks import rules
+
+    cell, gds, spice = built(lambda: sources.build_cell("tail_units"))
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert rules.latch_up(layout, layout.top_cell()) == {}
+    assert activ_holes(gds) == 3
+    assert compare(gds, spice) == []
+
+
+def test_a_small_array_gets_no_tie_strip(built):
+    cell, gds, _ = built(lambda: gisqr.unit_array("sg13_lv_nmos", bits=3))
+    assert activ_holes(gds) == 1
+
+
+def test_tie_strips_stand_in_gaps_mirrored_through_the_middle_row():
+    from gisqr.primitives.units import symmetric_gaps
+
+    assert symmetric_gaps(9, 0) == set()
+    assert symmetric_gaps(9, 2) == {2, 5}
+    # nine rows have no middle gap, four have one
+    assert symmetric_gaps(9, 1) is None
+    assert symmetric_gaps(4, 1) == {1}
+    assert symmetric_gaps(2, 2) is None
+    for rows in range(2, 24):
+        for count in range(rows):
+            gaps = symmetric_gaps(rows, count)
+            if gaps is not None:
+                assert gaps == {rows - 2 - gap for gap in gaps} and len(gaps) == count
+
+
+def test_farthest_point_of_a_row_by_hand():
+    from gisqr.primitives.units import farthest_point
+
+    # a row from 0 to 10 um between ties ending at -0.5 um and starting at 20 um: the point halfway between
+    # the ties, 9.75 um, is 10.25 um from both, farther than either edge of the row (0.5 and 10 um)
+    assert farthest_point([0.0], 10.0, [(-1.0, -0.5), (20.0, 20.5)]) == pytest.approx(10.25)
+    # rows from 0 to 10 and from 30 to 40 um between ties ending at -0.5 um and starting at 50 um: the upper
+    # row's bottom edge, 20 um from the tie above, is the farthest point (the lower row's top edge is 10.5 um
+    # from the tie below), whichever row comes first
+    assert farthest_point([0.0, 30.0], 10.0, [(-1.0, -0.5), (50.0, 51.0)]) == pytest.approx(20.0)
+    assert farthest_point([30.0, 0.0], 10.0, [(-1.0, -0.5), (50.0, 51.0)]) == pytest.approx(20.0)

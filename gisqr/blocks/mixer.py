@@ -60,7 +60,6 @@ def build_cell(path=None):
     found = parts(path)
     cell = Cell(NAME, PORTS)
     metal5 = cell.layout.layer(*tech.layer("Metal5.drawing"))
-    space = tech.rule("Mn_b")
 
     # lower row: the injection source turned by 180 degrees, its X at its right end, then the mixing stage
     # mirrored about x, both with the X row of their channels at one height
@@ -117,6 +116,8 @@ def build_cell(path=None):
         return matches[index]
 
     def column_free(x1, x2, y1, y2):
+        # a vertical of the block is wide enough for the wide-line space beside every other Metal5 shape
+        space = route.space_beside(5, x2 - x1)
         column = db.DBox(x1 - space, min(y1, y2), x2 + space, max(y1, y2))
         shapes = db.Region(cell.top.begin_shapes_rec(metal5))
         return shapes.interacting(db.Region(column.to_itype(cell.layout.dbu))).is_empty()

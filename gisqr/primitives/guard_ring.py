@@ -89,3 +89,26 @@ def guard_ring(cell, kind, net, around=None, encloses=None, clearance=0.6, width
     if net in cell.ports:
         cell.pin(net, "Metal1", outer.left, outer.bottom, outer.right, outer.bottom + width)
     return ring
+
+
+def tie_strip(cell, kind, ring, y1, y2):
+    """A tie of the ring's kind straight across the ring's inside, from y1 to y2, joined to both sides of the
+    ring in Activ and Metal1, with a row of contacts; for rows of devices that would lie farther than the
+    latch-up distance from the ring alone (rules LU.a and LU.b)."""
+    if kind not in KINDS:
+        raise GuardError(f"kind: {kind!r} is not one of {', '.join(KINDS)}")
+    inner = ring.inner
+    if not (inner.bottom < y1 < y2 < inner.top):
+        raise GuardError(f"y1, y2: the strip from {y1} to {y2} um is not inside the ring ({inner.bottom} to {inner.top} um)")
+    cut = tech.rule("Cnt_a")
+    if y2 - y1 < cut + 2 * tech.rule("Cnt_c") - 1e-9:
+        raise GuardError(f"y1, y2: a strip {y2 - y1:.3f} um wide leaves no room for a contact")
+    top = cell.top
+    route.rect(top, "Activ.drawing", inner.left, y1, inner.right, y2)
+    route.rect(top, "Metal1.drawing", inner.left, y1, inner.right, y2)
+    space = tech.rule("Cnt_b1")
+    inset = (y2 - y1 - cut) / 2
+    route.cut_array(top, "Cont.drawing", inner.left + space, y1 + inset, inner.right - space, y2 - inset, cut, space)
+    if kind == "substrate_ring":
+        implant = 0.1
+        route.rect(top, "pSD.drawing", inner.left, y1 - implant, inner.right, y2 + implant)

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from .. import pcells, route, tech
 from ..netlist import Device, length
-from .guard_ring import guard_ring, ring_kind
+from .guard_ring import guard_ring, ring_kind, tie_strip
 from .pair import finger_geometry, unit_device
 
 # default unit: a channel longer than the minimum, for matching and output resistance
@@ -16,6 +16,13 @@ TRACK = 0.30
 FIRST_TRACK = 0.40
 ROW_GAP = 0.30
 LINE_GAP = 0.60
+# a tie strip across a ringed array, and its clearance to the rows (the ring's own width and clearance)
+STRIP_WIDTH = 0.36
+STRIP_CLEARANCE = 0.6
+# every row stays this much nearer a tie than the latch-up rules' distance (LU.a, LU.b), for the rules'
+# stepped growth of the ties
+LATCH_UP_MARGIN = 1.0
+LATCH_UP_RULE = {"substrate_ring": "LU_b", "nwell_ring": "LU_a"}
 
 
 def track_pitch():
@@ -98,12 +105,78 @@ def spread(pairs, counts):
     return result
 
 
+def symmetric_gaps(rows, count):
+    """`count` gaps between `rows` rows (gap k lies above row k), spread evenly and mirrored through the middle
+    of the rows, so that a common centroid stays one; None where no such set exists."""
+    last = rows - 2
+    if count == 0:
+        return set()
+    if count > last + 1 or (count % 2 and last % 2):
+        return None
+    gaps = set()
+    for k in range(count // 2):
+        gap = min(max(round((k + 1) * rows / (count + 1)) - 1, 0), last)
+        gaps |= {gap, last - gap}
+    if count % 2:
+        gaps.add(last // 2)
+    return gaps if len(gaps) == count else None
+
+
+def stack_rows(geometry, channels, gaps):
+    """Activ bottom of each row, the tie strips (y1, y2) after the rows of `gaps`, and the top of the last
+    row's gate heads; row k stands on a channel `channels[k]` deep."""
+    base = 0.0
+    bottoms, strips = [], []
+    for k, channel in enumerate(channels):
+        base += channel
+        bottoms.append(base)
+        base += geometry.head_y + geometry.head + ROW_GAP
+        if k in gaps:
+            y1 = base - ROW_GAP + STRIP_CLEARANCE
+            strips.append((y1, y1 + STRIP_WIDTH))
+            base = y1 + STRIP_WIDTH + STRIP_CLEARANCE
+    return bottoms, strips, bottoms[-1] + geometry.head_y + geometry.head
+
+
+def farthest_point(bottoms, width, ties):
+    """The greatest distance from any point of the rows (each from a bottom up `width`) to its nearest tie,
+    ties given as (y1, y2) from the bottom up; the farthest point of a row is at one of its edges or halfway
+    between the two ties around it."""
+    def nearest(y):
+        return min(max(0.0, t1 - y, y - t2) for t1, t2 in ties)
+
+    worst = 0.0
+    for bottom in bottoms:
+        points = [bottom, bottom + width]
+        points += [(below[1] + above[0]) / 2 for below, above in zip(ties, ties[1:])
+                   if bottom < (below[1] + above[0]) / 2 < bottom + width]
+        worst = max(worst, max(nearest(y) for y in points))
+    return worst
+
+
+def tie_gaps(geometry, channels, kind, clearance=STRIP_CLEARANCE):
+    """The fewest rows after which a tie strip keeps every row's Activ within the latch-up distance of a tie,
+    the ring's bottom and top sides included (the ring stands `clearance` off the rows)."""
+    limit = tech.rule(LATCH_UP_RULE[kind]) - LATCH_UP_MARGIN
+    for count in range(len(channels)):
+        gaps = symmetric_gaps(len(channels), count)
+        if gaps is None:
+            continue
+        bottoms, strips, top = stack_rows(geometry, channels, gaps)
+        ties = [(-clearance - STRIP_WIDTH, -clearance)] + strips + [(top + clearance, top + clearance + STRIP_WIDTH)]
+        if farthest_point(bottoms, geometry.w, ties) <= limit:
+            return gaps
+    raise ValueError(f"w: a row of fingers {geometry.w} um wide lies farther than {limit} um from every tie")
+
+
 def draw_units(cell, device, w_nm, l_nm, fingers, grid, owners, gate, source, bulk, geometry=None, ring=True):
     """Draws a grid of units with their netlist, tracks, lines and ring into `cell`.
 
     `grid` lists rows from the bottom, each a list of owners (keys of `owners`, which
     maps each owner to its drain net) or None for a dummy unit. Without a ring the
     dummies' gates tie to the source, and the bulk is left to the block that places the cell.
+    With a ring, tie strips across the ring between rows keep every row within the latch-up
+    distance of a tie; they stand in gaps mirrored through the middle row.
     """
     geometry = geometry or Geometry(cell.layout, device, w_nm, l_nm, fingers)
     l_text = length(l_nm)
@@ -137,12 +210,13 @@ def draw_units(cell, device, w_nm, l_nm, fingers, grid, owners, gate, source, bu
     # rows, from the bottom; rows of real units share one channel depth, so they lie on an even pitch
     depth = [max(index[net] for net in strip_nets(row, owners, source, fingers)) + 1 for row in grid]
     real_depth = max([rows_depth for rows_depth, row in zip(depth, grid) if any(row)] or [1])
+    channels = [geometry.channel(real_depth if any(row) else own_depth) for row, own_depth in zip(grid, depth)]
+    gaps = tie_gaps(geometry, channels, ring_kind(device)) if ring else set()
+    bottoms, ties, _ = stack_rows(geometry, channels, gaps)
     tracks = {}
     heads = []
-    base = 0.0
-    for row, names, own_depth in zip(grid, named, depth):
+    for row, names, base in zip(grid, named, bottoms):
         strips = strip_nets(row, owners, source, fingers)
-        base += geometry.channel(real_depth if any(row) else own_depth)
         row_heads = draw_row(cell, geometry, names, strips, base)
 
         # stubs down to the tracks
@@ -165,7 +239,6 @@ def draw_units(cell, device, w_nm, l_nm, fingers, grid, owners, gate, source, bu
             x = (last.left + last.right) / 2
             route.via1(cell.top, x - half, last.bottom, x + half, last.top)
             gate_track[(last.bottom, last.top)] = x
-        base += geometry.head_y + geometry.head + ROW_GAP
 
     # one thick-oxide marker over the whole array, since the rows' own lie too close
     thick = cell.layout.layer(*tech.layer("ThickGateOx.drawing"))
@@ -196,8 +269,11 @@ def draw_units(cell, device, w_nm, l_nm, fingers, grid, owners, gate, source, bu
     # ring, then the dummy gates out to it, or else down to the row's outer source strips
     placed = [owner for owner in owners if counts[owner]] + dummy_names
     if ring:
-        frame = guard_ring(cell, ring_kind(device), bulk, encloses=placed)
+        frame = guard_ring(cell, ring_kind(device), bulk, encloses=placed, clearance=STRIP_CLEARANCE,
+                           width=STRIP_WIDTH)
         edges = (frame.inner.left, frame.inner.right)
+        for y1, y2 in ties:
+            tie_strip(cell, ring_kind(device), frame, y1, y2)
     else:
         cell.unpinned.add(bulk)
         if tech.MOS_DEVICES[device][2] == "p":

@@ -7,9 +7,9 @@ gisqr is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS pro
 Two commands build and test the project:
 
     make          # installs the Python dependencies into .venv and builds every view into build/
-    make test     # pytest, make check-guards, make check-antenna, then signoff run signoff/mixer.toml
+    make test     # pytest, make check-guards, make check-antenna, make check-rules, then signoff run signoff/mixer.toml
 
-`make signoff` runs the sign-off alone, and `make pending` prints the list of open items. `make check-guards` and `make check-antenna` judge the views that build/ holds at the time and never rebuild them first, so run `make` before them.
+`make signoff` runs the sign-off alone, and `make pending` prints the list of open items. `make check-guards`, `make check-antenna` and `make check-rules` judge the views that build/ holds at the time and never rebuild them first, so run `make` before them.
 
 ## Tools
 
@@ -34,6 +34,7 @@ signoff is a tool that the project needs. Its last line is the verdict, and only
 | extraction with parasitics (Magic) | signoff (pex) | the same |
 | the kit's antenna rules (Ant.a to Ant.i), through the kit's run_drc.py with --antenna_only | the project | `make check-antenna` |
 | guard rings and dummies against what each cell's generator declares | the project | `make check-guards` |
+| the kit's latch-up distances (LU.a, LU.b) read part by part, and its wide-line spaces (M1.e, M1.f, Mn.e, Mn.f) | the project | `make check-rules` |
 
 signoff leaves the antenna rules out (its drc notes say so), so the project runs them itself on every cell of signoff/mixer.toml. Its LVS is Magic's extraction matched by Netgen, not the kit's KLayout LVS deck, and its extraction (pex) is Magic's as well.
 
@@ -110,12 +111,12 @@ With `common_centroid` the units lie on a grid whose row and column counts are b
 | bits | Units | Grid | Dummy units | Size (um) | Area (um2) |
 |---|---|---|---|---|---|
 | 4 | 15 | 3 x 5 | 20 | 25.58 x 25.79 | 660 |
-| 6 | 63 | 5 x 13 | 42 | 48.68 x 42.11 | 2050 |
-| 8 | 255 | 9 x 29 | 86 | 93.86 x 77.81 | 7303 |
+| 6 | 63 | 5 x 13 | 42 | 48.68 x 44.63 | 2173 |
+| 8 | 255 | 9 x 29 | 86 | 93.86 x 80.33 | 7540 |
 
 These are the example_unit_array_4, example_unit_array and example_unit_array_8 cells of `make` at the default unit (2 fingers of 2 um by 1 um, sg13_lv_nmos). The 8-bit array builds in 0.42 s with its PCell cached and in 2.6 s without, on two cores (doc/build_times.rst).
 
-Each row has a channel below it with one Metal2 track for the source and one for each bit whose units lie in that row. Each strip drops in Metal1 to its own track, so a bit's track never runs over another bit's drain contact, or over any device. The tracks end on Metal3 lines at the sides of the array, the drains on the left and the gate and source on the right, and the ports are labelled on those lines. All rows of units have the same channel depth, so they lie on an even pitch and the centroids hold in microns as well as in slots. Devices of the thick-oxide kinds get one ThickGateOx marker over the whole array.
+Each row has a channel below it with one Metal2 track for the source and one for each bit whose units lie in that row. Each strip drops in Metal1 to its own track, so a bit's track never runs over another bit's drain contact, or over any device. The tracks end on Metal3 lines at the sides of the array, the drains on the left and the gate and source on the right, and the ports are labelled on those lines. All rows of units have the same channel depth, so they lie on an even pitch and the centroids hold in microns as well as in slots. Where a row would lie farther than the kit's latch-up distance (20 um, less 1 um kept in hand) from the ring, tie strips of the ring's kind cross the array between rows, as few as keep every row near a tie, in gaps mirrored through the middle row, so the pitch stays symmetric about the centre; the 6-bit and 8-bit arrays above have two each, the 4-bit array none. The mirror's rows get the same strips. Devices of the thick-oxide kinds get one ThickGateOx marker over the whole array.
 
 The netlist has one card for each bit (or branch), with the width and finger count of all its units, and one card for each dummy unit. No card carries m=.
 
@@ -232,6 +233,8 @@ Every ring and every dummy that a primitive draws is declared, and `Cell.gds(pat
 
 `make check-antenna` (gisqr/checks/antenna.py) runs the kit's run_drc.py with --antenna_only on every cell of signoff/mixer.toml, each in its own folder under build/antenna and with one KLayout thread, and reads each report database itself. A cell passes only when its run exited 0 and its report parses and holds no marker.
 
+`make check-rules` (gisqr/checks/rules.py) reads every cell of signoff/mixer.toml with the klayout module and stands in for four of the kit's rules as their text reads: every part of an N+ Activ outside NWell within 20 um of a P+ substrate tie (LU.b) and of a P+ Activ in NWell within 20 um of an N+ well tie (LU.a), the ties grown in steps of 0.5 um as the kit's deck grows them; and on Metal1 to Metal5 the space beside a line wider than 0.3 um (Metal1) or 0.39 um over a run of more than 1 um (M1.e, Mn.e), and beside a line wider than 10 um over more than 10 um (M1.f, Mn.f). The kit's deck reads LU.b for a whole Activ at once, so an Activ that reaches a tie's distance at one end passes however far its other end lies, and its run_drc.py, all tables but density, marked none of the three Metal5 pairs at 0.225 um beside a 2 um vertical that the block of d6ec379 held. It prints one line for each cell, with the rule, the count and the first places, and fails on any find, a missing or unreadable GDS, a GDS of another top cell, or a crash.
+
 ## Cells
 
 | Cell | Devices | Arrangement | Ports |
@@ -261,7 +264,7 @@ Every ring and every dummy that a primitive draws is declared, and `Cell.gds(pat
 | mixing_stage | rf_pair, two rf_coupling, bias_res, PMOS load sources 2 x 48 fingers x 8 um / 1 um, load_res, shunt_res, gain_switch, an inverter, cm_amp, bias | one row of parts over a routing channel | X RFP RFN IFP IFN IBIAS GAIN VDD VSS |
 | example_mirror | sg13_lv_pmos, units of 2 fingers x 2 um / 1 um, 1 : 4 | the mirror call above | IN OUT S B |
 
-All are signed off in `signoff run` (drc, lvs, pex) and pass both own checks. Their parameters are in specs/mixer_2g45.toml, doc/primitives.rst gives the matching choices and the sizes of the matched primitives, and doc/passives.rst those of the resistors, capacitors and the gain switch. inj_mirror gives the injection current, nominally 0.75 of the tail current, from the injection cell's reference branch of 1/32 of it; doc/mixing.rst gives the share that results (0.76 to 0.98 over the codes and corners). tail_units holds the switched part of the tail DAC, 63 units of 15.87 uA for the plan's 1.0 mA between the lowest and highest code. `make` writes build/CELL.gds, build/CELL.spice, build/CELL.guards.json and build/CELL.png for these cells and for example_pair, example_switch, example_unit_array, example_unit_array_4 and example_unit_array_8, which are built but not signed off. The shunt_res value of 1.4 kohm a side and the load_res value of 32 kohm a side were chosen in the mixing stage's study (doc/mixing.rst).
+All are signed off in `signoff run` (drc, lvs, pex) and pass the three own checks. Their parameters are in specs/mixer_2g45.toml, doc/primitives.rst gives the matching choices and the sizes of the matched primitives, and doc/passives.rst those of the resistors, capacitors and the gain switch. inj_mirror gives the injection current, nominally 0.75 of the tail current, from the injection cell's reference branch of 1/32 of it; doc/mixing.rst gives the share that results (0.76 to 0.98 over the codes and corners). tail_units holds the switched part of the tail DAC, 63 units of 15.87 uA for the plan's 1.0 mA between the lowest and highest code. `make` writes build/CELL.gds, build/CELL.spice, build/CELL.guards.json and build/CELL.png for these cells and for example_pair, example_switch, example_unit_array, example_unit_array_4 and example_unit_array_8, which are built but not signed off. The shunt_res value of 1.4 kohm a side and the load_res value of 32 kohm a side were chosen in the mixing stage's study (doc/mixing.rst).
 
 ## Folders
 

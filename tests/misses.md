@@ -7,6 +7,8 @@ Test cases that fail and weaknesses found by probes or by reasoning stay listed 
 | a finger narrower than the Metal2 rails need (w under 1.47 um with three rails, 0.88 um with two) | `pair` refuses widths that the kit allows, such as sg13_hv_nmos at w = 1u, because the rails run across the fingers (`test_width_too_narrow_for_the_rails` holds the message) | open, because rails outside the row are not drawn yet |
 | a ring that is not a rectangle | the guard check judges the four sides against the bounding box of the ring's hole, so contacts on an L-shaped ring are judged only roughly; the library draws rectangular rings only | open |
 | the kit's antenna deck and sg13g2_tech_mod.json | the deck merges the two rule files so that sg13g2_tech_default.json wins, while the runner's log names the mod file; a value changed in the mod file is silently ignored (both hold Ant_b = 200 in this kit); a find in the kit, which the project cannot mend | open, kit |
+| the kit's LU.b and Mn.e as its deck reads them | the kit's deck derives LU.b as the N+ Activ polygons that no grown substrate tie touches, so an Activ that reaches a tie's distance at one end passes however far its other end lies (tail_units, harmonic_gen, offset_dac and harmonic_mixer of d6ec379 held 5, 6, 27 and 33 such parts, all passed by signoff's drc); and its run_drc.py, all tables but density, run here on harmonic_mixer of d6ec379, marked none of the three Metal5 pairs at 0.225 um beside a 2 um vertical that Mn.e forbids; `make check-rules` stands in for LU.a, LU.b, M1.e, M1.f, Mn.e and Mn.f; a find in the kit, which the project cannot mend | open, kit |
+| ties that the rules check counts | `make check-rules` takes any P+ Activ outside NWell as a substrate tie and any N+ Activ in NWell as a well tie, contacted or not, as the kit's deck derives them, so an uncontacted island would count as a tie (tests/test_rules.py, test_an_uncontacted_island_is_no_tie, an expected failure); it reads no 45-degree rules (found by reasoning) | open |
 | a cell name with a quote | the kit's run_drc.py builds its klayout command for a shell, so such a name breaks the antenna run; make check-antenna then reports a failed run, never a pass | open, kit |
 | a mirror or unit array with fingers of 0.15 to 0.29 um | the unit rows of units.draw_units fail the kit's M1.b and M1.d rules and split devices in LVS at those widths (found by drawing six widths from 0.15 to 0.28 um in a scratch sign-off run), so `mirror`, `unit_array` and `switch` refuse fingers under 0.3 um although the kit allows 0.15 um (`test_bad_input_refused_before_drawing[w-0.29u]` holds the message) | open, because the strips' Metal1 is not yet drawn for narrow fingers |
 | the kit's rppd mismatch draws | resistors_mod_mismatch.lib draws each segment's sheet, width and length deviations as gauss(1, 1) standard deviations, whose mean is one standard deviation, not zero, so every rppd in a mismatch run reads high (0.19 % for the 32 kohm load_res: a 200-sample mean of 32057 ohm against 31996 ohm in `make -C benches/mismatch load_mc`; 0.30 % for the 16 kohm loads before); the spread between two resistors is not affected; a find in the kit, which the project cannot mend | open, kit |
