@@ -233,7 +233,7 @@ Every ring and every dummy that a primitive draws is declared, and `Cell.gds(pat
 
 `make check-antenna` (gisqr/checks/antenna.py) runs the kit's run_drc.py with --antenna_only on every cell of signoff/mixer.toml, each in its own folder under build/antenna and with one KLayout thread, and reads each report database itself. A cell passes only when its run exited 0 and its report parses and holds no marker.
 
-`make check-rules` (gisqr/checks/rules.py) reads every cell of signoff/mixer.toml with the klayout module and stands in for four of the kit's rules as their text reads: every part of an N+ Activ outside NWell within 20 um of a P+ substrate tie (LU.b) and of a P+ Activ in NWell within 20 um of an N+ well tie (LU.a), the ties grown in steps of 0.5 um as the kit's deck grows them; and on Metal1 to Metal5 the space beside a line wider than 0.3 um (Metal1) or 0.39 um over a run of more than 1 um (M1.e, Mn.e), and beside a line wider than 10 um over more than 10 um (M1.f, Mn.f). The kit's deck reads LU.b for a whole Activ at once, so an Activ that reaches a tie's distance at one end passes however far its other end lies, and its run_drc.py, all tables but density, marked none of the three Metal5 pairs at 0.225 um beside a 2 um vertical that the block of d6ec379 held. It prints one line for each cell, with the rule, the count and the first places, and fails on any find, a missing or unreadable GDS, a GDS of another top cell, or a crash.
+`make check-rules` (gisqr/checks/rules.py) reads every cell of signoff/mixer.toml with the klayout module and stands in for six of the kit's rules as their text reads: every part of an N+ Activ outside NWell within 20 um of a P+ substrate tie (LU.b) and of a P+ Activ in NWell within 20 um of an N+ well tie (LU.a), the ties grown in steps of 0.5 um as the kit's deck grows them; and on Metal1 to Metal5 the space beside a line wider than 0.3 um (Metal1) or 0.39 um over a run of more than 1 um (M1.e, Mn.e), and beside a line wider than 10 um over more than 10 um (M1.f, Mn.f). The kit's deck reads LU.b for a whole Activ at once, so an Activ that reaches a tie's distance at one end passes however far its other end lies, and its Mn.e passes two separate Metal5 lines closer than 0.24 um beside a 2 um line (tests/misses.md), so signoff's drc, which runs that deck, does not stand for these rules. It prints one line for each cell, with the rule, the count and the first places, and fails on any find, a missing or unreadable GDS, a GDS of another top cell, or a crash.
 
 ## Cells
 
