@@ -181,8 +181,10 @@ class Channel:
         """The net of another vertical on the same metal that one from x1 to x2 would meet, or None. Verticals
         run side by side down to the tracks, so the space between two of them follows the wider one."""
         for other, level_other, a, b in self.verticals:
+            if other == net or level_other != level:
+                continue
             space = space_beside(level, x2 - x1, b - a)
-            if other != net and level_other == level and a < x2 + space and x1 < b + space:
+            if a < x2 + space and x1 < b + space:
                 return other
         return None
 

@@ -6,7 +6,7 @@ Metal5 lines beside each other, one of them wide, closer than Mn.e. This check s
 
 - LU.a: every part of P+ Activ inside NWell within LU_a of an N+ tie in NWell;
 - LU.b: every part of N+ Activ outside NWell within LU_b of a P+ tie outside NWell;
-- M1.e and Mn.e: lines at least M1_e_w or Mn_e_w wide keep M1_e or Mn_e from their neighbours over a run of
+- M1.e and Mn.e: lines wider than M1_e_w or Mn_e_w keep M1_e or Mn_e from their neighbours over a run of
   more than M1_e_cr or Mn_e_cr; M1.f and Mn.f the same for the _f values, on Metal1 to Metal5.
 
 Distances grow the ties in steps of 0.5 um, as the kit's deck grows them for LU.b.
@@ -98,7 +98,7 @@ def wide_spaces(layout, top):
             width = round(tech.rule(f"{prefix}_{suffix}_w") / dbu)
             run = round(tech.rule(f"{prefix}_{suffix}_cr") / dbu)
             space = round(tech.rule(f"{prefix}_{suffix}") / dbu)
-            # the parts of the metal at least `width` wide
+            # the parts of the metal wider than `width`: one exactly `width` wide shrinks to nothing
             wide = metal.sized(-(width // 2)).sized(width // 2) & metal
             if wide.is_empty():
                 continue

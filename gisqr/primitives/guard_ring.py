@@ -6,6 +6,10 @@ from .. import route, tech
 
 # ring kind -> polarity of the devices it ties
 KINDS = {"substrate_ring": "n", "nwell_ring": "p"}
+# a ring's default width and clearance to what it encloses, and the pSD over a substrate tie beyond its Activ
+WIDTH = 0.36
+CLEARANCE = 0.6
+IMPLANT = 0.1
 
 
 class GuardError(ValueError):
@@ -27,7 +31,7 @@ def ring_kind(device):
     return {"n": "substrate_ring", "p": "nwell_ring"}[tech.MOS_DEVICES[device][2]]
 
 
-def guard_ring(cell, kind, net, around=None, encloses=None, clearance=0.6, width=0.36):
+def guard_ring(cell, kind, net, around=None, encloses=None, clearance=CLEARANCE, width=WIDTH):
     """A tie ring drawn into a Cell and declared in its guard declaration.
 
     substrate_ring is a P+ tie in the substrate (NMOS bodies), nwell_ring an N+ tie
@@ -78,9 +82,8 @@ def guard_ring(cell, kind, net, around=None, encloses=None, clearance=0.6, width
         route.cut_array(top, "Cont.drawing", *box, cut, space)
 
     if kind == "substrate_ring":
-        implant = 0.1
         for x1, y1, x2, y2 in sides:
-            route.rect(top, "pSD.drawing", x1 - implant, y1 - implant, x2 + implant, y2 + implant)
+            route.rect(top, "pSD.drawing", x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
     else:
         well = tech.rule("NW_e") + 0.06
         route.rect(top, "NWell.drawing", outer.left - well, outer.bottom - well, outer.right + well, outer.top + well)
@@ -110,5 +113,4 @@ def tie_strip(cell, kind, ring, y1, y2):
     inset = (y2 - y1 - cut) / 2
     route.cut_array(top, "Cont.drawing", inner.left + space, y1 + inset, inner.right - space, y2 - inset, cut, space)
     if kind == "substrate_ring":
-        implant = 0.1
-        route.rect(top, "pSD.drawing", inner.left, y1 - implant, inner.right, y2 + implant)
+        route.rect(top, "pSD.drawing", inner.left, y1 - IMPLANT, inner.right, y2 + IMPLANT)

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from .. import pcells, route, tech
 from ..netlist import Device, length
-from .guard_ring import guard_ring, ring_kind, tie_strip
+from .guard_ring import CLEARANCE, WIDTH, guard_ring, ring_kind, tie_strip
 from .pair import finger_geometry, unit_device
 
 # default unit: a channel longer than the minimum, for matching and output resistance
@@ -16,9 +16,9 @@ TRACK = 0.30
 FIRST_TRACK = 0.40
 ROW_GAP = 0.30
 LINE_GAP = 0.60
-# a tie strip across a ringed array, and its clearance to the rows (the ring's own width and clearance)
-STRIP_WIDTH = 0.36
-STRIP_CLEARANCE = 0.6
+# a tie strip across a ringed array, and its clearance to the rows: the ring's own width and clearance
+STRIP_WIDTH = WIDTH
+STRIP_CLEARANCE = CLEARANCE
 # every row stays this much nearer a tie than the latch-up rules' distance (LU.a, LU.b), for the rules'
 # stepped growth of the ties
 LATCH_UP_MARGIN = 1.0
@@ -154,16 +154,17 @@ def farthest_point(bottoms, width, ties):
     return worst
 
 
-def tie_gaps(geometry, channels, kind, clearance=STRIP_CLEARANCE):
+def tie_gaps(geometry, channels, kind):
     """The fewest rows after which a tie strip keeps every row's Activ within the latch-up distance of a tie,
-    the ring's bottom and top sides included (the ring stands `clearance` off the rows)."""
+    the ring's bottom and top sides included (the ring stands STRIP_CLEARANCE off the rows)."""
     limit = tech.rule(LATCH_UP_RULE[kind]) - LATCH_UP_MARGIN
     for count in range(len(channels)):
         gaps = symmetric_gaps(len(channels), count)
         if gaps is None:
             continue
         bottoms, strips, top = stack_rows(geometry, channels, gaps)
-        ties = [(-clearance - STRIP_WIDTH, -clearance)] + strips + [(top + clearance, top + clearance + STRIP_WIDTH)]
+        ties = ([(-STRIP_CLEARANCE - STRIP_WIDTH, -STRIP_CLEARANCE)] + strips
+                + [(top + STRIP_CLEARANCE, top + STRIP_CLEARANCE + STRIP_WIDTH)])
         if farthest_point(bottoms, geometry.w, ties) <= limit:
             return gaps
     raise ValueError(f"w: a row of fingers {geometry.w} um wide lies farther than {limit} um from every tie")
